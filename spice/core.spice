@@ -1,0 +1,36 @@
+* ==============================================================================
+* core.spice   Three TCFC stages with Cm1 and Cm2
+* ==============================================================================
+* out and fb are separate pins, joined only in the level above, so that a
+* bench can open the loop at the sense point.
+
+.include first_stage.spice
+.include second_stage.spice
+.include output_stage.spice
+
+.subckt core in fb out vdd vss ib_tail1 ib_tail2 ib_ref2 ib_pcas ib_sink ib_ncas ib_gmt
+
+X1     in fb n1 vdd vss ib_tail1 ib_sink ib_ncas ib_pcas first_stage
+X2     n1 n2 nt vdd vss ib_tail2 ib_ref2 ib_gmt second_stage
+X3     n1 n2 out vdd vss output_stage
+
+* Cm1, 10 pF as eight 25 um units, top plate on n1
+XCM1A  n1 out sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCM1B  n1 out sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCM1C  n1 out sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCM1D  n1 out sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCM1E  n1 out sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCM1F  n1 out sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCM1G  n1 out sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCM1H  n1 out sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* Cm2, 1.2 pF, top plate on nt
+XCM2   nt out sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+
+* estimated wire loads until the core is extracted
+CW1    n1  vss 20f
+CW2    n2  vss 15f
+CWT    nt  vss 10f
+CWO    out vss 40f
+
+.ends core

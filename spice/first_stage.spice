@@ -1,0 +1,47 @@
+* ==============================================================================
+* first_stage.spice   PMOS-input folded-cascode first stage
+* ==============================================================================
+* n1 falls when inp rises: the two later paths to out both invert.
+
+.subckt first_stage inp inn n1 vdd vss ib_tail1 ib_sink ib_ncas ib_pcas
+
+* tail and its diode
+* diode at 5 uA, same density as the tail
+XMTD   ib_tail1 ib_tail1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 15 uA at Vdsat under 0.12 V: in = 0.75 V at ss_cold leaves it 0.15 V
+XMT    stail ib_tail1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+
+* input pair, four units a side for the common-centroid array
+* 360 um2 a side: gm1 near 150 uS in weak inversion, 0.8 mV pair sigma
+XMA1   f2 inp stail vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.6 ps=180.6
+XMA2   f2 inp stail vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.6 ps=180.6
+XMA3   f2 inp stail vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.6 ps=180.6
+XMA4   f2 inp stail vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.6 ps=180.6
+XMB1   f1 inn stail vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.6 ps=180.6
+XMB2   f1 inn stail vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.6 ps=180.6
+XMB3   f1 inn stail vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.6 ps=180.6
+XMB4   f1 inn stail vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.6 ps=180.6
+
+* folding sinks and their diode
+* 5 uA diode, a third of a sink
+XMND   ib_sink ib_sink vss vss sky130_fd_pr__nfet_01v8 w=5 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 15 uA at gm/Id near 9 for noise, 90 um2 for offset
+XMN1   f1 ib_sink vss vss sky130_fd_pr__nfet_01v8 w=18 l=6 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMN2   f2 ib_sink vss vss sky130_fd_pr__nfet_01v8 w=18 l=6 ad=5.22 as=5.22 pd=36.58 ps=36.58
+
+* NMOS cascodes and their bias
+* long weak diode: one cascode Vgs plus the sink Vdsat
+XMCD   ib_ncas ib_ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC1   nd1 ib_ncas f1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMC2   n1  ib_ncas f2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* wide-swing PMOS cascode mirror to single-ended n1
+* lvt: the input side sits one Vsg below vdd and must clear the NMOS cascode at ss_cold
+XMM1   pm1 nd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMM2   pm2 nd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* weak diode: one cascode Vsg plus the mirror Vdsat
+XMPD   ib_pcas ib_pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPC1  nd1 ib_pcas pm1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPC2  n1  ib_pcas pm2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+.ends first_stage
