@@ -1,4 +1,6 @@
-* scopebuffer loop gain at the sense point (Tian probe)
+* ==============================================================================
+* loop.sp   Loop gain of the follower at the sense point
+* ==============================================================================
 
 .include $ROOT/spice/scopebuffer.spice
 .param vin_dc = 0.45
@@ -36,40 +38,8 @@ foreach level 0.15 0.45 0.75
   alter vini dc = $level
   ac dec 40 1m 1g
 
-  let tian = 2*(i(vprbv)*v(fbi) - v(fbv)*i(vprbi)) + v(fbv) + i(vprbi)
-  let loopgain = -1/(1 - 1/tian)
-  let tdb = db(loopgain)
-  let tph = cph(loopgain)*180/pi
-
-  * unity crossing and phase margin
-  meas ac fc_hz when tdb=0 fall=1
-  meas ac ph_c find tph at=fc_hz
-  let pm = 180 + ph_c
-
-  * phase crossover above fc; with none below 1 GHz the margin at 1 GHz is given
-  let freq = real(frequency)
-  let above = freq gt fc_hz
-  let cross = above * (tph le -180)
-  let fmask = freq*cross + 1e12*(1 - cross)
-  let f180 = vecmin(fmask)
-  if f180 lt 1e12
-    meas ac f180 when tph=-180 fall=1
-    meas ac t180 find tdb at=f180
-    let gmargin = -t180
-  else
-    let gmargin = -tdb[length(tdb)-1]
-    echo "note: no -180 deg crossing below 1 GHz at in = $level V"
-  end
-
-  let gbw = fc_hz/1e6
-  let f180_mhz = f180/1e6
-  echo "in_v = $level"
-  echo "pm_deg = $&pm"
-  echo "gm_db = $&gmargin"
-  echo "gbw_mhz = $&gbw"
-  let gain0 = tdb[0]
-  echo "dc_gain_db = $&gain0"
-  echo "f180_mhz = $&f180_mhz"
+  set dumpname = loop_{$level}.dat
+  wrdata $dumpname i(vprbv) v(fbv) v(fbi) i(vprbi)
   destroy all
 end
 .endc

@@ -26,8 +26,8 @@ XMB4   f1 inn stail vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=
 * 5 uA diode, a third of a sink
 XMND   ib_sink ib_sink vss vss sky130_fd_pr__nfet_01v8 w=5 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 15 uA at gm/Id near 9 for noise, 90 um2 for offset
-XMN1   f1 ib_sink vss vss sky130_fd_pr__nfet_01v8 w=18 l=6 ad=5.22 as=5.22 pd=36.58 ps=36.58
-XMN2   f2 ib_sink vss vss sky130_fd_pr__nfet_01v8 w=18 l=6 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMN1   f1 ib_sink vss vss sky130_fd_pr__nfet_01v8 w=15 l=6 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMN2   f2 ib_sink vss vss sky130_fd_pr__nfet_01v8 w=15 l=6 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * NMOS cascodes and their bias
 * long weak diode: one cascode Vgs plus the sink Vdsat

@@ -1,9 +1,8 @@
 * ==============================================================================
 * second_stage.spice   Second stage with the TCFC transconductor gmt
 * ==============================================================================
-* gmt is the output cascode of the NMOS mirror; Cm2 meets it at nt.
 
-.subckt second_stage n1 n2 nt vdd vss ib_tail2 ib_ref2 ib_gmt
+.subckt second_stage n1 n2 nt vdd vss ib_tail2 ib_ref2 ib_gmt ib_nt
 
 * vref2, a pfet_01v8 replica of gmf at one eighth of its width and current
 XMR    ib_ref2 ib_ref2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -18,13 +17,25 @@ XMT    s2 ib_tail2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 
 XM21   d21 n1 s2 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
 XM22   n2 ib_ref2 s2 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
 
-* NMOS mirror, L=1 to hold the ratio with nt low
+* NMOS mirror, both halves of gm2 straight into n2
 XM24   d21 d21 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM25   nt  d21 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM25   n2  d21 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* gmt, the mirror's output cascode, about gm2/2
+* gmt, a common-gate buffer from nt into n2
+* It passes only the Cm2 current to n2. Feeding the mirror through it instead
+* would hold nt at out when kt = 2 and leave Cm2 without current.
 XM26   n2 ib_gmt nt vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* gate bias of gmt: nt sits one mirror Vdsat above vss
+* gate bias of gmt, nt one sink Vdsat above vss
 XMGD   ib_gmt ib_gmt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* constant current through gmt
+* 10 uA sink under nt, four units of its diode
+XMSD   ib_nt ib_nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSKA  nt ib_nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSKB  nt ib_nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSKC  nt ib_nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSKD  nt ib_nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* matching 10 uA into n2; 1.8 times the tail diode, its Vsd being twice the diode's
+XMTS   n2 ib_tail2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 .ends second_stage
