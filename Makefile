@@ -1,0 +1,41 @@
+# ==============================================================================
+# Makefile   Benches, tests and sign-off of scopebuffer
+# ==============================================================================
+
+BENCH   ?= step
+CORNER  ?= tt
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON  ?= python3
+
+.PHONY: all deps sim pytest signoff pending test clean
+
+all: test
+
+# tools and Python packages
+deps:
+	bash .ci/install
+
+# one bench at one corner
+sim:
+	signoff sim signoff/scopebuffer.toml $(BENCH) --corner $(CORNER)
+
+# measurement code
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# every configuration, whole
+signoff:
+	@set -e; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config; \
+	done
+
+# rows and parts still open
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+test: pending pytest signoff
+
+clean:
+	rm -rf build .pytest_cache tests/__pycache__ benches/__pycache__

@@ -1,0 +1,45 @@
+* scopebuffer start-up on a 10 us supply ramp
+
+* ==============================================================================
+* startup.sp   Pin and bias tree start-up, both board loads
+* ==============================================================================
+
+.include $ROOT/spice/scopebuffer.spice
+
+VDD      vdd    0 PWL(0 0 10u {vdd})
+VMID     mid    0 {vdd/2}
+
+* 20 pF copy
+IBIAS20  0      ib20   10u
+VSRC20   src20  0      0.45
+RIN20    src20  in20   1k
+XDUT20   vdd    0      in20 ib20 pad20 scopebuffer
+CL20     pad20  0      20p
+RL20     pad20  mid    100k
+
+* 150 pF copy
+IBIAS150 0      ib150  10u
+VSRC150  src150 0      0.45
+RIN150   src150 in150  1k
+XDUT150  vdd    0      in150 ib150 pad150 scopebuffer
+CL150    pad150 0      150p
+RL150    pad150 mid    100k
+
+.control
+set num_threads=1
+
+* The pin band is 0.45 mV, below the default reltol of 1e-3 at 0.45 V, so
+* reltol is tightened for this run.
+option reltol=1e-4
+tran 1n 60u 0 10n
+
+* every net that bias_tree hands the core, on the 150 pF copy
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat v(vdd) v(pad20) v(pad150)
++ v(xdut150.xopen.ib_tail1) v(xdut150.xopen.ib_tail2) v(xdut150.xopen.ib_ref2)
++ v(xdut150.xopen.ib_pcas) v(xdut150.xopen.ib_sink) v(xdut150.xopen.ib_ncas)
++ v(xdut150.xopen.ib_gmt) v(xdut150.xopen.ib_nt)
+.endc
+
+.end

@@ -1,0 +1,97 @@
+# ==============================================================================
+# startup_post.py   Pin and bias start-up times on a supply ramp
+# ==============================================================================
+
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import waveform  # noqa: E402
+
+NETLIST       = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice", "scopebuffer.spice")
+PIN_FRACTION  = 1e-3      # of the final pin voltage
+BIAS_FRACTION = 1e-2      # of the settled bias voltage
+FINAL_SPAN    = 2e-6      # s, mean taken as the final value
+STILL_SPAN    = 2e-6      # s, must move less than half the band
+SUPPLY_START  = 0.9       # of the final vdd
+LOADS         = ("20p", "150p")
+BIAS_COLUMN   = re.compile(r"v\(xdut150\.xopen\.(\w+)\)")
+
+
+def bias_nets(path):
+    """Nets that run from XBIAS to XCORE in scopebuffer_open."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise waveform.WaveformError(f"cannot read {path}: {error}") from None
+    text = re.sub(r"\n\+", " ", text)
+
+    ports = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].upper() in ("XBIAS", "XCORE"):
+            ports[fields[0].upper()] = set(fields[1:-1])
+    if len(ports) != 2:
+        raise waveform.WaveformError(f"{path} has no XBIAS and XCORE instances")
+    nets = ports["XBIAS"] & ports["XCORE"] - {"vdd", "vss"}
+    if not nets:
+        raise waveform.WaveformError(f"{path} has no net between XBIAS and XCORE")
+    return nets
+
+
+def measure(path, nets):
+    columns = waveform.read_columns(path)
+    time = waveform.column(columns, "time")
+    supply = waveform.column(columns, "v(vdd)")
+    run_length = float(time[-1] - time[0])
+    start = waveform.crossing_time(time, supply, SUPPLY_START * supply[-1], time[0], 1)
+    notes = []
+
+    def rise_time(label, signal, fraction):
+        settling = waveform.settle_relative(time, signal, time[0], time[-1], fraction,
+                                            FINAL_SPAN, STILL_SPAN)
+        if not settling.settled:
+            notes.append(f"note: {label} still moving at the end of the run, "
+                         f"reported as the whole run")
+            return run_length * 1e6
+        return (settling.exit - start) * 1e6
+
+    times = {}
+    for load in LOADS:
+        pin = waveform.column(columns, f"v(pad{load[:-1]})")
+        times[f"time_{load}_us"] = rise_time(f"pin into {load}F", pin, PIN_FRACTION)
+
+    written = {match.group(1) for name in columns if (match := BIAS_COLUMN.fullmatch(name))}
+    missing = sorted(nets - written)
+    if missing:
+        raise waveform.WaveformError(f"bias nets not written by the deck: {' '.join(missing)}")
+    bias = {}
+    for net in sorted(written):
+        signal = columns[f"v(xdut150.xopen.{net})"]
+        bias[f"bias_{net}_us"] = rise_time(f"bias net {net}", signal, BIAS_FRACTION)
+
+    _, worst = waveform.slowest(times)
+    return notes, times, bias, worst
+
+
+def main():
+    try:
+        nets = bias_nets(NETLIST)
+        path = os.path.join(waveform.run_folder(), "startup.dat")
+        notes, times, bias, worst = measure(path, nets)
+    except waveform.WaveformError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    for line in notes:
+        print(line)
+    for name, value in {**times, **bias}.items():
+        print(f"{name} = {value:.4g}")
+    print(f"time_us = {worst:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

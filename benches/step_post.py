@@ -1,0 +1,62 @@
+# ==============================================================================
+# step_post.py   Settling and slew of the step bench
+# ==============================================================================
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import waveform  # noqa: E402
+
+BAND_FRACTION = 1e-3      # of the source step
+FINAL_SPAN    = 0.5e-6    # s, mean taken as the final value
+STILL_SPAN    = 1e-6      # s, must move less than half the band
+LOADS         = ("20p", "150p")
+EDGE_NAMES    = {1: "rise", -1: "fall"}
+
+
+def measure(path):
+    columns = waveform.read_columns(path)
+    time = waveform.column(columns, "time")
+    figures = {}
+    notes = []
+    slews = {}
+
+    for load in LOADS:
+        source = waveform.column(columns, f"v(in{load[:-1]})")
+        pin = waveform.column(columns, f"v(pad{load[:-1]})")
+        edges = waveform.step_edges(time, source, pin, BAND_FRACTION, FINAL_SPAN, STILL_SPAN)
+        if [edge.direction for edge in edges] != [1, -1]:
+            raise waveform.WaveformError(f"expected one rising and one falling edge into {load}F")
+
+        for edge in edges:
+            name = EDGE_NAMES[edge.direction]
+            if not edge.settling.settled:
+                notes.append(f"note: {name} edge into {load}F still moving at "
+                             f"{edge.settling.end * 1e6:.3g} us, reported as the whole window")
+            figures[f"settle_{name}_{load}_us"] = edge.settling.time * 1e6
+            if load == "150p":
+                slews[f"slew_{name}_v_per_us"] = edge.slew * 1e-6
+
+    _, worst = waveform.slowest(figures)
+    return notes, figures, slews, worst
+
+
+def main():
+    try:
+        path = os.path.join(waveform.run_folder(), "step.dat")
+        notes, figures, slews, worst = measure(path)
+    except waveform.WaveformError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    for line in notes:
+        print(line)
+    for name, value in {**figures, **slews}.items():
+        print(f"{name} = {value:.4g}")
+    print(f"settle_us = {worst:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
