@@ -24,14 +24,14 @@ XMB4   f1 inn stail vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=
 
 * folding sinks and their diode
 * 5 uA diode, a third of a sink
-XMND   ib_sink ib_sink vss vss sky130_fd_pr__nfet_01v8 w=5 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMND   ib_sink ib_sink vss vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 15 uA at gm/Id near 9 for noise, 90 um2 for offset
-XMN1   f1 ib_sink vss vss sky130_fd_pr__nfet_01v8 w=15 l=6 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMN2   f2 ib_sink vss vss sky130_fd_pr__nfet_01v8 w=15 l=6 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMN1   f1 ib_sink vss vss sky130_fd_pr__nfet_01v8 w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMN2   f2 ib_sink vss vss sky130_fd_pr__nfet_01v8 w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * NMOS cascodes and their bias
 * long weak diode: one cascode Vgs plus the sink Vdsat
-XMCD   ib_ncas ib_ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCD   ib_ncas ib_ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMC1   nd1 ib_ncas f1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMC2   n1  ib_ncas f2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
