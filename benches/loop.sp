@@ -1,3 +1,5 @@
+* scopebuffer loop gain at the sense point by Tian probe
+
 * ==============================================================================
 * loop.sp   Loop gain of the follower at the sense point
 * ==============================================================================

@@ -70,6 +70,9 @@ def margins(frequency, gain):
     magnitude_db = 20 * np.log10(np.abs(gain))
     phase = np.degrees(np.unwrap(np.angle(gain)))
     phase -= 360 * round(phase[0] / 360)
+    if abs(phase[0]) > 45:
+        raise MeasurementError(f"loop gain at {frequency[0]:.3g} Hz has a phase of "
+                               f"{phase[0]:.0f} deg: the loop is not negative feedback there")
 
     result = {"dc_gain_db": float(magnitude_db[0])}
     below = np.nonzero((magnitude_db[:-1] >= 0) & (magnitude_db[1:] < 0))[0]
