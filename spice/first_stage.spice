@@ -8,11 +8,11 @@
 * tail and its diode
 * diode at 5 uA, same density as the tail
 XMTD   ib_tail1 ib_tail1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 15 uA at Vdsat under 0.12 V: in = 0.75 V at ss_cold leaves it 0.15 V
-XMT    stail ib_tail1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* 18 uA at Vdsat 0.11 V; in = 0.75 V at ss_cold leaves it 0.23 V
+XMT    stail ib_tail1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
 * input pair, four units a side for the common-centroid array
-* 360 um2 a side: gm1 near 150 uS in weak inversion, 0.8 mV pair sigma
+* 360 um2 a side: gm1 near 170 uS in weak inversion, 0.8 mV pair sigma
 XMA1   f2 inp stail vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.6 ps=180.6
 XMA2   f2 inp stail vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.6 ps=180.6
 XMA3   f2 inp stail vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.6 ps=180.6
@@ -23,11 +23,12 @@ XMB3   f1 inn stail vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=
 XMB4   f1 inn stail vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.6 ps=180.6
 
 * folding sinks and their diode
-* 5 uA diode, a third of a sink
+* 5 uA diode
 XMND   ib_sink ib_sink vss vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 15 uA at gm/Id near 9 for noise, 90 um2 for offset
-XMN1   f1 ib_sink vss vss sky130_fd_pr__nfet_01v8 w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMN2   f2 ib_sink vss vss sky130_fd_pr__nfet_01v8 w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* 18 uA, as much as the tail so that a slewing pair cannot starve the cascode;
+* gm/Id near 6 keeps their noise under the pair's, 144 um2 for offset
+XMN1   f1 ib_sink vss vss sky130_fd_pr__nfet_01v8 w=14.4 l=10 ad=4.18 as=4.18 pd=29.38 ps=29.38
+XMN2   f2 ib_sink vss vss sky130_fd_pr__nfet_01v8 w=14.4 l=10 ad=4.18 as=4.18 pd=29.38 ps=29.38
 
 * NMOS cascodes and their bias
 * long weak diode: one cascode Vgs plus the sink Vdsat
