@@ -7,7 +7,7 @@ CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 
-.PHONY: all deps sim pytest signoff pending test clean
+.PHONY: all deps sim pytest signoff pending test clean cm2-sweep
 
 all: test
 
@@ -39,3 +39,7 @@ test: pending pytest signoff
 
 clean:
 	rm -rf build .pytest_cache tests/__pycache__ benches/__pycache__
+
+# loop margins against Cm2, with and without Rs (recorded in doc/design_notes.rst)
+cm2-sweep:
+	$(PYTHON) scripts/cm2_sweep.py $(CORNER)

@@ -12,7 +12,7 @@ XMTD   ib_tail1 ib_tail1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=
 XMT    stail ib_tail1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
 * input pair, four units a side for the common-centroid array
-* 360 um2 a side: gm1 near 170 uS in weak inversion, 0.8 mV pair sigma
+* 360 um2 a side: gm1 near 180 uS in weak inversion, 0.8 mV pair sigma
 XMA1   f2 inp stail vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.6 ps=180.6
 XMA2   f2 inp stail vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.6 ps=180.6
 XMA3   f2 inp stail vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.6 ps=180.6
