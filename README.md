@@ -113,6 +113,10 @@ Every bench is a plain ngspice deck under `benches/` that includes `spice/scopeb
 | idle | settled transient at three input levels | iq_ua, headroom voltages of the tails, pair, folding nodes, n1, n2 and nt |
 | startup | supply ramp 0 to vdd in 10 us, 20 pF and 150 pF copies | time_us, settling time of each bias net |
 
-## 6. Documents
+## 6. Layout
+
+The core is not drawn yet. When it is, a klayout.db script draws the three stages with Cm1 and Cm2, and Magic and netgen check it before the extracted core replaces the schematic in every bench. The input pair, the folding sinks, the PMOS cascode mirror and the second-stage NMOS mirror must each be a common-centroid array (ABBA or two-dimensional) with dummies at its ends, because an interdigitated ABAB row leaves the two centroids one pitch apart and turns a process gradient into offset that no simulation shows. The script must check that the centroids of the two devices of each pair coincide.
+
+## 7. Documents
 
 `doc/design_review.rst` keeps the table of review findings and how each is covered. `doc/design_notes.rst` records each design failure met so far with its cause and fix.
