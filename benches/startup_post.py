@@ -11,7 +11,7 @@ import waveform  # noqa: E402
 
 NETLIST       = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice", "scopebuffer.spice")
 PIN_FRACTION  = 1e-3      # of the final pin voltage
-BIAS_FRACTION = 1e-2      # of the settled bias voltage
+BIAS_BAND     = 0.3e-3    # V; 1% of the branch current for a diode at gm/Id up to 30 /V
 FINAL_SPAN    = 2e-6      # s, mean taken as the final value
 STILL_SPAN    = 2e-6      # s, must move less than half the band
 SUPPLY_START  = 0.9       # of the final vdd
@@ -49,9 +49,13 @@ def measure(path, nets):
     start = waveform.crossing_time(time, supply, SUPPLY_START * supply[-1], time[0], 1)
     notes = []
 
-    def rise_time(label, signal, fraction):
-        settling = waveform.settle_relative(time, signal, time[0], time[-1], fraction,
-                                            FINAL_SPAN, STILL_SPAN)
+    def rise_time(label, signal, fraction=None, band=None):
+        if band is None:
+            settling = waveform.settle_relative(time, signal, time[0], time[-1], fraction,
+                                                FINAL_SPAN, STILL_SPAN)
+        else:
+            settling = waveform.settle(time, signal, time[0], time[-1], band,
+                                       FINAL_SPAN, STILL_SPAN)
         if not settling.settled:
             notes.append(f"note: {label} still moving at the end of the run, "
                          f"reported as the whole run")
@@ -70,7 +74,7 @@ def measure(path, nets):
     bias = {}
     for net in sorted(written):
         signal = columns[f"v(xdut150.xopen.{net})"]
-        bias[f"bias_{net}_us"] = rise_time(f"bias net {net}", signal, BIAS_FRACTION)
+        bias[f"bias_{net}_us"] = rise_time(f"bias net {net}", signal, band=BIAS_BAND)
 
     _, worst = waveform.slowest(times)
     return notes, times, bias, worst

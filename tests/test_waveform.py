@@ -317,7 +317,7 @@ def test_startup_post_times(tmp_path):
     assert values["time_150p_us"] == pytest.approx(expected, rel=0.02)
     assert values["time_us"] == values["time_150p_us"]
     for net in nets:
-        assert values[f"bias_{net}_us"] == pytest.approx(math.log(100) - 9, rel=0.02)
+        assert values[f"bias_{net}_us"] == pytest.approx(math.log(0.7 / 0.3e-3) - 9, rel=0.02)
 
 
 def test_startup_post_needs_every_bias_net(tmp_path):
