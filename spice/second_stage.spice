@@ -13,7 +13,7 @@ XMTD   ib_tail2 ib_tail2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=
 XMT    s2 ib_tail2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
 
 * lvt pair referenced to vdd, n1 against vref2
-* 15 uA a side, gm2 near 250 uS
+* 15 uA a side, 235 uS each at tt
 XM21   d21 n1 s2 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
 XM22   n2 ib_ref2 s2 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
 
@@ -22,8 +22,9 @@ XM24   d21 d21 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 p
 XM25   n2  d21 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * gmt, a common-gate buffer from nt into n2
-* It passes only the Cm2 current to n2. Feeding the mirror through it instead
-* would hold nt at out when kt = 2 and leave Cm2 without current.
+* It carries only the Cm2 current to n2. As the mirror's cascode it also carried
+* half of gm2's signal, and a larger Cm2 then lowered the gain margin.
+* 10 uA: gmt near 110 uS, its pole with Cm2 near 14 MHz
 XM26   n2 ib_gmt nt vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * gate bias of gmt, nt one sink Vdsat above vss
 XMGD   ib_gmt ib_gmt vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
