@@ -5,7 +5,7 @@
 .subckt second_stage n1 n2 nt vdd vss ib_tail2 ib_ref2 ib_gmt ib_nt
 
 * vref2, a pfet_01v8 replica of gmf at one eighth of its width and current
-XMR    ib_ref2 ib_ref2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMR    ib_ref2 ib_ref2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * tail and its diode
 XMTD   ib_tail2 ib_tail2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
