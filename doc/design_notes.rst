@@ -30,7 +30,7 @@ Section 3 gives the runs. With gmt as the mirror cascode, a larger Cm2 lowered t
 2.4 Input noise above 30 nV/rtHz at 85 C
 ----------------------------------------
 
-With folding sinks of 15/6 at gm/Id 8.4, the noise bench gave 32.5 nV/rtHz to 35.5 nV/rtHz at 100 kHz and 85 C (dev runs of ``signoff sim ... noise`` at tt and ss_hot). The sinks gave 19 nV/rtHz each (14 nV/rtHz thermal, 13 nV/rtHz flicker), about 70% of the noise power, and the kit's model gives them about three times the channel noise of the textbook 2/3 gm. The pair itself gave 10.4 nV/rtHz. The sinks were made longer and narrower (gm/Id near 6 and a larger area, 144 um²), which lowers both their thermal and their flicker noise referred to the input. The NMOS cascode bias diode was lengthened from 8 um to 12 um to lift the folding nodes by the added sink Vdsat. Then the first-stage tail and sinks were raised from 16 uA to 18 uA and Cm1 from 10 pF to 11.25 pF, which keeps the bandwidth and lowers every input-referred term by about 9%. The whole run gives 26.8 nV/rtHz at worst (ss, 1.62 V, 85 C, in = 0.75 V).
+With folding sinks of 15/6 at gm/Id 8.4, the noise bench gave 32.5 nV/rtHz to 35.5 nV/rtHz at 100 kHz and 85 C (dev runs of ``signoff sim ... noise`` at tt and ss_hot). The sinks gave 19 nV/rtHz each (14 nV/rtHz thermal, 13 nV/rtHz flicker), about 70% of the noise power, and the kit's model gives them about three times the channel noise of the textbook 2/3 gm. The pair itself gave 10.4 nV/rtHz. The sinks were made longer and narrower (gm/Id near 6 and a larger area, 144 um²), which lowers both their thermal and their flicker noise referred to the input. The NMOS cascode bias diode was lengthened from 8 um to 12 um to lift the folding nodes by the added sink Vdsat. Then the first-stage tail and sinks were raised from 16 uA to 18 uA and Cm1 from 10 pF to 11.25 pF, which keeps the bandwidth and lowers every input-referred term by about 9%. The whole run gives 26.7 nV/rtHz at worst (ss, 1.62 V, 85 C).
 
 2.5 Gain-bandwidth close to its limit at ss_hot
 -----------------------------------------------
@@ -78,23 +78,28 @@ The mirror now drains straight into n2, and gmt is a common-gate NMOS from nt in
      - gain margin with Rs cut (dB)
      - phase margin with Rs (deg)
    * - 2 fF
-     - 26.9
-     - 14.5
-     - 66.5
+     - 27.6
+     - 14.8
+     - 67.6
    * - 1.2 pF
-     - 27.8
-     - 15.6
-     - 63.2
+     - 29.2
+     - 16.2
+     - 64.1
    * - 2.45 pF
-     - 30.4
-     - 17.4
-     - 61.0
+     - 31.7
+     - 18.1
+     - 61.8
 
 Cm2 now adds gain margin, with Rs and without it, at the cost of a few degrees of phase margin. Cm2 stays at 1.2 pF. The gain margin without Rs is well above what the plan expected (4 dB to 8 dB) in both circuits, because gmf's feed-forward path and the push-pull output already damp the output pole pair.
+
+2.7 Overshoot on the rising edge
+--------------------------------
+
+With gmf of 40/0.5 the rising 0.2 V to 0.7 V edge into 150 pF overshot by 93 mV at tt, while every other edge stayed within 7 mV (dev runs of the step deck). During the rise n1 falls by about 0.2 V so that gmf can source the 200 uA that 150 pF takes, the second-stage pair steers fully and n2 falls to 35 mV. gm3 stays off until the first stage has brought n1 back, at I1/Cm1, and out runs on meanwhile. gmf and its replica were made four times wider (160/0.5 and 20/0.5) at the same currents, so n1 moves less. The overshoot fell to 67 mV at tt, 43 mV at ss_cold and 88 mV at ff_hot, and both margins rose slightly. Folding sinks 20% stronger than the tail took off a further 6 mV to 9 mV but cost noise margin, so they were not kept.
 
 4. Behaviour seen and left as it is
 ===================================
 
-The rising 0.2 V to 0.7 V edge into 150 pF overshoots by about 95 mV (dev runs at tt and ss_hot), while every other edge stays within 7 mV. During the rise n1 falls by about 0.19 V to drive gmf, the second-stage pair steers fully and n2 falls to 35 mV, so gm3 is off until n1 has come back. Settling to 0.1% still takes 0.92 us at tt against 4 us. Doubling gmf and its replica cut the overshoot only to 76 mV in a dev run, so it was not kept.
+The rising edge into 150 pF still overshoots by 43 mV to 88 mV (2.7). Settling to 0.1% takes 0.82 us at tt against 4 us.
 
 During the supply ramp of the startup bench the pin sits about 14 mV above its final value and recovers about 0.16 us after the ramp ends. The bench holds the 100 kOhm load at a fixed vdd/2 throughout the ramp.

@@ -22,7 +22,7 @@ Unless a row says otherwise, figures come from the whole run of ``signoff run si
      - high
      - An NMOS second-stage pair between n1 = vref2 and n2 = Vgs(gm3) cannot be biased: its source falls below 0 V at ss_cold, and at ff_hot gm3 is overdriven and the pair steers fully.
      - lvt PMOS pair with its tail at vdd, n1 against vref2 from a pfet_01v8 replica of gmf, NMOS mirror into n2. gmt is a separate common-gate device (R1).
-     - idle bench: second-stage tail 0.547 V at tt, 0.459 V at ss_cold; n1 within 1 mV of vref2. phase_margin row: 59.4 deg at ff_hot, 150 pF.
+     - idle bench: second-stage tail 0.482 V at tt, 0.406 V at ss_cold; n1 within 1 mV of vref2. phase_margin row: 60.5 deg at ff_hot, 150 pF.
    * - DR2
      - high
      - An 80 um² lvt pair alone gives 1.72 mV of offset sigma, and one 30-seed run in five would fail 2 mV.
@@ -32,12 +32,12 @@ Unless a row says otherwise, figures come from the whole run of ``signoff run si
      - high
      - At in = 0.75 V and ss_cold the first-stage tail is left 0.13 V to 0.18 V. At in = 0.15 V and ff_hot the folding nodes must stay below 0.33 V while low-noise sinks need more.
      - Pair well on vdd, tail at Vdsat 0.11 V, cascode bias set so the folding nodes sit one sink Vdsat plus 0.07 V up. Loop and noise benches run at 0.15 V, 0.45 V and 0.75 V.
-     - idle bench at three levels: first-stage tail 0.545 V at tt (0.222 V at ss_cold, in = 0.75 V), pair 0.381 V at tt (0.193 V at ff_hot, in = 0.15 V), folding node 0.375 V at tt.
+     - idle bench at three levels: first-stage tail 0.545 V at tt (0.222 V at ss_cold, in = 0.75 V), pair 0.381 V at tt (0.193 V at ff_hot, in = 0.15 V), folding node 0.374 V at tt.
    * - DR4
      - medium
      - The gain margin rests on the Rs·CL zero. With CL straight on out the plan expected only 4 dB to 8 dB.
      - Rs of 80 Ohm is in every loop bench through pad_network. The core-alone row waits for the drawn core.
-     - gain_margin row: 27.2 dB at tt, 23.1 dB at ff_hot, 150 pF. With Rs cut, dev run ``make cm2-sweep CORNER=tt``: 15.6 dB at 150 pF, so the margin does not hang on Rs alone in this circuit.
+     - gain_margin row: 27.9 dB at tt, 24.9 dB at ff_hot, 150 pF. With Rs cut, dev run ``make cm2-sweep CORNER=tt``: 16.2 dB at 150 pF, so the margin does not hang on Rs alone in this circuit.
    * - DR5
      - high
      - The paper's equation 33 puts the phase margin 5 to 9 degrees high, so a model built on it misses the model row.
@@ -47,22 +47,22 @@ Unless a row says otherwise, figures come from the whole run of ``signoff run si
      - medium
      - gm1 = 150 uS does not come from an 80/1 pair at 7.5 uA, and gm2 = 250 uS at 10 uA is beyond weak inversion at 85 C.
      - Pair of 360/1 a side at 18 uA of tail (gm1 near 180 uS at tt), second-stage tail of 31 uA.
-     - gbw row: 2.14 MHz at tt, 1.76 MHz at ss_hot, 150 pF.
+     - gbw row: 2.15 MHz at tt, 1.76 MHz at ss_hot, 150 pF.
    * - DR7
      - medium
      - A 100 Ohm Rs of res_generic_po reaches 122 Ohm at res high and 85 C, and the 8.4 uA load drops 1.02 mV.
      - Rs of 80 Ohm nominal (w = 4 um, l = 6.73 um).
-     - offset bench without mismatch, dev run ``signoff sim ... offset --corner tt --samples 0``: 0.351 mV at in = 0.45 V, the Rs drop of the 4.5 uA load. The error budget at every corner waits for the model.
+     - offset bench without mismatch, dev run ``signoff sim ... offset --corner tt --samples 0``: 0.391 mV at in = 0.45 V, of which the Rs drop of the 4.5 uA load is 0.36 mV. The error budget at every corner waits for the model.
    * - R1
      - high
      - With gmt as the mirror's output cascode and kt = 2, Cm2 was to carry no current and give the inner loop no damping.
      - The mirror now drains straight into n2. gmt is a common-gate NMOS from nt into n2 with its own 10 uA sink under nt, and a matching 10 uA PMOS source into n2.
-     - Dev runs at tt, 150 pF. Before the change, raising Cm2 from 2 fF to 1.2 pF lowered the gain margin from 27.3 dB to 23.5 dB. After it, ``make cm2-sweep`` gives 26.9, 27.8 and 30.4 dB for 2 fF, 1.2 pF and 2.45 pF. See the design notes, section 3.
+     - Dev runs at tt, 150 pF. Before the change, raising Cm2 from 2 fF to 1.2 pF lowered the gain margin from 27.3 dB to 23.5 dB. After it, ``make cm2-sweep`` gives 27.6, 29.2 and 31.7 dB for 2 fF, 1.2 pF and 2.45 pF. See the design notes, section 3.
    * - R2
      - medium
      - An inner loop pushed unstable at 20 pF can lift the phase through +180 deg, so a search for -180 deg finds no crossing and both margin rows pass, while no transient ran at 20 pF.
      - The step and startup benches hold a 20 pF and a 150 pF copy and report the slower, and an edge still moving at the end of its window is reported as unsettled. The gain-margin search counts crossings of every odd multiple of 180 deg, rising or falling.
-     - settle row: 20 pF edges 0.527 us and 0.445 us at tt. tests/test_loopgain.py holds a rising-crossing case with a known margin.
+     - settle row: 20 pF edges 0.525 us and 0.446 us at tt. tests/test_loopgain.py holds a rising-crossing case with a known margin.
    * - R3
      - medium
      - The plan draws the sinks and both mirrors as interdigitated pairs, whose centroids sit one pitch apart, so a gradient becomes offset that no simulation shows.

@@ -28,22 +28,22 @@ scopebuffer is a low-noise unity-gain output buffer and pad driver for a SKY130 
 
 ## 1. Results
 
-The figures below come from one whole run of `signoff run signoff/scopebuffer.toml` on the schematic netlists of bias_tree, core and pad_network, with junction areas and estimated wire loads, at the five corners of the specification. The run was made on 2026-12-24 on the design of the commit "First stage: 18 uA tail and sinks for input noise margin at 85 C". Each figure is the worst over the corners, input levels and loads that the row covers. The core is not drawn yet, so no figure is from an extracted layout.
+The figures below come from one whole run of `signoff run signoff/scopebuffer.toml` on the schematic netlists of bias_tree, core and pad_network, with junction areas and estimated wire loads, at the five corners of the specification. The run was made on 2026-12-24 on the design of the commit "Output stage: gmf and its replica four times wider to cut the rising-edge overshoot". Each figure is the worst over the corners, input levels and loads that the row covers. The core is not drawn yet, so no figure is from an extracted layout.
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
-| settle_tt, 0.2 V to 0.7 V step to 0.1% | at most 4 us | 0.918 us | tt, 150 pF | schematic |
-| settle, every corner, 20 pF and 150 pF | at most 4 us | 1.078 us | ss_hot, 150 pF | schematic |
-| phase_margin | at least 50 deg | 59.4 deg | ff_hot, 150 pF | schematic |
-| gain_margin | at least 10 dB | 23.1 dB | ff_hot, 150 pF | schematic |
-| startup, 10 us supply ramp | at most 20 us | 1.25 us | ss_hot | schematic |
-| noise_100k at 85 C | at most 30 nV/rtHz | 26.8 nV/rtHz | ss, 1.62 V, in = 0.75 V | schematic |
-| dc_gain | at least 90 dB | 103.6 dB | ss_hot, in = 0.15 V | schematic |
+| settle_tt, 0.2 V to 0.7 V step to 0.1% | at most 4 us | 0.821 us | tt, 150 pF | schematic |
+| settle, every corner, 20 pF and 150 pF | at most 4 us | 0.967 us | ss_hot, 150 pF | schematic |
+| phase_margin | at least 50 deg | 60.5 deg | ff_hot, 150 pF | schematic |
+| gain_margin | at least 10 dB | 24.9 dB | ff_hot, 150 pF | schematic |
+| startup, 10 us supply ramp | at most 20 us | 1.22 us | ff_hot | schematic |
+| noise_100k at 85 C | at most 30 nV/rtHz | 26.7 nV/rtHz | ss, 1.62 V, 85 C | schematic |
+| dc_gain | at least 90 dB | 106.0 dB | ss_hot | schematic |
 | offset_sigma, 30 seeds | at most 2 mV | 1.05 mV | tt | schematic |
 | gbw into 150 pF | at least 1.5 MHz | 1.76 MHz | ss_hot | schematic |
-| iq | at most 220 uA | 158 uA | tt | schematic |
+| iq | at most 220 uA | 163 uA | tt | schematic |
 | model_pm | at most 5 deg | not measured | | the model is not built |
-| noise_1k (stretch) | at most 150 nV/rtHz | 97.6 nV/rtHz | ss_cold | schematic |
+| noise_1k (stretch) | at most 150 nV/rtHz | 97.7 nV/rtHz | ss_cold | schematic |
 | gbw_3m (stretch) | at least 3 MHz | 1.76 MHz, missed | ss_hot | schematic |
 
 The verdict of that run is SIGNOFF OPEN: every failure stands in `signoff/pending`, which also lists the parts not built yet (the TCFC model, the drawn core and its configuration, the planted faults).
@@ -52,11 +52,17 @@ The next table gives the worst figure of each loop and step row at each corner f
 
 | corner | settle (us) | PM (deg) | GM (dB) | GBW (MHz) | DC gain (dB) | noise at 100 kHz, 85 C (nV/rtHz) |
 |---|---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 0.918 | 63.2 | 27.2 | 2.14 | 112.2 | 25.4 |
-| ss_cold, 1.62 V, -40 C | 0.906 | 66.9 | 28.5 | 1.85 | 105.3 | 26.8 |
-| ss_hot, 1.62 V, 85 C | 1.078 | 64.3 | 27.0 | 1.76 | 103.6 | 26.8 |
-| ff_cold, 1.98 V, -40 C | 0.763 | 61.4 | 26.9 | 2.77 | 117.1 | 24.3 |
-| ff_hot, 1.98 V, 85 C | 0.860 | 59.4 | 23.1 | 2.42 | 108.1 | 24.3 |
+| tt, 1.80 V, 27 C | 0.821 | 64.1 | 27.9 | 2.15 | 112.6 | 25.4 |
+| ss_cold, 1.62 V, -40 C | 0.810 | 67.8 | 29.2 | 1.86 | 110.3 | 26.7 |
+| ss_hot, 1.62 V, 85 C | 0.967 | 65.2 | 27.8 | 1.76 | 106.0 | 26.7 |
+| ff_cold, 1.98 V, -40 C | 0.676 | 62.4 | 27.7 | 2.78 | 117.2 | 24.3 |
+| ff_hot, 1.98 V, 85 C | 0.771 | 60.5 | 24.9 | 2.43 | 106.3 | 24.3 |
+
+The step and loop gain at tt are plotted below (from `python3 scripts/plots.py`, which runs both benches at tt through `signoff sim`).
+
+![step response at tt](doc/plots/step_tt.png)
+
+![loop gain at tt](doc/plots/loop_tt.png)
 
 ## 2. Ports
 
@@ -79,7 +85,7 @@ Each block is one hand-written SPICE subcircuit under `spice/`. The core (`core.
 | bias_tree | bias_tree.spice | NMOS reference at ibias and one current per bias point, built from identical 2 um units | 10 uA reference, 32.5 uA of branches |
 | first_stage | first_stage.spice | pfet_01v8_lvt pair, four 90/1 units a side, well on vdd; NMOS folding sinks; wide-swing PMOS cascode mirror to n1 | 39 uA |
 | second_stage | second_stage.spice | lvt PMOS pair with n1 against vref2; NMOS mirror into n2; gmt as a common-gate NMOS from nt into n2 with a constant sink, Cm2 on nt | 41 uA |
-| output_stage | output_stage.spice | NMOS gm3 driven from n2 and pfet_01v8 gmf driven from n1, push-pull | 35 uA (gm3 39 uA with the load) |
+| output_stage | output_stage.spice | NMOS gm3 driven from n2 and pfet_01v8 gmf driven from n1, push-pull | 40 uA (gm3 45 uA with the load) |
 | pad_network | pad_network.spice | Rs of 80 Ohm res_generic_po from out to pad, gate-off clamps at pad and out | leakage |
 
 ## 4. Use
