@@ -7,7 +7,7 @@ CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 
-.PHONY: all deps sim pytest signoff pending test clean cm2-sweep
+.PHONY: all deps sim pytest signoff pending test clean cm2-sweep plots
 
 all: test
 
@@ -43,3 +43,7 @@ clean:
 # loop margins against Cm2, with and without Rs (recorded in doc/design_notes.rst)
 cm2-sweep:
 	$(PYTHON) scripts/cm2_sweep.py $(CORNER)
+
+# datasheet plots at tt (needs matplotlib)
+plots:
+	$(PYTHON) scripts/plots.py

@@ -102,4 +102,4 @@ With gmf of 40/0.5 the rising 0.2 V to 0.7 V edge into 150 pF overshot by 93 mV 
 
 The rising edge into 150 pF still overshoots by 43 mV to 88 mV (2.7). Settling to 0.1% takes 0.82 us at tt against 4 us.
 
-During the supply ramp of the startup bench the pin sits about 14 mV above its final value and recovers about 0.16 us after the ramp ends. The bench holds the 100 kOhm load at a fixed vdd/2 throughout the ramp.
+During the supply ramp of the startup bench the pin sits about 12 mV above its final value and recovers about 0.2 us after the ramp ends (dev run of the startup bench at tt). The bench holds the 100 kOhm load at a fixed vdd/2 throughout the ramp.

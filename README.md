@@ -58,7 +58,7 @@ The next table gives the worst figure of each loop and step row at each corner f
 | ff_cold, 1.98 V, -40 C | 0.676 | 62.4 | 27.7 | 2.78 | 117.2 | 24.3 |
 | ff_hot, 1.98 V, 85 C | 0.771 | 60.5 | 24.9 | 2.43 | 106.3 | 24.3 |
 
-The step and loop gain at tt are plotted below (from `python3 scripts/plots.py`, which runs both benches at tt through `signoff sim`).
+The step and loop gain at tt are plotted below. `make plots` (which needs matplotlib) makes them by running both benches at tt through `signoff sim`.
 
 ![step response at tt](doc/plots/step_tt.png)
 
