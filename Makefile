@@ -4,6 +4,7 @@
 
 BENCH   ?= step
 CORNER  ?= tt
+JOBS    ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 
@@ -17,7 +18,7 @@ deps:
 
 # one bench at one corner
 sim:
-	signoff sim signoff/scopebuffer.toml $(BENCH) --corner $(CORNER)
+	signoff sim signoff/scopebuffer.toml $(BENCH) --corner $(CORNER) -j $(JOBS)
 
 # measurement code
 pytest:

@@ -112,8 +112,8 @@ class Edge:
     high: float
 
 
-def find_edges(time, signal, lead=0.01):
-    """Edges of a step source, each starting where it leaves its level by lead of the step."""
+def find_edges(time, signal, departure=0.01):
+    """Edges of a step source, each starting where it leaves its level by departure times the step."""
     low, high = float(signal.min()), float(signal.max())
     step = high - low
     if step <= 1e-6:
@@ -126,7 +126,7 @@ def find_edges(time, signal, lead=0.01):
     for index in changes:
         direction = 1 if above[index + 1] else -1
         level = low if direction > 0 else high
-        threshold = level + direction * lead * step
+        threshold = level + direction * departure * step
         quiet = np.nonzero((signal[: index + 1] - threshold) * direction < 0)[0]
         if quiet.size == 0:
             raise WaveformError("source edge has no level before it")
