@@ -48,7 +48,7 @@ The figures below come from one whole run of `signoff run signoff/scopebuffer.to
 
 The verdict of that run is SIGNOFF OPEN: every failure stands in `signoff/pending`, which also lists the parts not built yet (the TCFC model, the drawn core and its configuration, the planted faults).
 
-The next table gives the worst figure of each loop and step row at each corner from the same run.
+The next table gives the worst figure of each loop and step row at each corner from the same run. The noise row runs each corner's process and supply at 85 C.
 
 | corner | settle (us) | PM (deg) | GM (dB) | GBW (MHz) | DC gain (dB) | noise at 100 kHz, 85 C (nV/rtHz) |
 |---|---|---|---|---|---|---|
