@@ -81,20 +81,12 @@ def measure(path, nets):
 
 
 def main():
-    try:
+    def run():
         nets = bias_nets(NETLIST)
-        path = os.path.join(waveform.run_folder(), "startup.dat")
-        notes, times, bias, worst = measure(path, nets)
-    except waveform.WaveformError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+        notes, times, bias, worst = measure(os.path.join(waveform.run_folder(), "startup.dat"), nets)
+        return notes, {**times, **bias}, worst
 
-    for line in notes:
-        print(line)
-    for name, value in {**times, **bias}.items():
-        print(f"{name} = {value:.4g}")
-    print(f"time_us = {worst:.4g}")
-    return 0
+    return waveform.report(run, "time_us")
 
 
 if __name__ == "__main__":

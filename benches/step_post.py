@@ -43,19 +43,11 @@ def measure(path):
 
 
 def main():
-    try:
-        path = os.path.join(waveform.run_folder(), "step.dat")
-        notes, figures, slews, worst = measure(path)
-    except waveform.WaveformError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+    def run():
+        notes, figures, slews, worst = measure(os.path.join(waveform.run_folder(), "step.dat"))
+        return notes, {**figures, **slews}, worst
 
-    for line in notes:
-        print(line)
-    for name, value in {**figures, **slews}.items():
-        print(f"{name} = {value:.4g}")
-    print(f"settle_us = {worst:.4g}")
-    return 0
+    return waveform.report(run, "settle_us")
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@
 
 import math
 import os
+import sys
 from dataclasses import dataclass
 
 import numpy as np
@@ -16,6 +17,25 @@ class WaveformError(Exception):
 # ------------------------------------------------------------------------------
 # Data files
 # ------------------------------------------------------------------------------
+
+def report(measure, total_name):
+    """Run a post script's measure() and print its notes, figures and total.
+
+    measure returns (notes, figures, total). On a WaveformError nothing but the
+    error is printed and the exit status is 1.
+    """
+    try:
+        notes, figures, total = measure()
+    except WaveformError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for line in notes:
+        print(line)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    print(f"{total_name} = {total:.4g}")
+    return 0
+
 
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")

@@ -17,26 +17,26 @@ SIDES_UM = [1, 24.5, 35]
 CAP_FF_PER_UM2 = 2.0
 
 
+def resize(path, pattern, replacement):
+    with open(path) as handle:
+        text, count = re.subn(pattern, replacement, handle.read(), flags=re.M)
+    if count != 1:
+        sys.exit(f"cm2_sweep: no single line matches {pattern} in {os.path.basename(path)}")
+    with open(path, "w") as handle:
+        handle.write(text)
+
+
 def variant(name, side, keep_rs):
     folder = os.path.join(WORK, name)
     shutil.rmtree(folder, ignore_errors=True)
     for part in ("spice", "benches", "signoff"):
         shutil.copytree(os.path.join(ROOT, part), os.path.join(folder, part))
 
-    core = os.path.join(folder, "spice", "core.spice")
-    text, count = re.subn(r"^(XCM2\s+nt out sky130_fd_pr__cap_mim_m3_1) w=\S+ l=\S+",
-                          rf"\1 w={side} l={side}", open(core).read(), flags=re.M)
-    if count != 1:
-        sys.exit("cm2_sweep: XCM2 not found in core.spice")
-    open(core, "w").write(text)
-
+    resize(os.path.join(folder, "spice", "core.spice"),
+           r"^(XCM2\s+nt out sky130_fd_pr__cap_mim_m3_1) w=\S+ l=\S+", rf"\1 w={side} l={side}")
     if not keep_rs:
-        pad = os.path.join(folder, "spice", "pad_network.spice")
-        text, count = re.subn(r"^(XRS\s+out pad sky130_fd_pr__res_generic_po) w=\S+ l=\S+",
-                              r"\1 w=40 l=0.2", open(pad).read(), flags=re.M)
-        if count != 1:
-            sys.exit("cm2_sweep: XRS not found in pad_network.spice")
-        open(pad, "w").write(text)
+        resize(os.path.join(folder, "spice", "pad_network.spice"),
+               r"^(XRS\s+out pad sky130_fd_pr__res_generic_po) w=\S+ l=\S+", r"\1 w=40 l=0.2")
     return folder
 
 
