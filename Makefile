@@ -8,7 +8,7 @@ JOBS    ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 
-.PHONY: all deps sim pytest signoff pending test clean cm2-sweep plots
+.PHONY: all deps gds sim pytest signoff pending test clean cm2-sweep plots
 
 all: test
 
@@ -16,8 +16,13 @@ all: test
 deps:
 	bash .ci/install
 
+# drawn core, with its centroid check
+gds:
+	@mkdir -p build/gds
+	$(PYTHON) layout/core.py build/gds/core.gds
+
 # one bench at one corner
-sim:
+sim: gds
 	signoff sim signoff/scopebuffer.toml $(BENCH) --corner $(CORNER) -j $(JOBS)
 
 # measurement code
@@ -25,7 +30,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole
-signoff:
+signoff: gds
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config; \

@@ -20,21 +20,24 @@ RL     pad  mid  100k
 .control
 set num_threads=1
 
+* The core is simulated from its extraction, which is flat: an inner net of a
+* stage is named x1_NET rather than x1.NET.
+
 save vdd#branch @ibias[current]
 + v(vdd) v(xdut.xopen.ib_ref2)
 + v(xdut.xopen.xcore.n1) v(xdut.xopen.xcore.n2) v(xdut.xopen.xcore.nt)
-+ v(xdut.xopen.xcore.x1.stail) v(xdut.xopen.xcore.x1.f1) v(xdut.xopen.xcore.x1.f2)
-+ v(xdut.xopen.xcore.x2.s2)
++ v(xdut.xopen.xcore.x1_stail) v(xdut.xopen.xcore.x1_f1) v(xdut.xopen.xcore.x1_f2)
++ v(xdut.xopen.xcore.x2_s2)
 tran 10n 60u
 
 * supply current and margins
 let iq     = (@ibias[current] - i(vdd)) * 1e6
-let tail1  = v(vdd) - v(xdut.xopen.xcore.x1.stail)
-let pair1  = v(xdut.xopen.xcore.x1.stail) - v(xdut.xopen.xcore.x1.f1)
-let pair2  = v(xdut.xopen.xcore.x1.stail) - v(xdut.xopen.xcore.x1.f2)
-let fold1  = v(xdut.xopen.xcore.x1.f1)
-let fold2  = v(xdut.xopen.xcore.x1.f2)
-let tail2  = v(vdd) - v(xdut.xopen.xcore.x2.s2)
+let tail1  = v(vdd) - v(xdut.xopen.xcore.x1_stail)
+let pair1  = v(xdut.xopen.xcore.x1_stail) - v(xdut.xopen.xcore.x1_f1)
+let pair2  = v(xdut.xopen.xcore.x1_stail) - v(xdut.xopen.xcore.x1_f2)
+let fold1  = v(xdut.xopen.xcore.x1_f1)
+let fold2  = v(xdut.xopen.xcore.x1_f2)
+let tail2  = v(vdd) - v(xdut.xopen.xcore.x2_s2)
 let n1     = v(xdut.xopen.xcore.n1)
 let vref2  = v(xdut.xopen.ib_ref2)
 let n2     = v(xdut.xopen.xcore.n2)

@@ -28,10 +28,4 @@ XCM1I  n1 out sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * Cm2, 1.2 pF, top plate on nt
 XCM2   nt out sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 
-* estimated wire loads until the core is extracted
-CW1    n1  vss 20f
-CW2    n2  vss 15f
-CWT    nt  vss 10f
-CWO    out vss 40f
-
 .ends core
