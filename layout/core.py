@@ -43,7 +43,7 @@ LVTN         = 180
 NWELL        = 180
 STRIP        = 290    # met1 over a column of mcons
 TRACK        = 300    # met2 track width
-TRACK_PITCH  = 600
+TRACK_PITCH  = 800
 TRACK_GAP    = 500    # ring to the first track
 COLUMN_M3    = 400    # met3 channel column width
 CHANNEL      = 1000   # channel column pitch
@@ -153,9 +153,15 @@ def bars_by_gate(fingers):
     return bars
 
 
-def draw_row(canvas, row, y_top):
-    """Draw a row with its diffusion tops at y_top; returns the row with its terminals."""
-    x = 0
+def row_width(row):
+    drawn = sum(COLUMN * (len(segment.fingers) + 1) + segment.length * len(segment.fingers)
+                for segment in row.segments)
+    return drawn + SEGMENT_GAP * (len(row.segments) - 1)
+
+
+def draw_row(canvas, row, y_top, right_edge):
+    """Draw a row ending at right_edge with its diffusion tops at y_top."""
+    x = right_edge - row_width(row)
     diff_boxes, bar_bottom = [], y_top
     for segment in row.segments:
         width, length = segment.width, segment.length
@@ -296,7 +302,8 @@ def wire_row(canvas, row, channel):
 # ------------------------------------------------------------------------------
 class Channel:
     def __init__(self, order, left):
-        self.x = {net: left + CHANNEL / 2 + index * CHANNEL for index, net in enumerate(order)}
+        self.x = {net: left + CHANNEL / 2 + index * CHANNEL for index, net in enumerate(order) if net}
+        self.slots = len(order)
         self.reach = {}
 
     def column(self, net, y):
@@ -313,7 +320,7 @@ class Channel:
 
     @property
     def right(self):
-        return max(self.x.values()) + CHANNEL / 2
+        return min(self.x.values()) - CHANNEL / 2 + self.slots * CHANNEL
 
 
 # ------------------------------------------------------------------------------
@@ -337,10 +344,17 @@ def draw_mims(canvas, channel, left, bottom, units, columns):
         y = plate.bottom + margin + row * pitch + (pitch - gap) / 2
         half = size / 2
         canvas.box("capm", x - half, y - half, x + half, y + half)
-        canvas.box("met4", x - half + 400, y - half + 400, x + half - 400, y + half - 400)
-        for vx in cut_positions(x - half + 1000, x + half - 1000, VIA23, 2000):
-            for vy in cut_positions(y - half + 1000, y + half - 1000, VIA23, 2000):
+
+        # top plate contacts on met4 fingers, not a full sheet
+        # Magic counts met4 over the capm as met4 to met3 capacitance on top
+        # of the MIM itself, about 0.1 fF/um2, so the fingers cover a sixth.
+        fingers = cut_positions(x - half + 1000, x + half - 1000, VIA23, 2000)
+        rungs = cut_positions(y - half + 1000, y + half - 1000, VIA23, 2000)
+        for vx in fingers:
+            canvas.box("met4", vx - 200, rungs[0] - 200, vx + 200, rungs[-1] + 200)
+            for vy in rungs:
                 canvas.square("via3", vx, vy, VIA23)
+        canvas.box("met4", fingers[0] - 200, y - 1000, fingers[-1] + 200, y + 1000)
         strap_y = y + (pitch / 2 if net == "n1" else -pitch / 2)
         canvas.box("met4", x - 1000, y, x + 1000, strap_y)
         straps.setdefault((net, strap_y), []).append(x)
@@ -492,7 +506,9 @@ def core_rows():
     ]
 
 
-CHANNEL_ORDER = ["n2", "d21", "s2", "ib_gmt", "ib_nt", "ib_ref2", "ib_tail2", "stail", "ib_tail1",
+# n2 sits alone at the channel's near edge, a blank slot from its neighbour,
+# because the gain margin rests on the small capacitance there
+CHANNEL_ORDER = ["n2", None, "d21", "s2", "ib_gmt", "ib_nt", "ib_ref2", "ib_tail2", "stail", "ib_tail1",
                  "in", "fb", "f1", "f2", "ib_sink", "ib_ncas", "nd1", "pm1", "pm2", "ib_pcas",
                  "vss", "vdd", "nt", "n1"]
 PORTS = ["in", "fb", "out", "vdd", "vss", "ib_tail1", "ib_tail2", "ib_ref2", "ib_pcas", "ib_sink",
@@ -511,10 +527,11 @@ def build(name="core"):
     canvas = Canvas(name)
     rows, cursor, gates = core_rows(), 0, {}
 
-    # rows, top down
+    # rows, top down, flush right against the channel to keep the tracks short
+    right_edge = max(row_width(row) for row in rows)
     for row in rows:
         above = len(up_nets(row)) * TRACK_PITCH + TRACK_GAP + RING + RING_GAP + POLY_CAP
-        draw_row(canvas, row, cursor - above)
+        draw_row(canvas, row, cursor - above, right_edge)
         place_tracks(row)
         cursor = row.bottom - ROW_GAP
         for device, boxes in row.gates.items():
