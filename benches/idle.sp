@@ -27,7 +27,7 @@ save vdd#branch @ibias[current]
 + v(vdd) v(xdut.xopen.ib_ref2)
 + v(xdut.xopen.xcore.n1) v(xdut.xopen.xcore.n2) v(xdut.xopen.xcore.nt)
 + v(xdut.xopen.xcore.x1_stail) v(xdut.xopen.xcore.x1_f1) v(xdut.xopen.xcore.x1_f2)
-+ v(xdut.xopen.xcore.x2_s2)
++ v(xdut.xopen.xcore.x1_pm2) v(xdut.xopen.xcore.x1_nd1) v(xdut.xopen.xcore.x2_s2)
 tran 10n 60u
 
 * supply current and margins
@@ -37,6 +37,8 @@ let pair1  = v(xdut.xopen.xcore.x1_stail) - v(xdut.xopen.xcore.x1_f1)
 let pair2  = v(xdut.xopen.xcore.x1_stail) - v(xdut.xopen.xcore.x1_f2)
 let fold1  = v(xdut.xopen.xcore.x1_f1)
 let fold2  = v(xdut.xopen.xcore.x1_f2)
+let pcas2  = v(xdut.xopen.xcore.x1_pm2) - v(xdut.xopen.xcore.n1)
+let nd1    = v(xdut.xopen.xcore.x1_nd1)
 let tail2  = v(vdd) - v(xdut.xopen.xcore.x2_s2)
 let n1     = v(xdut.xopen.xcore.n1)
 let vref2  = v(xdut.xopen.ib_ref2)
@@ -55,6 +57,8 @@ foreach level 0.15 0.45 0.75
   meas tran pair2_vsd_v  avg pair2  from=$&start to=$&stop
   meas tran fold1_v      avg fold1  from=$&start to=$&stop
   meas tran fold2_v      avg fold2  from=$&start to=$&stop
+  meas tran pcas2_vsd_v  avg pcas2  from=$&start to=$&stop
+  meas tran nd1_v        avg nd1    from=$&start to=$&stop
   meas tran tail2_vsd_v  avg tail2  from=$&start to=$&stop
   meas tran n1_v         avg n1     from=$&start to=$&stop
   meas tran vref2_v      avg vref2  from=$&start to=$&stop

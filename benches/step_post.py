@@ -1,5 +1,5 @@
 # ==============================================================================
-# step_post.py   Settling and slew of the step bench
+# step_post.py   Settling, slew and overshoot of the step bench
 # ==============================================================================
 
 import os
@@ -21,6 +21,8 @@ def measure(path):
     figures = {}
     notes = []
     slews = {}
+    overshoots = {}
+    swings = {}
 
     for load in LOADS:
         source = waveform.column(columns, f"v(in{load[:-1]})")
@@ -37,15 +39,23 @@ def measure(path):
             figures[f"settle_{name}_{load}_us"] = edge.settling.time * 1e6
             if load == "150p":
                 slews[f"slew_{name}_v_per_us"] = edge.slew * 1e-6
+            overshoots[f"overshoot_{name}_{load}_mv"] = edge.overshoot * 1e3
+            swings[f"overshoot_{name}_{load}_mv"] = abs(edge.settling.final - edge.initial)
+
+    # worst overshoot, also as a percentage of its own edge's swing
+    peak_name, peak = waveform.slowest(overshoots)
+    overshoots["overshoot_mv"] = peak
+    overshoots["overshoot_pct"] = peak * 1e-3 / swings[peak_name] * 100
 
     _, worst = waveform.slowest(figures)
-    return notes, figures, slews, worst
+    return notes, figures, slews, overshoots, worst
 
 
 def main():
     def run():
-        notes, figures, slews, worst = measure(os.path.join(waveform.run_folder(), "step.dat"))
-        return notes, {**figures, **slews}, worst
+        notes, figures, slews, overshoots, worst = measure(
+            os.path.join(waveform.run_folder(), "step.dat"))
+        return notes, {**figures, **slews, **overshoots}, worst
 
     return waveform.report(run, "settle_us")
 

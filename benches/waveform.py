@@ -1,5 +1,5 @@
 # ==============================================================================
-# waveform.py   Settling, slew and start-up measurements on transients
+# waveform.py   Settling, slew, overshoot and start-up measurements on transients
 # ==============================================================================
 
 import math
@@ -18,23 +18,31 @@ class WaveformError(Exception):
 # Data files
 # ------------------------------------------------------------------------------
 
-def report(measure, total_name):
-    """Run a post script's measure() and print its notes, figures and total.
+def report_lines(measure, errors=(WaveformError,)):
+    """Run a post script's measure() and print the lines it returns.
 
-    measure returns (notes, figures, total). On a WaveformError nothing but the
-    error is printed and the exit status is 1.
+    On one of errors nothing but the error is printed, on stderr, and the exit
+    status is 1.
     """
     try:
-        notes, figures, total = measure()
-    except WaveformError as error:
+        lines = measure()
+    except errors as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for line in notes:
+    for line in lines:
         print(line)
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    print(f"{total_name} = {total:.4g}")
     return 0
+
+
+def report(measure, total_name):
+    """The same for a measure() that returns (notes, figures, total)."""
+    def lines():
+        notes, figures, total = measure()
+        return [*notes,
+                *(f"{name} = {value:.4g}" for name, value in figures.items()),
+                f"{total_name} = {total:.4g}"]
+
+    return report_lines(lines)
 
 
 def run_folder():
@@ -107,6 +115,26 @@ def peak_to_peak(time, signal, start, end):
     inside = (time > start) & (time < end)
     values = np.concatenate((signal[inside], np.interp([start, end], time, signal)))
     return float(values.max() - values.min())
+
+
+def overshoot(time, signal, start, end, final, direction):
+    """Largest excursion past final in the direction of the edge, in V.
+
+    A signal that stays short of final gives zero, however far it dips the
+    other way first, because that shortfall counts against the settling time.
+    """
+    if direction not in (1, -1):
+        raise WaveformError(f"edge direction must be +1 or -1, not {direction}")
+    if not math.isfinite(final):
+        raise WaveformError("final value is not finite")
+    _span(time, start, end)
+    inside = (time > start) & (time < end)
+    values = np.concatenate((signal[inside], np.interp([start, end], time, signal)))
+    if not np.all(np.isfinite(values)):
+        raise WaveformError(f"signal holds NaN or infinite values between {start:.4g} s and {end:.4g} s")
+    if (values[-2] - final) * direction >= 0:
+        raise WaveformError(f"signal starts past its final value {final:.6g} V at {start:.4g} s")
+    return max(float(np.max((values - final) * direction)), 0.0)
 
 
 def crossing_time(time, signal, level, start, direction):
@@ -227,6 +255,7 @@ class StepEdge:
     initial: float
     settling: Settling
     slew: float
+    overshoot: float
 
 
 def slew_rate(time, signal, start, initial, final, low=0.2, high=0.8):
@@ -239,7 +268,7 @@ def slew_rate(time, signal, start, initial, final, low=0.2, high=0.8):
 
 
 def step_edges(time, source, pin, band_fraction, final_span, still_span):
-    """Settling and slew of the pin at every edge of the source."""
+    """Settling, slew and overshoot of the pin at every edge of the source."""
     edges = find_edges(time, source)
     results = []
     for number, edge in enumerate(edges):
@@ -250,5 +279,6 @@ def step_edges(time, source, pin, band_fraction, final_span, still_span):
         if (settling.final - initial) * edge.direction <= 0:
             raise WaveformError(f"pin moves against the source edge at {edge.start:.4g} s")
         slew = slew_rate(time, pin, edge.start, initial, settling.final)
-        results.append(StepEdge(edge.direction, initial, settling, slew))
+        peak = overshoot(time, pin, edge.start, end, settling.final, edge.direction)
+        results.append(StepEdge(edge.direction, initial, settling, slew, peak))
     return results

@@ -196,5 +196,22 @@ def test_loop_post_with_a_dump_missing_fails(tmp_path):
     result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "loop_post.py")],
                             env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
                             capture_output=True, text=True)
-    assert result.returncode != 0
-    assert "pm_deg" not in result.stdout
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "error: expected three probe dumps" in result.stderr
+
+
+def test_loop_post_with_a_garbled_dump_fails(tmp_path):
+    # The garbled dump is read last, so the good levels before it must not print.
+    dump = run_known_loop(tmp_path)
+    for level in ("0.15", "0.45"):
+        shutil.copy(dump, tmp_path / f"loop_{level}.dat")
+    shutil.copy(os.path.join(CASES, "loop_garbled.dat"), tmp_path / "loop_0.75.dat")
+    os.remove(dump)
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "loop_post.py")],
+                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr.startswith("error: ")
+    assert "loop_0.75.dat" in result.stderr
