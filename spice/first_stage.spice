@@ -25,7 +25,9 @@ XMB4   f1 inn stail vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=
 * folding sinks and their diode
 * 5 uA diode
 XMND   ib_sink ib_sink vss vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 18 uA, as much as the tail so that a slewing pair cannot starve the cascode;
+* 18 uA, equal to the tail, so a fully steered pair leaves one NMOS cascode with
+* no current while slewing; the step settles through that recovery. Larger sinks
+* would cost noise margin at 85 C and headroom in the PMOS cascode above n1.
 * gm/Id near 6 keeps their noise under the pair's, 144 um2 for offset
 XMN1   f1 ib_sink vss vss sky130_fd_pr__nfet_01v8 w=14.4 l=10 ad=4.18 as=4.18 pd=29.38 ps=29.38
 XMN2   f2 ib_sink vss vss sky130_fd_pr__nfet_01v8 w=14.4 l=10 ad=4.18 as=4.18 pd=29.38 ps=29.38
