@@ -301,9 +301,11 @@ def startup_file(folder, taus, nets, skip=()):
     time = uneven_time(60e-6, points=60000)
     columns = {"time": time, "v(vdd)": 1.8 * np.clip(time / 10e-6, 0, 1)}
     for load, tau in zip(("20", "150"), taus):
+        columns[f"v(in{load})"] = np.full_like(time, 0.45)
         columns[f"v(pad{load})"] = 0.45 * (1 - np.exp(-np.maximum(time - 10e-6, 0) / tau))
     for net in sorted(set(nets) - set(skip)):
         columns[f"v(xdut150.xopen.{net})"] = 0.7 * (1 - np.exp(-time / 1e-6))
+        columns[f"v(xfixed.xopen.{net})"] = np.full_like(time, 0.7)
     write_columns(folder / "startup.dat", columns)
 
 
