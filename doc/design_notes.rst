@@ -7,7 +7,7 @@ scopebuffer design notes
 
 scopebuffer is a three-stage follower. A PMOS-input folded cascode drives n1, which carries Cm1 to out and drives both the second stage and the feed-forward PMOS gmf. The second stage compares n1 with vref2, a replica of gmf's gate voltage at its quiescent current, and drives n2, the gate of the NMOS gm3. Cm2 runs from out to nt, and gmt, a common-gate NMOS, passes the Cm2 current into n2. Rs of 80 Ohm sits between the sense point out and the pin.
 
-These notes record each failure met while sizing the first cut, with its cause and fix, in the order it was met. Figures name the run that made them. All runs are on the schematic.
+These notes record each failure met while sizing the first cut, with its cause and fix, in the order it was met. Figures name the run that made them. The runs of sections 2 and 3 are on the schematic, those of section 5 on the extracted core.
 
 2. Failures and fixes
 =====================
@@ -102,4 +102,31 @@ With gmf of 40/0.5 the rising 0.2 V to 0.7 V edge into 150 pF overshot by 93 mV 
 
 The rising edge into 150 pF still overshoots by 43 mV to 88 mV (2.7). Settling to 0.1% takes 0.82 us at tt against 4 us.
 
-During the supply ramp of the startup bench the pin sits about 12 mV above its final value and recovers about 0.2 us after the ramp ends (dev run of the startup bench at tt). The bench holds the 100 kOhm load at a fixed vdd/2 throughout the ramp.
+During the supply ramp of the startup bench the pin rises to about 0.489 V into 150 pF and 0.471 V into 20 pF, some 39 mV above its final 0.45 V, and settles within 1.23 us of vdd reaching 90% at every corner (dev run of the startup bench at tt for the peak, the whole run for the time). The load is now split to vdd and ground, so it ramps with the supply as on a board; the earlier bench held it at a fixed vdd/2 and showed a 12 mV excursion.
+
+The offset row gives 0.776 mV on the extracted core and 1.05 mV on the schematic (dev run with ``--schematic``). The extraction holds each finger as its own device with its own mismatch draw, so the 30 fixed seeds give a different set of samples; a 30-sample sigma carries about 13% of error besides.
+
+5. Drawing the core
+===================
+
+The core is drawn by ``layout/core.py`` and every bench now simulates its extraction. Figures in this section come from ``signoff extract signoff/core.toml core`` (wiring capacitance summed per net), from ``signoff run signoff/core.toml --only drc`` and from the whole run named in the README, section 1.
+
+5.1 Diffusion segments too close
+--------------------------------
+
+The first GDS failed DRC with 19 KLayout and 814 Magic errors of diff/tap spacing: segments of one row sat 0.24 um apart. The row function reused the name of the segment's right edge for the right edge of each gate bar, so the next segment started from the last bar. The segment end now has its own name, and segments sit 0.6 um apart.
+
+5.2 npc spacing between gate bars
+---------------------------------
+
+Each gate bar first had its own npc patch, 0.16 um from the next bar's, against 0.27 um (npc.2, 21 errors). One npc strip now covers every bar of a segment.
+
+5.3 Wiring on n2
+----------------
+
+With the rows drawn from the left edge the extraction gave n2 73 fF of wiring, against the 15 fF estimated on the schematic: the n2 tracks ran up to 70 um beside the s2 and d21 tracks at 0.3 um spacing (16 fF and 15 fF of coupling) and its channel column ran beside d21's. Every row now ends flush against the channel, the track pitch is 0.8 um, and n2 has the channel's first column with a blank column beside it. n2 fell to 41 fF. With the extraction the gain margin at ff_hot into 150 pF is 20.0 dB against 24.9 dB on the schematic, from this capacitance and from nt's 61 fF (10 fF estimated); the core-alone row gives 60.3 deg of phase margin there.
+
+5.4 Capacitance over the MIM top plates
+---------------------------------------
+
+Magic counts met4 over the MIM as met4 to met3 capacitance on top of the MIM device, so a full met4 sheet over each unit put 540 fF from n1 to out, 4.8% on Cm1, and 64 fF from nt to out. The top plates are now contacted by met4 fingers over the via3 columns, which brought n1 to out down to 440 fF. The rest appears to be counted on the capm area itself, since it stayed when the met4 over each unit fell to about a sixth, and it is left in place: it raises Cm1 and Cm2 alike by about 4% and moves the gain-bandwidth at ss_hot from 1.76 MHz on the schematic to 1.68 MHz, against 1.5 MHz.

@@ -28,37 +28,40 @@ scopebuffer is a low-noise unity-gain output buffer and pad driver for a SKY130 
 
 ## 1. Results
 
-The figures below come from one whole run of `signoff run signoff/scopebuffer.toml` on the schematic netlists of bias_tree, core and pad_network, with junction areas and estimated wire loads, at the five corners of the specification. The run was made on 2026-12-24 on the design of the commit "Output stage: gmf and its replica four times wider to cut the rising-edge overshoot". Each figure is the worst over the corners, input levels and loads that the row covers. The core is not drawn yet, so no figure is from an extracted layout.
+The figures below come from one whole run of `make signoff` (both configurations in `signoff/`) on 2026-12-24, on the design of the commit "CI prints the wall time of the whole run". The core was drawn by `layout/core.py`, passed DRC in KLayout and Magic and LVS in netgen, and every bench simulated its Magic extraction (capacitance only). The bias tree and the pad network are still schematic, with junction areas. Each figure is the worst over the five corners of the specification, the input levels and the loads that the row covers.
 
-| row | limit | worst figure | where | source |
-|---|---|---|---|---|
-| settle_tt, 0.2 V to 0.7 V step to 0.1% | at most 4 us | 0.821 us | tt, 150 pF | schematic |
-| settle, every corner, 20 pF and 150 pF | at most 4 us | 0.967 us | ss_hot, 150 pF | schematic |
-| phase_margin | at least 50 deg | 60.5 deg | ff_hot, 150 pF | schematic |
-| gain_margin | at least 10 dB | 24.9 dB | ff_hot, 150 pF | schematic |
-| startup, 10 us supply ramp | at most 20 us | 1.22 us | ff_hot | schematic |
-| noise_100k at 85 C | at most 30 nV/rtHz | 26.7 nV/rtHz | ss, 1.62 V, 85 C | schematic |
-| dc_gain | at least 90 dB | 106.0 dB | ss_hot | schematic |
-| offset_sigma, 30 seeds | at most 2 mV | 1.05 mV | tt | schematic |
-| gbw into 150 pF | at least 1.5 MHz | 1.76 MHz | ss_hot | schematic |
-| iq | at most 220 uA | 163 uA | tt | schematic |
-| model_pm | at most 5 deg | not measured | | the model is not built |
-| noise_1k (stretch) | at most 150 nV/rtHz | 97.7 nV/rtHz | ss_cold | schematic |
-| gbw_3m (stretch) | at least 3 MHz | 1.76 MHz, missed | ss_hot | schematic |
+| row | limit | worst figure | margin | where | source |
+|---|---|---|---|---|---|
+| settle_tt, 0.2 V to 0.7 V step to 0.1% | at most 4 us | 0.848 us | 3.15 us | tt, 150 pF | extracted core |
+| settle, every corner, 20 pF and 150 pF | at most 4 us | 1.004 us | 3.00 us | ss_hot, 150 pF | extracted core |
+| phase_margin | at least 50 deg | 60.0 deg | 10.0 deg | ff_hot, 150 pF | extracted core |
+| gain_margin | at least 10 dB | 20.0 dB | 10.0 dB | ff_hot, 150 pF | extracted core |
+| startup, 10 us supply ramp | at most 20 us | 1.23 us | 18.8 us | ff_hot | extracted core |
+| noise_100k at 85 C | at most 30 nV/rtHz | 27.1 nV/rtHz | 2.9 nV/rtHz | ss, 1.62 V, 85 C | extracted core |
+| dc_gain | at least 90 dB | 104.8 dB | 14.8 dB | ss_hot and ff_hot | extracted core |
+| offset_sigma, 30 seeds | at most 2 mV | 0.776 mV | 1.22 mV | tt | extracted core |
+| gbw into 150 pF | at least 1.5 MHz | 1.68 MHz | 0.18 MHz | ss_hot | extracted core |
+| iq | at most 220 uA | 164 uA | 56 uA | tt | extracted core |
+| core_phase_margin, core alone | at least 50 deg | 60.3 deg | 10.3 deg | ff_hot, 150 pF | extracted core |
+| model_pm | at most 5 deg | not measured | | | the model is not built |
+| noise_1k (stretch) | at most 150 nV/rtHz | 99.5 nV/rtHz | 50.5 nV/rtHz | ss_cold | extracted core |
+| gbw_3m (stretch) | at least 3 MHz | 1.68 MHz, missed | | ss_hot | extracted core |
 
-The verdict of that run is SIGNOFF OPEN: every failure stands in `signoff/pending`, which also lists the parts not built yet (the TCFC model, the drawn core and its configuration, the planted faults).
+`signoff run signoff/core.toml` ends in SIGNOFF PASS, with its two layout faults caught. `signoff run signoff/scopebuffer.toml` ends in SIGNOFF OPEN: its one failing row, model_pm, stands in `signoff/pending` with the parts not built yet (the TCFC model and the circuit fault that must move a figure of it). The circuit fault of this configuration is caught. The offset row on the schematic core gives 1.05 mV (`signoff sim signoff/scopebuffer.toml offset --corner tt --schematic`); the extraction draws each finger's mismatch apart, so the 30 samples differ.
 
-The next table gives the worst figure of each loop and step row at each corner from the same run. The noise row runs each corner's process and supply at 85 C.
+The next table gives the worst figure of each loop and step row at each corner from the same run. The noise row runs each corner's process and supply at 85 C. The overshoot is that of the rising edge into 150 pF, past its final value.
 
-| corner | settle (us) | PM (deg) | GM (dB) | GBW (MHz) | DC gain (dB) | noise at 100 kHz, 85 C (nV/rtHz) |
-|---|---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 0.821 | 64.1 | 27.9 | 2.15 | 112.6 | 25.4 |
-| ss_cold, 1.62 V, -40 C | 0.810 | 67.8 | 29.2 | 1.86 | 110.3 | 26.7 |
-| ss_hot, 1.62 V, 85 C | 0.967 | 65.2 | 27.8 | 1.76 | 106.0 | 26.7 |
-| ff_cold, 1.98 V, -40 C | 0.676 | 62.4 | 27.7 | 2.78 | 117.2 | 24.3 |
-| ff_hot, 1.98 V, 85 C | 0.771 | 60.5 | 24.9 | 2.43 | 106.3 | 24.3 |
+| corner | settle (us) | overshoot (mV) | PM (deg) | GM (dB) | GBW (MHz) | DC gain (dB) | noise at 100 kHz, 85 C (nV/rtHz) |
+|---|---|---|---|---|---|---|---|
+| tt, 1.80 V, 27 C | 0.848 | 65.1 | 63.9 | 23.5 | 2.06 | 111.4 | 25.6 |
+| ss_cold, 1.62 V, -40 C | 0.850 | 40.6 | 67.8 | 27.0 | 1.76 | 109.5 | 27.1 |
+| ss_hot, 1.62 V, 85 C | 1.004 | 67.8 | 65.1 | 24.2 | 1.68 | 104.8 | 27.1 |
+| ff_cold, 1.98 V, -40 C | 0.695 | 59.3 | 62.0 | 23.2 | 2.68 | 116.1 | 24.3 |
+| ff_hot, 1.98 V, 85 C | 0.792 | 88.7 | 60.0 | 20.0 | 2.34 | 104.8 | 24.3 |
 
-The step and loop gain at tt are plotted below. `make plots` (which needs matplotlib) makes them by running both benches at tt through `signoff sim`.
+Against the schematic with estimated wire loads (the previous whole run), the extraction took 4.9 dB of gain margin at ff_hot and 0.08 MHz of bandwidth at ss_hot. The design notes, section 5, say where the capacitance came from.
+
+The step and loop gain at tt are plotted below. `make plots` (which needs matplotlib) makes them by running both benches at tt through `signoff sim`. The plots were made on the schematic before the core was drawn.
 
 ![step response at tt](doc/plots/step_tt.png)
 
@@ -90,38 +93,55 @@ Each block is one hand-written SPICE subcircuit under `spice/`. The core (`core.
 
 ## 4. Use
 
-The project needs `signoff`, the sign-off tool installed on the design machines, together with ngspice, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and make. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
+The project needs `signoff`, the sign-off tool installed on the design machines, together with ngspice, Magic, netgen, KLayout, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy, pytest and the klayout module, and make. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
 
-A fresh machine is set up and runs the main job (the whole sign-off of every configuration in `signoff/`) with
+A fresh machine is set up and runs the main job (the layout, then the whole sign-off of every configuration in `signoff/`) with
 
 ```
 make deps signoff
 ```
 
-and passes the tests (the pending list, the measurement tests and then the whole sign-off) with
+and passes the tests (the pending list, the measurement and layout tests, then the layout and the whole sign-off) with
 
 ```
 make deps test
 ```
 
-`.ci/run` runs the second command. One bench at one corner runs with `make sim BENCH=step CORNER=tt`.
+`.ci/run` runs the second command and prints its wall time; the whole of it took about a minute on 8 cores here. `make gds` writes `build/gds/core.gds` and checks the centroids of the matched pairs. One bench at one corner runs with `make sim BENCH=step CORNER=tt`.
 
 ## 5. Benches
 
-Every bench is a plain ngspice deck under `benches/` that includes `spice/scopebuffer.spice`, drives `in` through 1 kOhm with 10 ns edges, feeds ibias from a 10 uA source and loads the pin with the board capacitance and 100 kOhm to vdd/2. Settling, start-up and loop figures are computed by the Python scripts beside the decks, whose known-answer tests are under `tests/`.
+Every bench is a plain ngspice deck under `benches/` that includes `spice/scopebuffer.spice`, drives `in` through 1 kOhm with 10 ns edges, feeds ibias from a 10 uA source and loads the pin with the board capacitance and 100 kOhm to vdd/2. Settling, start-up and loop figures are computed by the Python scripts beside the decks, whose known-answer tests are under `tests/`. Inner nets of the core are probed by their flat names in the extraction (x1_stail, not x1.stail).
 
 | bench | analysis | figures |
 |---|---|---|
-| step | transient, 0.2 V to 0.7 V and back, 20 pF and 150 pF copies | settle_us (slowest edge and load), each edge, slew |
+| step | transient, 0.2 V to 0.7 V and back, 20 pF and 150 pF copies | settle_us (slowest edge and load), each edge, slew, overshoot of each edge and load (overshoot_mv, overshoot_pct) |
 | loop | AC with a Tian probe at the sense point, in = 0.15 V, 0.45 V, 0.75 V | pm_deg, gm_db, gbw_mhz, dc_gain_db, f180_mhz |
 | noise | .noise with a noiseless source resistor, three input levels | en_1k_nv, en_100k_nv |
 | offset | op and transient under the kit's mismatch models | vos_mv |
-| idle | settled transient at three input levels | iq_ua, headroom voltages of the tails, pair, folding nodes, n1, n2 and nt |
-| startup | supply ramp 0 to vdd in 10 us, 20 pF and 150 pF copies | time_us, settling time of each bias net |
+| idle | settled transient at three input levels | iq_ua, headroom voltages of the tails, pair, folding nodes, n1, n2, nt, the n1-side PMOS cascode (pcas2_vsd_v) and nd1 |
+| startup | supply ramp 0 to vdd in 10 us, 20 pF and 150 pF copies, load split 200 kOhm to vdd and 200 kOhm to ground | time_us, settling time of each bias net, pin_error_mv against v(in), bias_error_mv against a copy on a fixed supply |
+| core_loop | the core alone in `signoff/core.toml`: bias from bench currents, Tian probe at fb, res_generic_po Rs to the load | pm_deg and the other loop figures |
+
+The start-up figure is the whole run (60 us, so the row fails) unless each pin ends within 2 mV of its input and each bias net within 0.3 mV of the copy that was powered from the start.
 
 ## 6. Layout
 
-The core is not drawn yet. When it is, a klayout.db script draws the three stages with Cm1 and Cm2, and Magic and netgen check it before the extracted core replaces the schematic in every bench. The input pair, the folding sinks, the PMOS cascode mirror and the second-stage NMOS mirror must each be a common-centroid array (ABBA or two-dimensional) with dummies at its ends, because an interdigitated ABAB row leaves the two centroids one pitch apart and turns a process gradient into offset that no simulation shows. The script must check that the centroids of the two devices of each pair coincide.
+`layout/core.py` draws the core with klayout.db, in about 160 um by 215 um (34,780 um², the bounding box that lvs reports). Each stage's devices sit in rows of MOS segments inside their own tap ring, PMOS rows in one n-well on vdd. Source and drain columns rise in met1 to met2 tracks above each row, gate bars drop to met2 tracks below it, and each track runs right to its net's met3 column in one channel. The rows end flush against the channel, and n2 has the channel's first column to itself, a blank column from its neighbour, which holds its wiring to 41 fF. Cm1 (nine 25 um units, top plates on n1) and Cm2 (one 24.5 um unit, top plate on nt) share one met3 bottom plate, out, and their met4 straps run in the gaps between units.
+
+| matched pair | arrangement | unit |
+|---|---|---|
+| input pair XMA / XMB | two rows, ABBA over BAAB, a dummy at each end | 6 fingers of 15/1 |
+| folding sinks XMN1 / XMN2 | ABBA, outer units facing inward, dummies | 7.2/10 |
+| PMOS mirror XMM1 / XMM2 | ABBA, dummies | 5/8 |
+| second-stage pair XM21 / XM22 | ABBA on one diffusion, dummies | 4 fingers of 10/0.5 |
+| second-stage mirror XM24 / XM25 | ABBA, dummies | 5/1 |
+
+The script computes the centroid of each device of every pair from the gates that it drew, prints both, and exits non-zero where they differ by more than 5 nm. Every finger of 7 um or more keeps the model bin of the schematic's wide device; the 10 um mirror devices are two 5 um fingers a side. Magic and netgen check the GDS through `signoff run signoff/core.toml`, and the extraction replaces the schematic core in every bench of `signoff/scopebuffer.toml`.
+
+![core layout](doc/plots/core_layout.png)
+
+`scripts/layout_png.py` generates the picture from the GDS.
 
 ## 7. Documents
 
