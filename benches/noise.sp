@@ -22,11 +22,16 @@ set num_threads=1
 
 * KLU gives wrong .noise results, so the solver stays SPARSE
 option sparse
+set wr_singlescale
+set wr_vecnames
 
 foreach level 0.15 0.45 0.75
   alter vsrc dc = $level
   noise v(pad) vsrc dec 20 10 10meg
   setplot noise1
+  if $level = 0.45
+    wrdata noise_0.45.dat inoise_spectrum
+  end
 
   * The grid is uniform in log frequency, so a triangular weight one grid step
   * wide interpolates linearly between the two neighbouring points.  A target

@@ -1,0 +1,73 @@
+# ==============================================================================
+# bench.py   Command bench of the model: its phase margin against the transistors
+# ==============================================================================
+# Runs at one corner under signoff: simulates the follower's operating point
+# and the transistor loop through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, builds
+# the nodal model, and prints pm_error_deg, the worse of 20 pF and 150 pF over
+# the three input levels, with both margins beside it.
+
+import sys
+from pathlib import Path
+
+from . import ModelError, nodal, parameters, simulate
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+from loopgain import MeasurementError, loop_gain, margins, read_probe  # noqa: E402
+
+LOADS = {"20p": 20e-12, "150p": 150e-12}
+RLOAD = 100e3
+
+
+def worst(errors):
+    """The entry with the largest error; errors maps a key to (error, model, transistors)."""
+    if not errors:
+        raise ModelError("no phase margin was compared")
+    key = max(errors, key=lambda item: errors[item][0])
+    return key, errors[key]
+
+
+def compare(header, netlist_path, folder):
+    """Model and transistor margins at every level and load, with the stage parameters."""
+    lines, errors = [], {}
+    transistors = {load: simulate.transistor_loop(header, netlist_path, folder / f"loop_{load}", load)
+                   for load in LOADS}
+    for level in simulate.LEVELS:
+        blocks, point = simulate.operating_point(header, netlist_path, folder, level)
+        lines.append(f"in_v = {level}")
+        for load, cload in LOADS.items():
+            circuit = nodal.follower(blocks, point, cload, RLOAD)
+            model = margins(*nodal.tian_probe(circuit))
+            frequency, probes = read_probe(transistors[load][level])
+            measured = margins(frequency, loop_gain(*probes))
+            stage = parameters.stages(blocks, point, circuit, cload)
+            error = abs(model["pm_deg"] - measured["pm_deg"])
+            errors[level, load] = (error, model["pm_deg"], measured["pm_deg"])
+            lines += [f"cload = {load}",
+                      f"pm_model_deg = {model['pm_deg']:.2f}",
+                      f"pm_spice_deg = {measured['pm_deg']:.2f}",
+                      f"pm_eq33_deg = {parameters.paper_estimate(stage):.2f}",
+                      f"gm_model_db = {model['gm_db']:.2f}",
+                      f"gbw_model_mhz = {model['fc_hz'] / 1e6:.4f}",
+                      f"dc_gain_model_db = {model['dc_gain_db']:.2f}"]
+            if load == "150p":
+                lines += [f"{name} = {value:.4g}" for name, value in stage.table().items()]
+    (level, load), (error, model, measured) = worst(errors)
+    lines.append(f"note: worst agreement at in = {level} V into {load}F: model {model:.2f} deg, "
+                 f"transistors {measured:.2f} deg")
+    lines.append(f"pm_error_deg = {error:.3f}")
+    return lines
+
+
+def main():
+    try:
+        header, netlist_path, folder = simulate.environment()
+        lines = compare(header, netlist_path, folder)
+    except (ModelError, MeasurementError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
