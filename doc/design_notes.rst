@@ -130,3 +130,18 @@ With the rows drawn from the left edge the extraction gave n2 73 fF of wiring, a
 ---------------------------------------
 
 Magic counts met4 over the MIM as met4 to met3 capacitance on top of the MIM device, so a full met4 sheet over each unit put 540 fF from n1 to out, 4.8% on Cm1, and 64 fF from nt to out. The top plates are now contacted by met4 fingers over the via3 columns, which brought n1 to out down to 440 fF. The rest appears to be counted on the capm area itself, since it stayed when the met4 over each unit fell to about a sixth, and it is left in place: it raises Cm1 and Cm2 alike by about 4% and moves the gain-bandwidth at ss_hot from 1.76 MHz on the schematic to 1.68 MHz, against 1.5 MHz.
+
+6. The TCFC model
+=================
+
+The model (``model/``) solves the follower's loop nodally from every device's operating point at the corner, with the extracted wiring and MIMs, and compares its phase margin with the transistor loop that it runs itself. Figures in this section come from dev runs of ``signoff sim signoff/scopebuffer.toml model`` at the corner named.
+
+6.1 No loop gain from the extracted devices
+-------------------------------------------
+
+The first nodal solve gave a loop gain of 0.02 at 1 kHz, where the transistors give 120 dB. Magic names drain and source of each finger in either order, and ngspice reports gm, gds, gmbs and the charge matrix of a device that runs reversed in the swapped frame, while capbd, capbs and vds stay in the netlist's. Its vds is signed by the device type, so a reversed device of either type shows vds < 0. The stamp now swaps drain and source of such a device for the intrinsic part only. The phase margin then agreed within 0.4 deg at tt.
+
+6.2 Gain margin with the bias nets held still
+---------------------------------------------
+
+With the bias nets and the input held at AC ground the model's gain margin at tt into 150 pF was 29.0 dB, against 23.9 dB from the transistors, although the phase margins agreed within 0.4 deg. The cascode gates are fed by long, weak diodes, whose nets move above 10 MHz. The bias tree's devices and the 1 kOhm source are now in the solve, and the model gives 25.6 dB. The rest of the gap was not traced; the body-resistance network of the kit's models is not in the stamp. No row rests on the model's gain margin.
