@@ -6,6 +6,7 @@
 # the nodal model, and prints pm_error_deg, the worse of 20 pF and 150 pF over
 # the three input levels, with both margins beside it.
 
+import math
 import sys
 from pathlib import Path
 
@@ -22,6 +23,9 @@ def worst(errors):
     """The entry with the largest error; errors maps a key to (error, model, transistors)."""
     if not errors:
         raise ModelError("no phase margin was compared")
+    for key, (error, model, measured) in errors.items():
+        if not math.isfinite(error):
+            raise ModelError(f"the phase margins at {key} are not finite: model {model}, transistors {measured}")
     key = max(errors, key=lambda item: errors[item][0])
     return key, errors[key]
 

@@ -106,6 +106,14 @@ def flatten(text, top):
     if top not in cells:
         raise ModelError(f"the netlist has no subcircuit {top}")
     netlist = Netlist(ports=cells[top][0])
+    origins = {}
+
+    def local(full):
+        """The net's local name, refused where two nets of the block would share it."""
+        name = local_net(full)
+        if origins.setdefault(name, full) != full:
+            raise ModelError(f"the nets {origins[name]} and {full} of {top} both read as {name}")
+        return name
 
     def walk(name, prefix, nets):
         for fields in cells[name][1]:
@@ -113,7 +121,7 @@ def flatten(text, top):
             nodes = [item for item in fields[1:] if "=" not in item]
             values = dict(item.lower().split("=", 1) for item in fields[1:] if "=" in item)
             path = f"{prefix}{fields[0].lower()}"
-            net = lambda node: nets.get(node.lower(), local_net(f"{prefix}{node.lower()}"))
+            net = lambda node: nets.get(node.lower()) or local(f"{prefix}{node.lower()}")
             if kind == "c":
                 netlist.wiring.append((net(nodes[0]), net(nodes[1]), number(nodes[2])))
             elif kind != "x":
