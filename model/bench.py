@@ -4,19 +4,21 @@
 # Runs at one corner under signoff: simulates the follower's operating point
 # and the transistor loop through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, builds
 # the nodal model, and prints pm_error_deg, the worse of 20 pF and 150 pF over
-# the three input levels, with both margins beside it.
+# the three input levels, with both margins beside it. Then the noise and
+# offset terms, the error budget and the supply current of each block.
 
 import math
 import sys
 from pathlib import Path
 
-from . import ModelError, nodal, parameters, simulate
+from . import ModelError, budget, nodal, parameters, simulate, supply
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 from loopgain import MeasurementError, loop_gain, margins, read_probe  # noqa: E402
 
 LOADS = {"20p": 20e-12, "150p": 150e-12}
 RLOAD = 100e3
+BIAS_CURRENT = 10e-6    # into ibias, as in every bench
 
 
 def worst(errors):
@@ -32,7 +34,7 @@ def worst(errors):
 
 def compare(header, netlist_path, folder):
     """Model and transistor margins at every level and load, with the stage parameters."""
-    lines, errors = [], {}
+    lines, errors, found = [], {}, {}
     transistors = {load: simulate.transistor_loop(header, netlist_path, folder / f"loop_{load}", load)
                    for load in LOADS}
     for level in simulate.LEVELS:
@@ -55,10 +57,24 @@ def compare(header, netlist_path, folder):
                       f"dc_gain_model_db = {model['dc_gain_db']:.2f}"]
             if load == "150p":
                 lines += [f"{name} = {value:.4g}" for name, value in stage.table().items()]
+                found[level] = (blocks, point, circuit, stage)
     (level, load), (error, model, measured) = worst(errors)
     lines.append(f"note: worst agreement at in = {level} V into {load}F: model {model:.2f} deg, "
                  f"transistors {measured:.2f} deg")
     lines.append(f"pm_error_deg = {error:.3f}")
+
+    # --------------------------------------------------------------------------
+    # Noise, offset and error budget
+    # --------------------------------------------------------------------------
+    lines += budget.report(header, netlist_path, folder / "budget", found, LOADS["150p"], RLOAD)
+
+    # --------------------------------------------------------------------------
+    # Supply current by block at mid-range
+    # --------------------------------------------------------------------------
+    blocks, point = found["0.45"][:2]
+    currents = supply.block_currents(blocks, point, BIAS_CURRENT)
+    lines += [f"iq_{name}_ua = {current * 1e6:.2f}" for name, current in currents.items()]
+    lines.append(f"iq_model_ua = {sum(currents.values()) * 1e6:.2f}")
     return lines
 
 

@@ -11,6 +11,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+import scipy.linalg
 
 from . import ModelError
 
@@ -85,8 +86,8 @@ class Nodal:
         position = keep.index(self.index[net])
         current[position] = 1
         try:
-            return np.linalg.solve(matrix, current)[position]
-        except np.linalg.LinAlgError as error:
+            return scipy.linalg.solve(matrix, current)[position]
+        except (np.linalg.LinAlgError, ValueError) as error:
             raise ModelError(f"the impedance at {net} has no solution: {error}") from None
 
 
@@ -138,8 +139,8 @@ def tian_probe(circuit, frequency=FREQUENCY):
         right[size, 0] = 1      # voltage injection
         right[fb, 1] = 1        # current injection
         try:
-            solution = np.linalg.solve(matrix, right)
-        except np.linalg.LinAlgError as error:
+            solution = scipy.linalg.solve(matrix, right)
+        except (np.linalg.LinAlgError, ValueError) as error:
             raise ModelError(f"the nodal matrix is singular at {f:.3g} Hz: {error}") from None
         voltage_run, current_run = solution[:, 0], solution[:, 1]
         gains.append(loop_gain(voltage_run[size], voltage_run[fb], current_run[fb], current_run[size]))

@@ -151,3 +151,51 @@ def transistor_loop(header, netlist_path, folder, cload):
         if not path.is_file():
             raise ModelError(f"the transistor loop wrote no {path.name}")
     return dumps
+
+
+# ------------------------------------------------------------------------------
+# Noise of the follower
+# ------------------------------------------------------------------------------
+
+def noise_run(header, netlist_path, folder, level):
+    """Per-device noise at the pin and the gain from the source to the pin, in = level.
+
+    Returns the ASCII raw files of the noise spectra and of the gain, and the log.
+    """
+    deck = preamble(header, netlist_path, f"scopebuffer model: noise at in = {level} V") + f"""
+VDD    vdd  0    {{vdd}}
+VMID   mid  0    {{vdd/2}}
+IBIAS  0    ib   10u
+VSRC   src  0    DC {level} AC 1
+RIN    src  in   1k noisy=0
+XDUT   vdd  0    in ib pad scopebuffer
+CL     pad  0    150p
+RL     pad  mid  100k
+
+.control
+set num_threads=1
+set filetype=ascii
+
+* KLU gives wrong .noise results, so the solver stays SPARSE
+option sparse
+
+* one point per summary keeps each device's own onoise vector
+noise v(pad) vsrc dec 20 10 10meg 1
+setplot noise1
+write noise_spectra.raw
+setplot noise2
+print onoise_total
+
+ac dec 20 10 10meg
+write noise_gain.raw v(pad)
+.endc
+.end
+"""
+    paths = (folder / "noise_spectra.raw", folder / "noise_gain.raw")
+    for path in paths:
+        path.unlink(missing_ok=True)
+    log = run(deck, folder, f"noise_{level}")
+    for path in paths:
+        if not path.is_file():
+            raise ModelError(f"the noise run wrote no {path.name}")
+    return paths[0], paths[1], log

@@ -28,7 +28,8 @@ XMND   ib_sink ib_sink vss vss sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 
 * 18 uA, equal to the tail, so a fully steered pair leaves one NMOS cascode with
 * no current while slewing; the step settles through that recovery. Larger sinks
 * would cost noise margin at 85 C and headroom in the PMOS cascode above n1.
-* gm/Id near 6 keeps their noise under the pair's, 144 um2 for offset
+* gm/Id near 6 and 144 um2 for noise and offset; they still give about two
+* thirds of the input noise power at 100 kHz, the pair most of the rest
 XMN1   f1 ib_sink vss vss sky130_fd_pr__nfet_01v8 w=14.4 l=10 ad=4.18 as=4.18 pd=29.38 ps=29.38
 XMN2   f2 ib_sink vss vss sky130_fd_pr__nfet_01v8 w=14.4 l=10 ad=4.18 as=4.18 pd=29.38 ps=29.38
 
