@@ -27,7 +27,7 @@ Unless a row says otherwise, figures come from the whole run of ``make signoff``
      - high
      - An 80 um² lvt pair alone gives 1.72 mV of offset sigma, and one 30-seed run in five would fail 2 mV.
      - Pair of four 90/1 units a side (360 um²), folding sinks of 144 um², PMOS mirror of 80 um², all drawn in common centroid (R3).
-     - offset_sigma row, 30 seeds at tt: 0.776 mV on the extraction, 1.05 mV on the schematic (dev run ``signoff sim ... offset --corner tt --schematic``).
+     - offset_sigma row, 30 seeds at tt: 0.776 mV on the extraction, 1.05 mV on the schematic (dev run ``signoff sim ... offset --corner tt --schematic``). The model's table of offset terms at tt: pair 0.81 mV, PMOS mirror 0.38 mV, folding sinks 0.24 mV, the rest under 0.08 mV, 0.93 mV in all (0.90 mV to 0.99 mV over the corners).
    * - DR3
      - high
      - At in = 0.75 V and ss_cold the first-stage tail is left 0.13 V to 0.18 V. At in = 0.15 V and ff_hot the folding nodes must stay below 0.33 V while low-noise sinks need more.
@@ -37,22 +37,22 @@ Unless a row says otherwise, figures come from the whole run of ``make signoff``
      - medium
      - The gain margin rests on the Rs·CL zero. With CL straight on out the plan expected only 4 dB to 8 dB.
      - Rs of 80 Ohm is in every loop bench through pad_network, and a res_generic_po Rs of the same size in the core-alone bench.
-     - gain_margin row: 23.5 dB at tt, 20.0 dB at ff_hot, 150 pF. core_phase_margin row in ``signoff/core.toml``: 60.3 deg at ff_hot, 150 pF. With Rs cut, dev run ``make cm2-sweep CORNER=tt``: 16.2 dB at 150 pF, so the margin does not hang on Rs alone in this circuit.
+     - gain_margin row: 23.5 dB at tt, 20.0 dB at ff_hot, 150 pF. core_phase_margin row in ``signoff/core.toml``: 60.3 deg at ff_hot, 150 pF. The model gives C2 at n2 of 118 fF to 127 fF with the extracted wiring, under the 150 fF of the fix. With Rs cut, dev run ``make cm2-sweep CORNER=tt``: 16.2 dB at 150 pF, so the margin does not hang on Rs alone in this circuit.
    * - DR5
      - high
      - The paper's equation 33 puts the phase margin 5 to 9 degrees high, so a model built on it misses the model row.
      - The model's margin is to come from a nodal small-signal solve, with equation 33 printed beside it.
-     - Not built. model_pm and the model stand in the pending list.
+     - model_pm row: 0.21 deg to 0.39 deg at the five corners, worst at ff_hot (model 60.42 deg, transistors 60.03 deg). Equation 33, printed beside it, gives 85.4 deg to 86.5 deg. tests/test_model.py solves a two-pole loop whose margin has a closed form to within 0.05 deg.
    * - DR6
      - medium
      - gm1 = 150 uS does not come from an 80/1 pair at 7.5 uA, and gm2 = 250 uS at 10 uA is beyond weak inversion at 85 C.
      - Pair of 360/1 a side at 18 uA of tail (gm1 near 180 uS at tt), second-stage tail of 31 uA.
-     - gbw row: 2.06 MHz at tt, 1.68 MHz at ss_hot, 150 pF.
+     - gbw row: 2.06 MHz at tt, 1.68 MHz at ss_hot, 150 pF. The model at in = 0.45 V gives gm1 of 161 uS at ss_hot to 208 uS at ff_cold and gm2 of 223 uS at ss_hot to 295 uS at ff_cold.
    * - DR7
      - medium
      - A 100 Ohm Rs of res_generic_po reaches 122 Ohm at res high and 85 C, and the 8.4 uA load drops 1.02 mV.
      - Rs of 80 Ohm nominal (w = 4 um, l = 6.73 um).
-     - offset bench without mismatch, dev run ``signoff sim ... offset --corner tt --samples 0``: 0.391 mV at in = 0.45 V, of which the Rs drop of the 4.5 uA load is 0.36 mV. The error budget at every corner waits for the model.
+     - offset bench without mismatch, dev run ``signoff sim ... offset --corner tt --samples 0``: 0.391 mV at in = 0.45 V, of which the Rs drop of the 4.5 uA load is 0.36 mV. The model's error budget gives Rs of 67.4 Ohm (ff_cold) to 100.6 Ohm (ss_hot) and an Rs drop at 0.15 V of 0.57 mV to 0.66 mV.
    * - R1
      - high
      - With gmt as the mirror's output cascode and kt = 2, Cm2 was to carry no current and give the inner loop no damping.

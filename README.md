@@ -26,9 +26,11 @@ scopebuffer is a low-noise unity-gain output buffer and pad driver for a SKY130 
                                       +--------------+          (pad_network)
 ```
 
+The datasheet, `doc/datasheet.rst`, gives the electrical characteristics with minimum, typical and maximum over the corners, the typical curves, the error budget, the pad network, the area and the supply current by block.
+
 ## 1. Results
 
-The figures below come from one whole run of `make signoff` (both configurations in `signoff/`) on 2026-12-24, on the design of the commit "CI prints the wall time of the whole run". The core was drawn by `layout/core.py`, passed DRC in KLayout and Magic and LVS in netgen, and every bench simulated its Magic extraction (capacitance only). The bias tree and the pad network are still schematic, with junction areas. Each figure is the worst over the five corners of the specification, the input levels and the loads that the row covers.
+The figures below come from one whole run of `make signoff` (both configurations in `signoff/`) on 2026-12-24, on the design of the commit "Model: noise terms by device group, offset terms from the kit's mismatch constants, error budget with a python-control step response, supply current by block; the budget reuses the bench's operating points". The core was drawn by `layout/core.py`, passed DRC in KLayout and Magic and LVS in netgen, and every bench simulated its Magic extraction (capacitance only). The bias tree and the pad network are still schematic, with junction areas. Each figure is the worst over the five corners of the specification, the input levels and the loads that the row covers. Both configurations ended in SIGNOFF PASS.
 
 | row | limit | worst figure | margin | where | source |
 |---|---|---|---|---|---|
@@ -43,25 +45,25 @@ The figures below come from one whole run of `make signoff` (both configurations
 | gbw into 150 pF | at least 1.5 MHz | 1.68 MHz | 0.18 MHz | ss_hot | extracted core |
 | iq | at most 220 uA | 164 uA | 56 uA | tt | extracted core |
 | core_phase_margin, core alone | at least 50 deg | 60.3 deg | 10.3 deg | ff_hot, 150 pF | extracted core |
-| model_pm | at most 5 deg | not measured | | | the model is not built |
+| model_pm | at most 5 deg | 0.389 deg | 4.61 deg | ff_hot | model against extracted core |
 | noise_1k (stretch) | at most 150 nV/rtHz | 99.5 nV/rtHz | 50.5 nV/rtHz | ss_cold | extracted core |
 | gbw_3m (stretch) | at least 3 MHz | 1.68 MHz, missed | | ss_hot | extracted core |
 
-`signoff run signoff/core.toml` ends in SIGNOFF PASS, with its two layout faults caught. `signoff run signoff/scopebuffer.toml` ends in SIGNOFF OPEN: its one failing row, model_pm, stands in `signoff/pending` with the parts not built yet (the TCFC model and the circuit fault that must move a figure of it). The circuit fault of this configuration is caught. The offset row on the schematic core gives 1.05 mV (`signoff sim signoff/scopebuffer.toml offset --corner tt --schematic`); the extraction draws each finger's mismatch apart, so the 30 samples differ.
+`signoff/pending` holds only the stretch row gbw_3m, which gates nothing. The two layout faults of `signoff/core.toml` and the two circuit faults of `signoff/scopebuffer.toml` (a dropped tail bias unit, and Cm1 drawn from three units, which moves the model's Cm1) are each caught. The offset row on the schematic core gives 1.05 mV (`signoff sim signoff/scopebuffer.toml offset --corner tt --schematic`); the extraction draws each finger's mismatch apart, so the 30 samples differ.
 
 The next table gives the worst figure of each loop and step row at each corner from the same run. The noise row runs each corner's process and supply at 85 C. The overshoot is that of the rising edge into 150 pF, past its final value.
 
-| corner | settle (us) | overshoot (mV) | PM (deg) | GM (dB) | GBW (MHz) | DC gain (dB) | noise at 100 kHz, 85 C (nV/rtHz) |
-|---|---|---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 0.848 | 65.1 | 63.9 | 23.5 | 2.06 | 111.4 | 25.6 |
-| ss_cold, 1.62 V, -40 C | 0.850 | 40.6 | 67.8 | 27.0 | 1.76 | 109.5 | 27.1 |
-| ss_hot, 1.62 V, 85 C | 1.004 | 67.8 | 65.1 | 24.2 | 1.68 | 104.8 | 27.1 |
-| ff_cold, 1.98 V, -40 C | 0.695 | 59.3 | 62.0 | 23.2 | 2.68 | 116.1 | 24.3 |
-| ff_hot, 1.98 V, 85 C | 0.792 | 88.7 | 60.0 | 20.0 | 2.34 | 104.8 | 24.3 |
+| corner | settle (us) | overshoot (mV) | PM (deg) | GM (dB) | GBW (MHz) | DC gain (dB) | noise at 100 kHz, 85 C (nV/rtHz) | model PM error (deg) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.80 V, 27 C | 0.848 | 65.1 | 63.9 | 23.5 | 2.06 | 111.4 | 25.6 | 0.29 |
+| ss_cold, 1.62 V, -40 C | 0.850 | 40.6 | 67.8 | 27.0 | 1.76 | 109.5 | 27.1 | 0.21 |
+| ss_hot, 1.62 V, 85 C | 1.004 | 67.8 | 65.1 | 24.2 | 1.68 | 104.8 | 27.1 | 0.25 |
+| ff_cold, 1.98 V, -40 C | 0.695 | 59.3 | 62.0 | 23.2 | 2.68 | 116.1 | 24.3 | 0.36 |
+| ff_hot, 1.98 V, 85 C | 0.792 | 88.7 | 60.0 | 20.0 | 2.34 | 104.8 | 24.3 | 0.39 |
 
-Against the schematic with estimated wire loads (the previous whole run), the extraction took 4.9 dB of gain margin at ff_hot and 0.08 MHz of bandwidth at ss_hot. The design notes, section 5, say where the capacitance came from.
+Against the schematic with estimated wire loads (the whole run before the core was drawn), the extraction took 4.9 dB of gain margin at ff_hot and 0.08 MHz of bandwidth at ss_hot. The design notes, section 5, say where the capacitance came from.
 
-The step and loop gain at tt are plotted below. `make plots` (which needs matplotlib) makes them by running both benches at tt through `signoff sim`. The plots were made on the schematic before the core was drawn.
+The step and loop gain at tt, on the extracted core, are plotted below. `make plots` (which needs matplotlib) makes them, with the noise and supply-rejection curves of the datasheet, by running the benches at tt through `signoff sim`.
 
 ![step response at tt](doc/plots/step_tt.png)
 
@@ -93,7 +95,7 @@ Each block is one hand-written SPICE subcircuit under `spice/`. The core (`core.
 
 ## 4. Use
 
-The project needs `signoff`, the sign-off tool installed on the design machines, together with ngspice, Magic, netgen, KLayout, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy, pytest and the klayout module, and make. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
+The project needs `signoff`, the sign-off tool installed on the design machines, together with ngspice, Magic, netgen, KLayout, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy, scipy, control (python-control), pytest and the klayout module, and make. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
 
 A fresh machine is set up and runs the main job (the layout, then the whole sign-off of every configuration in `signoff/`) with
 
@@ -107,7 +109,7 @@ and passes the tests (the pending list, the measurement and layout tests, then t
 make deps test
 ```
 
-`.ci/run` runs the second command and prints its wall time; the whole of it took about a minute on 8 cores here. `make gds` writes `build/gds/core.gds` and checks the centroids of the matched pairs. One bench at one corner runs with `make sim BENCH=step CORNER=tt`.
+`.ci/run` runs the second command and prints its wall time; the whole of it took about two minutes on 8 cores here. `make gds` writes `build/gds/core.gds` and checks the centroids of the matched pairs. One bench at one corner runs with `make sim BENCH=step CORNER=tt`.
 
 ## 5. Benches
 
@@ -122,6 +124,9 @@ Every bench is a plain ngspice deck under `benches/` that includes `spice/scopeb
 | idle | settled transient at three input levels | iq_ua, headroom voltages of the tails, pair, folding nodes, n1, n2, nt, the n1-side PMOS cascode (pcas2_vsd_v) and nd1 |
 | startup | supply ramp 0 to vdd in 10 us, 20 pF and 150 pF copies, load split 200 kOhm to vdd and 200 kOhm to ground | time_us, settling time of each bias net, pin_error_mv against v(in), bias_error_mv against a copy on a fixed supply |
 | core_loop | the core alone in `signoff/core.toml`: bias from bench currents, Tian probe at fb, res_generic_po Rs to the load | pm_deg and the other loop figures |
+| model | command bench, `python3 -m model.bench` (section 7) | pm_error_deg, the model's and the transistors' margins, stage parameters, noise and offset terms, error budget, supply current by block |
+| pin | the pad network alone, pin swept 0.15 V to 0.75 V, AC at 0.45 V | leak_na at three levels, pin_cap_pf (no row; for the datasheet) |
+| psrr | AC on vdd, follower into 150 pF | psrr_1k_db, psrr_100k_db, psrr_1m_db (no row; for the datasheet) |
 
 The start-up figure is the whole run (60 us, so the row fails) unless each pin ends within 2 mV of its input and each bias net within 0.3 mV of the copy that was powered from the start.
 
@@ -143,6 +148,10 @@ The script computes the centroid of each device of every pair from the gates tha
 
 `scripts/layout_png.py` generates the picture from the GDS.
 
-## 7. Documents
+## 7. Model
 
-`doc/design_review.rst` keeps the table of review findings and how each is covered. `doc/design_notes.rst` records each design failure met so far with its cause and fix.
+`model/` is the TCFC error and noise model, on numpy, scipy and python-control. The command bench `python3 -m model.bench` (the bench model of `signoff/scopebuffer.toml`) simulates the follower's operating point and the transistor loop at the corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so the extracted core and its wiring enter the model. It solves the loop nodally from every device's small-signal parameters, the MIMs, the bias tree, the pad network and the loads, and prints pm_error_deg, the worse of 20 pF and 150 pF at the three input levels, with the paper's equation 33 beside it. It also prints the named stage parameters (gm1, gm2, gmt, gm3, gmf, kt, the output resistances and node capacitances), the input-referred noise of each device group, the offset of each matched pair from the kit's mismatch constants, the error budget of a 0.5 V step into 150 pF, and the supply current of each block.
+
+## 8. Documents
+
+`doc/datasheet.rst` is the datasheet. `doc/design_review.rst` keeps the table of review findings and how each is covered. `doc/design_notes.rst` records each design failure met so far with its cause and fix.
