@@ -150,14 +150,17 @@ def test_tian_probe_on_known_loop(tmp_path):
     assert figures["pm_deg"] == pytest.approx(expected_pm, abs=0.3)
 
 
+
+def run_loop_post(folder):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "loop_post.py")],
+                          env=dict(os.environ, SIGNOFF_DIR=str(folder)), capture_output=True, text=True)
+
 def test_loop_post_prints_three_levels(tmp_path):
     dump = run_known_loop(tmp_path)
     for level in ("0.15", "0.45", "0.75"):
         shutil.copy(dump, tmp_path / f"loop_{level}.dat")
     os.remove(dump)
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "loop_post.py")],
-                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
-                            capture_output=True, text=True)
+    result = run_loop_post(tmp_path)
     assert result.returncode == 0
     lines = result.stdout.splitlines()
     assert sum(line.startswith("pm_deg = ") for line in lines) == 3
@@ -193,9 +196,7 @@ def test_loop_post_with_a_dump_missing_fails(tmp_path):
     for level in ("0.15", "0.45"):
         shutil.copy(dump, tmp_path / f"loop_{level}.dat")
     os.remove(dump)
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "loop_post.py")],
-                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
-                            capture_output=True, text=True)
+    result = run_loop_post(tmp_path)
     assert result.returncode == 1
     assert result.stdout == ""
     assert "error: expected three probe dumps" in result.stderr
@@ -208,9 +209,7 @@ def test_loop_post_with_a_garbled_dump_fails(tmp_path):
         shutil.copy(dump, tmp_path / f"loop_{level}.dat")
     shutil.copy(os.path.join(CASES, "loop_garbled.dat"), tmp_path / "loop_0.75.dat")
     os.remove(dump)
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "loop_post.py")],
-                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
-                            capture_output=True, text=True)
+    result = run_loop_post(tmp_path)
     assert result.returncode == 1
     assert result.stdout == ""
     assert result.stderr.startswith("error: ")

@@ -4,7 +4,6 @@
 
 import math
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -14,6 +13,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import waveform  # noqa: E402
+from test_waveform import figures, run_post  # noqa: E402
 
 NATURAL_HZ = 2e6
 DELAY      = 50e-9
@@ -142,19 +142,7 @@ def write_step_file(folder, zetas_20p, zetas_150p, drop=None):
 
 
 def run_step_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "step_post.py")],
-                          cwd=ROOT, env=environment, capture_output=True, text=True)
-
-
-def figures(output):
-    values = {}
-    for line in output.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            assert name not in values
-            values[name] = float(value)
-    return values
+    return run_post("step_post.py", folder)
 
 
 @pytest.mark.parametrize("zetas_20p, zetas_150p, worst", [
