@@ -91,21 +91,6 @@ def cut_positions(start, end, size, pitch):
     return [snap(first + index * pitch) for index in range(count)]
 
 
-def via_stack(canvas, x, y, lower, upper):
-    """Cuts from one metal to a higher one at a point, with landing pads between."""
-    order = ["met1", "met2", "met3", "met4"]
-    for metal in order[order.index(lower):order.index(upper)]:
-        if metal == "met1":
-            canvas.square("via1", x, y, VIA1)
-        elif metal == "met2":
-            canvas.square("via2", x, y, VIA23)
-        else:
-            canvas.square("via3", x, y, VIA23)
-        above = order[order.index(metal) + 1]
-        if above != upper:
-            canvas.square(above, x, y, 420)
-
-
 # ------------------------------------------------------------------------------
 # MOS rows
 # ------------------------------------------------------------------------------
@@ -122,7 +107,6 @@ class Segment:
     length: int
     columns: list
     fingers: list
-    bars: list = None          # finger index ranges joined by one poly bar
 
 
 @dataclass
@@ -136,7 +120,8 @@ class Row:
     bottom: int = 0
     top: int = 0
     ring: db.Box = None
-    tracks: dict = field(default_factory=dict)       # net: list of track y
+    tracks_above: dict = field(default_factory=dict)  # net: track y
+    tracks_below: dict = field(default_factory=dict)
 
 
 def unit(device, gate, count):
@@ -196,7 +181,7 @@ def draw_row(canvas, row, y_top, right_edge):
         middle = bar_top - BAR / 2
         canvas.box("npc", gate_left[0] - 100, middle - CUT / 2 - 100, gate_left[-1] + length + 100,
                    middle + CUT / 2 + 100)
-        for first, last in segment.bars or bars_by_gate(segment.fingers):
+        for first, last in bars_by_gate(segment.fingers):
             left, right = gate_left[first], gate_left[last - 1] + length
             canvas.box("poly", left, bar_top - BAR, right, bar_top)
             centre, middle = (left + right) / 2, bar_top - BAR / 2
