@@ -14,6 +14,7 @@ import numpy as np
 import scipy.linalg
 
 from . import ModelError
+from .netlist import MIM_MODEL
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 from loopgain import loop_gain  # noqa: E402
@@ -105,7 +106,7 @@ def follower(blocks, point, cload, rload):
             circuit.capacitance(first, second, value)
         for part in block.parts:
             value = point.parts[name, part.path]
-            if part.model.endswith("cap_mim_m3_1"):
+            if part.model == MIM_MODEL:
                 circuit.capacitance(part.first, part.second, value)
             else:
                 circuit.conductance(part.first, part.second, 1 / value)

@@ -8,6 +8,7 @@
 from dataclasses import dataclass
 
 from . import ModelError, tcfc
+from .netlist import MIM_MODEL
 
 
 @dataclass
@@ -63,7 +64,7 @@ def _transconductance(blocks, point, gate, ends, body=False):
 
 def _capacitor(blocks, point, first, second):
     values = [point.parts["core", part.path] for part in blocks["core"].parts
-              if part.model.endswith("cap_mim_m3_1") and (part.first, part.second) == (first, second)]
+              if part.model == MIM_MODEL and (part.first, part.second) == (first, second)]
     if not values:
         raise ModelError(f"no MIM from {first} to {second}")
     return sum(values)

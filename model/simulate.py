@@ -64,6 +64,20 @@ def preamble(header, netlist, title):
                       f".include {netlist}", f".include {ROOT / 'spice' / 'scopebuffer.spice'}", ""])
 
 
+def follower(source, source_resistor="1k"):
+    """The benches' follower: in through 1 kOhm, pin into 150 pF and 100 kOhm to vdd/2."""
+    return f"""
+VDD    vdd  0    {{vdd}}
+VMID   mid  0    {{vdd/2}}
+IBIAS  0    ib   10u
+VSRC   src  0    {source}
+RIN    src  in   {source_resistor}
+XDUT   vdd  0    in ib pad scopebuffer
+CL     pad  0    150p
+RL     pad  mid  100k
+"""
+
+
 # ------------------------------------------------------------------------------
 # Operating point of the follower
 # ------------------------------------------------------------------------------
@@ -90,16 +104,8 @@ def operating_point(header, netlist_path, folder, level):
         vectors += [device.vector(top, quantity) for device in block.devices for quantity in QUANTITIES]
         vectors += [vector for part in block.parts for vector in part.vectors(top).values()]
     prints = "\n".join("print " + " ".join(vectors[start:start + 16]) for start in range(0, len(vectors), 16))
-    deck = preamble(header, netlist_path, f"scopebuffer model: operating point at in = {level} V") + f"""
-VDD    vdd  0    {{vdd}}
-VMID   mid  0    {{vdd/2}}
-IBIAS  0    ib   10u
-VSRC   src  0    {level}
-RIN    src  in   1k
-XDUT   vdd  0    in ib pad scopebuffer
-CL     pad  0    150p
-RL     pad  mid  100k
-
+    deck = preamble(header, netlist_path, f"scopebuffer model: operating point at in = {level} V") \
+        + follower(level) + f"""
 .control
 set num_threads=1
 op
@@ -162,16 +168,8 @@ def noise_run(header, netlist_path, folder, level):
 
     Returns the ASCII raw files of the noise spectra and of the gain, and the log.
     """
-    deck = preamble(header, netlist_path, f"scopebuffer model: noise at in = {level} V") + f"""
-VDD    vdd  0    {{vdd}}
-VMID   mid  0    {{vdd/2}}
-IBIAS  0    ib   10u
-VSRC   src  0    DC {level} AC 1
-RIN    src  in   1k noisy=0
-XDUT   vdd  0    in ib pad scopebuffer
-CL     pad  0    150p
-RL     pad  mid  100k
-
+    deck = preamble(header, netlist_path, f"scopebuffer model: noise at in = {level} V") \
+        + follower(f"DC {level} AC 1", "1k noisy=0") + """
 .control
 set num_threads=1
 set filetype=ascii
