@@ -44,12 +44,12 @@ pending:
 test: pending pytest signoff
 
 clean:
-	rm -rf build .pytest_cache tests/__pycache__ benches/__pycache__
+	rm -rf build .pytest_cache tests/__pycache__ benches/__pycache__ model/__pycache__ scripts/__pycache__
 
 # loop margins against Cm2, with and without Rs (recorded in doc/design_notes.rst)
 cm2-sweep:
-	$(PYTHON) scripts/cm2_sweep.py $(CORNER)
+	$(PYTHON) -m scripts.cm2_sweep $(CORNER)
 
 # datasheet plots at tt (needs matplotlib)
 plots:
-	$(PYTHON) scripts/plots.py
+	$(PYTHON) -m scripts.plots

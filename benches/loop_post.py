@@ -6,10 +6,8 @@ import glob
 import os
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-
-import waveform  # noqa: E402
-from loopgain import MeasurementError, loop_gain, margins, read_probe  # noqa: E402
+from benches import waveform
+from benches.loopgain import MeasurementError, loop_gain, margins, read_probe
 
 
 def measure(folder):

@@ -6,8 +6,7 @@ import os
 import re
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import waveform  # noqa: E402
+from benches import waveform
 
 NETLIST       = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice", "scopebuffer.spice")
 PIN_FRACTION  = 1e-3      # of the final pin voltage

@@ -5,8 +5,7 @@
 import os
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import waveform  # noqa: E402
+from benches import waveform
 
 BAND_FRACTION = 1e-3      # of the source step
 FINAL_SPAN    = 0.5e-6    # s, mean taken as the final value

@@ -9,12 +9,10 @@
 
 import math
 import sys
-from pathlib import Path
+
+from benches.loopgain import MeasurementError, loop_gain, margins, read_probe
 
 from . import ModelError, budget, nodal, parameters, simulate, supply
-
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from loopgain import MeasurementError, loop_gain, margins, read_probe  # noqa: E402
 
 LOADS = {"20p": 20e-12, "150p": 150e-12}
 RLOAD = 100e3

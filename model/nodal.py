@@ -7,17 +7,13 @@
 # Only the supplies and the input source are AC ground; the bias tree's
 # diodes and mirrors are in the solve like every other device.
 
-import sys
-from pathlib import Path
-
 import numpy as np
 import scipy.linalg
 
+from benches.loopgain import loop_gain
+
 from . import ModelError
 from .netlist import MIM_MODEL
-
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from loopgain import loop_gain  # noqa: E402
 
 AC_GROUND = {"vdd", "vss", "mid", "src"}
 SOURCE_RESISTANCE = 1e3     # the benches drive in through 1 kOhm

@@ -17,11 +17,8 @@ from matplotlib.ticker import ScalarFormatter  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
-
-import step_post  # noqa: E402
-import waveform  # noqa: E402
-from loopgain import loop_gain, margins, read_probe  # noqa: E402
+from benches import step_post, waveform  # noqa: E402
+from benches.loopgain import loop_gain, margins, read_probe  # noqa: E402
 
 OUT  = os.path.join(ROOT, "doc", "plots")
 SPEC = os.path.join(ROOT, "build", "signoff", "scopebuffer.sim.{bench}", "spec", "{bench}")

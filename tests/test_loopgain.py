@@ -11,9 +11,8 @@ import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-from loopgain import MeasurementError, loop_gain, margins, read_probe  # noqa: E402
+from benches.loopgain import MeasurementError, loop_gain, margins, read_probe
 
 CASES = os.path.join(ROOT, "tests", "cases")
 
@@ -152,7 +151,7 @@ def test_tian_probe_on_known_loop(tmp_path):
 
 
 def run_loop_post(folder):
-    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "loop_post.py")],
+    return subprocess.run([sys.executable, "-m", "benches.loop_post"],
                           env=dict(os.environ, SIGNOFF_DIR=str(folder)), capture_output=True, text=True)
 
 def test_loop_post_prints_three_levels(tmp_path):

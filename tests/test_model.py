@@ -11,12 +11,10 @@ import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, ROOT)
-sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-from loopgain import MeasurementError, margins  # noqa: E402
-from model import ModelError, bench, netlist, nodal, parameters, simulate, tcfc  # noqa: E402
-from model.netlist import Mos  # noqa: E402
+from benches.loopgain import MeasurementError, margins
+from model import ModelError, bench, netlist, nodal, parameters, simulate, tcfc
+from model.netlist import Mos
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"

@@ -3,19 +3,15 @@
 # ==============================================================================
 
 import math
-import os
-import sys
 
 import control
 import numpy as np
 import pytest
 from scipy.integrate import quad
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, ROOT)
 
-from model import ModelError, budget, noise, nodal, offset, simulate  # noqa: E402
-from model.netlist import MOS_MODELS, RESISTOR_MODEL, Mos, Netlist, Part  # noqa: E402
+from model import ModelError, budget, noise, nodal, offset, simulate
+from model.netlist import MOS_MODELS, RESISTOR_MODEL, Mos, Netlist, Part
 
 NFET, PFET, LVT = MOS_MODELS
 GRID = 10 * 10 ** (np.arange(121) / 20)      # dec 20 from 10 Hz to 10 MHz

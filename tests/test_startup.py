@@ -4,18 +4,13 @@
 
 import math
 import os
-import sys
 
 import numpy as np
 import pytest
 
-TESTS = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, TESTS)
-sys.path.insert(0, os.path.join(os.path.dirname(TESTS), "benches"))
 
-import startup_post  # noqa: E402
-import waveform  # noqa: E402
-from test_waveform import CASES, figures, run_post, uneven_time, write_columns  # noqa: E402
+from benches import startup_post, waveform
+from test_waveform import CASES, figures, run_post, uneven_time, write_columns
 
 NETS    = sorted(startup_post.bias_nets(startup_post.NETLIST))
 RUN_US  = 60.0

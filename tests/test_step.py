@@ -3,17 +3,13 @@
 # ==============================================================================
 
 import math
-import os
-import sys
 
 import numpy as np
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-import waveform  # noqa: E402
-from test_waveform import figures, run_post  # noqa: E402
+from benches import waveform
+from test_waveform import figures, run_post
 
 NATURAL_HZ = 2e6
 DELAY      = 50e-9

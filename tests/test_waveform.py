@@ -12,10 +12,8 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
-sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-import startup_post  # noqa: E402
-import waveform  # noqa: E402
+from benches import startup_post, waveform
 
 BAND = 0.5e-3
 STEP = 0.5
@@ -220,7 +218,7 @@ def write_columns(path, columns):
 
 def run_post(script, folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", script)],
+    return subprocess.run([sys.executable, "-m", f"benches.{script.removesuffix('.py')}"],
                           cwd=ROOT, env=environment, capture_output=True, text=True)
 
 
