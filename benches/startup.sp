@@ -55,10 +55,10 @@ set wr_vecnames
 wrdata startup.dat v(vdd) v(in20) v(pad20) v(in150) v(pad150)
 + v(xdut150.xopen.ib_tail1) v(xdut150.xopen.ib_tail2) v(xdut150.xopen.ib_ref2)
 + v(xdut150.xopen.ib_pcas) v(xdut150.xopen.ib_sink) v(xdut150.xopen.ib_ncas)
-+ v(xdut150.xopen.ib_gmt) v(xdut150.xopen.ib_nt)
++ v(xdut150.xopen.ib_gmt) v(xdut150.xopen.ib_nt) v(xdut150.xopen.ib_hold)
 + v(xfixed.xopen.ib_tail1) v(xfixed.xopen.ib_tail2) v(xfixed.xopen.ib_ref2)
 + v(xfixed.xopen.ib_pcas) v(xfixed.xopen.ib_sink) v(xfixed.xopen.ib_ncas)
-+ v(xfixed.xopen.ib_gmt) v(xfixed.xopen.ib_nt)
++ v(xfixed.xopen.ib_gmt) v(xfixed.xopen.ib_nt) v(xfixed.xopen.ib_hold)
 .endc
 
 .end

@@ -112,7 +112,7 @@ class Segment:
 @dataclass
 class Row:
     name: str
-    kind: str                  # nmos, pmos or pmos_lvt
+    kind: str                  # nmos, nmos_lvt, pmos or pmos_lvt
     segments: list
     supply: str                # ring net
     terminals: list = field(default_factory=list)    # (net, x, y, "up" or "down")
@@ -195,9 +195,9 @@ def draw_row(canvas, row, y_top, right_edge):
     left = min(box.left for box in diff_boxes)
     right = max(box.right for box in diff_boxes)
     lowest = min(box.bottom for box in diff_boxes)
-    implant = "nsdm" if row.kind == "nmos" else "psdm"
+    implant = "nsdm" if row.kind.startswith("nmos") else "psdm"
     canvas.box(implant, left - IMPLANT, lowest - IMPLANT, right + IMPLANT, y_top + IMPLANT)
-    if row.kind == "pmos_lvt":
+    if row.kind.endswith("_lvt"):
         canvas.box("lvtn", left - LVTN, lowest - LVTN, right + LVTN, y_top + LVTN)
 
     # tap ring
@@ -210,7 +210,7 @@ def draw_row(canvas, row, y_top, right_edge):
 
 def draw_ring(canvas, row, inner):
     outer = inner.enlarged(RING, RING)
-    tap_implant = "psdm" if row.kind == "nmos" else "nsdm"
+    tap_implant = "psdm" if row.kind.startswith("nmos") else "nsdm"
     sides = [
         db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
         db.Box(outer.left, inner.top, outer.right, outer.top),
@@ -460,7 +460,7 @@ def core_rows():
             + single("XMT1", 9000, 1000, "vdd", "ib_tail1", "stail", fingers=4), "vdd"),
         # PMOS mirror in ABBA with the cascode bias diode
         Row("mirror", "pmos_lvt",
-            abba(5000, 8000, "vdd", ("XMM1", "pm1"), ("XMM2", "pm2"), "nd1")
+            abba(2500, 4000, "vdd", ("XMM1", "pm1"), ("XMM2", "pm2"), "nd1")
             + single("XMPD", 1000, 6000, "vdd", "ib_pcas", "ib_pcas"), "vdd"),
         # PMOS cascodes
         Row("pcascodes", "pmos_lvt",
@@ -468,14 +468,14 @@ def core_rows():
             + single("XMPC2", 10000, 500, "pm2", "ib_pcas", "n1"), "vdd"),
         # gmf and its vref2 replica on one diffusion, 10 um fingers alike
         Row("feedforward", "pmos",
-            common_source(10000, 500, "vdd", [("XMR", "ib_ref2", "ib_ref2", 2),
-                                              ("XMF", "n1", "out", 16)]), "vdd"),
+            common_source(10000, 350, "vdd", [("XMR", "ib_ref2", "ib_ref2", 2)])
+            + common_source(15000, 350, "vdd", [("XMF", "n1", "out", 16)]), "vdd"),
         # second-stage tail, n2 source and the pair in ABBA
         Row("stage2", "pmos_lvt",
             single("XMTD2", 10000, 1000, "vdd", "ib_tail2", "ib_tail2")
-            + single("XMT2", 10000, 1000, "vdd", "ib_tail2", "s2", fingers=6)
+            + single("XMT2", 10000, 1000, "vdd", "ib_tail2", "s2", fingers=8)
             + single("XMTS", 9000, 1000, "vdd", "ib_tail2", "n2", fingers=2)
-            + common_source(10000, 500, "s2", [("XM21", "n1", "d21", 4), ("XM22", "ib_ref2", "n2", 4),
+            + common_source(5000, 500, "s2", [("XM21", "n1", "d21", 4), ("XM22", "ib_ref2", "n2", 4),
                                                ("XM22", "ib_ref2", "n2", 4), ("XM21", "n1", "d21", 4)]),
             "vdd"),
         # second-stage NMOS mirror in ABBA
@@ -483,11 +483,16 @@ def core_rows():
             abba(5000, 1000, "vss", ("XM24", "d21"), ("XM25", "n2"), "d21"), "vss"),
         # gm3 beside gmt, so that n2 stays short, and the sinks under nt
         Row("output", "nmos",
-            single("XM3", 10000, 500, "vss", "n2", "out", fingers=2)
+            single("XM3", 10000, 250, "vss", "n2", "out", fingers=2)
+            + single("XM3R", 10000, 250, "vss", "hr", "hr")
             + single("XM26", 1500, 500, "nt", "ib_gmt", "n2")
             + single("XMGD", 1000, 16000, "vss", "ib_gmt", "ib_gmt")
             + single("XMSD", 2000, 2000, "vss", "ib_nt", "ib_nt")
             + single("XMSK", 2000, 2000, "vss", "ib_nt", "nt", fingers=4), "vss"),
+        # gm3 hold follower and its replica
+        Row("hold", "nmos_lvt",
+            single("XMH", 2000, 500, "n2", "ib_hold", "vdd")
+            + single("XMHD", 2000, 500, "hr", "ib_hold", "ib_hold"), "vss"),
     ]
 
 
@@ -495,11 +500,11 @@ def core_rows():
 # because the gain margin rests on the small capacitance there
 CHANNEL_ORDER = ["n2", None, "d21", "s2", "ib_gmt", "ib_nt", "ib_ref2", "ib_tail2", "stail", "ib_tail1",
                  "in", "fb", "f1", "f2", "ib_sink", "ib_ncas", "nd1", "pm1", "pm2", "ib_pcas",
-                 "vss", "vdd", "nt", "n1"]
+                 "vss", "vdd", "nt", "n1", "ib_hold", "hr"]
 PORTS = ["in", "fb", "out", "vdd", "vss", "ib_tail1", "ib_tail2", "ib_ref2", "ib_pcas", "ib_sink",
-         "ib_ncas", "ib_gmt", "ib_nt"]
+         "ib_ncas", "ib_gmt", "ib_nt", "ib_hold"]
 MATCHED = [("XMA", "XMB"), ("XMN1", "XMN2"), ("XMM1", "XMM2"), ("XM24", "XM25"), ("XM21", "XM22")]
-CM1_UNITS, CM1_SIZE = 9, 25000
+CM1_UNITS, CM1_SIZE = 5, 23500
 CM2_SIZE = 24500
 
 
@@ -525,7 +530,7 @@ def build(name="core"):
     # one n-well over each run of PMOS rows
     run = []
     for row in rows + [None]:
-        if row is not None and row.kind != "nmos":
+        if row is not None and not row.kind.startswith("nmos"):
             run.append(row)
             continue
         if run:
@@ -540,7 +545,7 @@ def build(name="core"):
     channel.x["out"] = plate_left + 700
     units = [("XCM2", "nt", CM2_SIZE)]
     units += [(f"XCM1{chr(65 + index)}", "n1", CM1_SIZE) for index in range(CM1_UNITS)]
-    plate = draw_mims(canvas, channel, plate_left, cursor + ROW_GAP, units, 2)
+    plate = draw_mims(canvas, channel, plate_left, cursor + ROW_GAP, units, 1)
     for row in rows:
         wire_row(canvas, row, channel)
     channel.reach.pop("out", None)

@@ -7,7 +7,8 @@ from dataclasses import dataclass, field
 
 from . import ModelError
 
-MOS_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt")
+MOS_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt",
+              "sky130_fd_pr__nfet_01v8_lvt")
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 RESISTOR_MODEL = "sky130_fd_pr__res_generic_po"
 

@@ -5,7 +5,7 @@
 * out up to 16% off their ratio from the narrow-width effect, so ratios are
 * made by repeating units.
 
-.subckt bias_tree ibias vdd vss ib_tail1 ib_tail2 ib_ref2 ib_pcas ib_sink ib_ncas ib_gmt ib_nt
+.subckt bias_tree ibias vdd vss ib_tail1 ib_tail2 ib_ref2 ib_pcas ib_sink ib_ncas ib_gmt ib_nt ib_hold
 
 * reference diode, 10 uA
 * L = 2 um keeps the ratios at 0.14 V of overdrive
@@ -48,5 +48,8 @@ XMP3   ib_gmt   pfeed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.5
 
 * 2.5 uA, sink under gmt
 XMP4   ib_nt    pfeed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* 2.5 uA, gm3 hold replica
+XMP5   ib_hold  pfeed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends bias_tree

@@ -8,22 +8,20 @@
 .include second_stage.spice
 .include output_stage.spice
 
-.subckt core in fb out vdd vss ib_tail1 ib_tail2 ib_ref2 ib_pcas ib_sink ib_ncas ib_gmt ib_nt
+.subckt core in fb out vdd vss ib_tail1 ib_tail2 ib_ref2 ib_pcas ib_sink ib_ncas ib_gmt ib_nt ib_hold
 
 X1     in fb n1 vdd vss ib_tail1 ib_sink ib_ncas ib_pcas first_stage
 X2     n1 n2 nt vdd vss ib_tail2 ib_ref2 ib_gmt ib_nt second_stage
-X3     n1 n2 out vdd vss output_stage
+X3     n1 n2 out vdd vss ib_hold output_stage
 
-* Cm1, 11.25 pF as nine 25 um units, top plate on n1
-XCM1A  n1 out sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCM1B  n1 out sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCM1C  n1 out sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCM1D  n1 out sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCM1E  n1 out sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCM1F  n1 out sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCM1G  n1 out sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCM1H  n1 out sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCM1I  n1 out sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* Cm1, 5.5 pF as five 23.5 um units, top plate on n1
+* 3.2 MHz at ss_hot into 150 pF; chosen from the model's pole table for
+* 55 deg or more at ff_hot and ff_cold
+XCM1A  n1 out sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
+XCM1B  n1 out sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
+XCM1C  n1 out sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
+XCM1D  n1 out sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
+XCM1E  n1 out sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
 
 * Cm2, 1.2 pF, top plate on nt
 XCM2   nt out sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5

@@ -40,9 +40,11 @@ XMC1   nd1 ib_ncas f1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20
 XMC2   n1  ib_ncas f2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * wide-swing PMOS cascode mirror to single-ended n1
+* W/L 5/4 keeps the gm and thermal noise of 10/8 at a quarter of its gate
+* capacitance, which puts the mirror doublet near 18 MHz
 * lvt: the input side sits one Vsg below vdd and must clear the NMOS cascode at ss_cold
-XMM1   pm1 nd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMM2   pm2 nd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMM1   pm1 nd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMM2   pm2 nd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * weak diode: one cascode Vsg plus the mirror Vdsat
 XMPD   ib_pcas ib_pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPC1  nd1 ib_pcas pm1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -9,8 +9,8 @@
 .include pad_network.spice
 
 .subckt scopebuffer_open vdd vss in ibias pad fb out
-XBIAS  ibias vdd vss ib_tail1 ib_tail2 ib_ref2 ib_pcas ib_sink ib_ncas ib_gmt ib_nt bias_tree
-XCORE  in fb out vdd vss ib_tail1 ib_tail2 ib_ref2 ib_pcas ib_sink ib_ncas ib_gmt ib_nt core
+XBIAS  ibias vdd vss ib_tail1 ib_tail2 ib_ref2 ib_pcas ib_sink ib_ncas ib_gmt ib_nt ib_hold bias_tree
+XCORE  in fb out vdd vss ib_tail1 ib_tail2 ib_ref2 ib_pcas ib_sink ib_ncas ib_gmt ib_nt ib_hold core
 XPAD   out pad vdd vss pad_network
 .ends scopebuffer_open
 

@@ -4,18 +4,18 @@
 
 .subckt second_stage n1 n2 nt vdd vss ib_tail2 ib_ref2 ib_gmt ib_nt
 
-* vref2, a pfet_01v8 replica of gmf at one eighth of its width and current
-XMR    ib_ref2 ib_ref2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* vref2, a pfet_01v8 replica of gmf at one twelfth of its width and current
+XMR    ib_ref2 ib_ref2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * tail and its diode
 XMTD   ib_tail2 ib_tail2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 30 uA, six times the diode
-XMT    s2 ib_tail2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
+* 40 uA, eight times the diode
+XMT    s2 ib_tail2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * lvt pair referenced to vdd, n1 against vref2
-* 15 uA a side, 235 uS each at tt
-XM21   d21 n1 s2 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
-XM22   n2 ib_ref2 s2 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
+* 20 uA a side, near 260 uS each; W = 40 um halves their drain area on n2
+XM21   d21 n1 s2 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XM22   n2 ib_ref2 s2 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * NMOS mirror, both halves of gm2 straight into n2
 XM24   d21 d21 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

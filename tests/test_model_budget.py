@@ -13,7 +13,7 @@ from scipy.integrate import quad
 from model import ModelError, budget, noise, nodal, offset, simulate
 from model.netlist import MOS_MODELS, RESISTOR_MODEL, Mos, Netlist, Part
 
-NFET, PFET, LVT = MOS_MODELS
+NFET, PFET, LVT = MOS_MODELS[:3]
 GRID = 10 * 10 ** (np.arange(121) / 20)      # dec 20 from 10 Hz to 10 MHz
 SWEEP_FC = 1e6
 PIN_GAIN = 0.5

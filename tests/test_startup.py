@@ -48,7 +48,8 @@ def pin_time(tau):
 # Stored cases
 # ------------------------------------------------------------------------------
 # startup_stuck_pin.dat and startup_stuck_bias.dat are written by write_cases()
-# below (python3 tests/test_startup.py) on a coarse even grid to keep them small.
+# below (PYTHONPATH=. python3 tests/test_startup.py) on a coarse even grid to keep
+# them small.
 # In the first the 20 pF pin settles within a microsecond to 0.9 V, where the
 # load holds it with the core off. In the second the first bias net ends at
 # 0.5 V against 0.7 V in the fixed copy while both pins are right.
