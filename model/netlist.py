@@ -55,6 +55,7 @@ class Netlist:
     parts: list = field(default_factory=list)
     wiring: list = field(default_factory=list)     # (net, net, farad)
     ports: list = field(default_factory=list)
+    names: dict = field(default_factory=dict)      # inner net: its name in the netlist (x1_f1, x1.f1)
 
     def nets(self):
         found = set()
@@ -106,7 +107,7 @@ def flatten(text, top):
     if top not in cells:
         raise ModelError(f"the netlist has no subcircuit {top}")
     netlist = Netlist(ports=cells[top][0])
-    origins = {}
+    origins = netlist.names
 
     def local(full):
         """The net's local name, refused where two nets of the block would share it."""
