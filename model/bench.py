@@ -4,19 +4,21 @@
 # Runs at one corner under signoff: simulates the follower's operating point
 # and the transistor loop through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, builds
 # the nodal model, and prints pm_error_deg, the worse of 20 pF and 150 pF over
-# the three input levels, with both margins beside it. Then the noise and
-# offset terms, the error budget and the supply current of each block.
+# the three input levels, with both margins beside it. Then the poles and
+# zeros of the loop at its crossover, the noise and offset terms, the error
+# budget and the supply current of each block.
 
 import math
 import sys
 
 from benches.loopgain import MeasurementError, loop_gain, margins, read_probe
 
-from . import ModelError, budget, nodal, parameters, simulate, supply
+from . import ModelError, budget, nodal, parameters, poles, simulate, supply
 
 LOADS = {"20p": 20e-12, "150p": 150e-12}
 RLOAD = 100e3
 BIAS_CURRENT = 10e-6    # into ibias, as in every bench
+INSTANCES = {name: path.rsplit(".", 1)[-1] for name, path in simulate.BLOCKS.items()}
 
 
 def worst(errors):
@@ -30,7 +32,7 @@ def worst(errors):
     return key, errors[key]
 
 
-def compare(header, netlist_path, folder):
+def compare(header, netlist_path, folder, corner):
     """Model and transistor margins at every level and load, with the stage parameters."""
     lines, errors, found = [], {}, {}
     transistors = {load: simulate.transistor_loop(header, netlist_path, folder / f"loop_{load}", load)
@@ -62,6 +64,14 @@ def compare(header, netlist_path, folder):
     lines.append(f"pm_error_deg = {error:.3f}")
 
     # --------------------------------------------------------------------------
+    # Poles and zeros at mid-range into 150 pF
+    # --------------------------------------------------------------------------
+    if poles.LEVEL not in found:
+        raise ModelError(f"the pole table's level {poles.LEVEL} V is not one of the model's levels")
+    blocks, _, circuit, stage = found[poles.LEVEL]
+    lines += poles.report(blocks, circuit, stage, LOADS["150p"], INSTANCES, corner)
+
+    # --------------------------------------------------------------------------
     # Noise, offset and error budget
     # --------------------------------------------------------------------------
     lines += budget.report(header, netlist_path, folder / "budget", found, LOADS["150p"], RLOAD)
@@ -79,9 +89,15 @@ def compare(header, netlist_path, folder):
 def main():
     try:
         header, netlist_path, folder = simulate.environment()
-        lines = compare(header, netlist_path, folder)
+        corner = simulate.corner()
+        simulate.check_inputs(header, netlist_path)
+        simulate.simulator()
+        lines = compare(header, netlist_path, folder, corner)
     except (ModelError, MeasurementError) as error:
         print(f"error: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"error: {error.filename or 'the model'}: {error.strerror}", file=sys.stderr)
         return 1
     print("\n".join(lines))
     return 0

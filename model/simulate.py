@@ -2,14 +2,18 @@
 # simulate.py   ngspice runs of the model: operating point and transistor loop
 # ==============================================================================
 
+import math
 import os
 import re
+import shutil
 import subprocess
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import ModelError
-from .netlist import flatten
+from .netlist import flatten, subcircuits
+from .offset import active
 
 ROOT = Path(__file__).resolve().parent.parent
 # blocks of the follower and their instance paths in the decks
@@ -17,39 +21,130 @@ BLOCKS = {"core": "xdut.xopen.xcore", "pad_network": "xdut.xopen.xpad", "bias_tr
 QUANTITIES = ("id", "vds", "gm", "gds", "gmbs", "cgg", "cgd", "cgs", "cgb", "cdg", "cdd", "cds", "cdb",
               "csg", "csd", "css", "csb", "cbg", "cbd", "cbs", "cbb", "capbd", "capbs")
 LEVELS = ("0.15", "0.45", "0.75")
+SIMULATOR = "ngspice"
+TIME_LIMIT = 600    # s for one deck
+
+
+# ------------------------------------------------------------------------------
+# Inputs from signoff
+# ------------------------------------------------------------------------------
+
+def variable(name):
+    value = os.environ.get(name)
+    if not value:
+        raise ModelError(f"{name} is not set; the model runs as the command bench of signoff")
+    return value
+
+
+def number_variable(name):
+    value = variable(name)
+    try:
+        number = float(value)
+    except ValueError:
+        raise ModelError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise ModelError(f"{name} is not a finite number: {value!r}")
+    return number
 
 
 def supply():
-    value = os.environ.get("SIGNOFF_VDD")
-    if not value:
-        raise ModelError("SIGNOFF_VDD is not set; the model runs as the command bench of signoff")
+    return number_variable("SIGNOFF_VDD")
+
+
+@dataclass
+class Corner:
+    name: str
+    supply: float
+    temperature: float
+
+    def __str__(self):
+        return f"{self.name} ({self.supply:g} V, {self.temperature:g} C)"
+
+
+def corner():
+    name = variable("SIGNOFF_CORNER")
+    if not re.fullmatch(r"\w+", name):
+        raise ModelError(f"SIGNOFF_CORNER is not a corner name: {name!r}")
+    return Corner(name, supply(), number_variable("SIGNOFF_TEMP"))
+
+
+def input_file(name):
+    path = Path(variable(name))
+    if not path.exists():
+        raise ModelError(f"{name} names {path}, which does not exist")
+    if not path.is_file():
+        raise ModelError(f"{name} names {path}, which is not a file")
+    return path.absolute()
+
+
+def run_folder(name):
+    path = Path(variable(name))
+    if not path.exists():
+        raise ModelError(f"{name} names {path}, which does not exist")
+    if not path.is_dir():
+        raise ModelError(f"{name} names {path}, which is not a folder")
     try:
-        return float(value)
-    except ValueError:
-        raise ModelError(f"SIGNOFF_VDD is not a number: {value!r}") from None
+        handle, probe = tempfile.mkstemp(dir=path)
+        os.close(handle)
+        os.unlink(probe)
+    except OSError as error:
+        raise ModelError(f"{name} names {path}, which cannot be written: {error.strerror}") from None
+    return path.absolute()
 
 
 def environment():
     """The header, netlist and run folder that signoff hands a command bench."""
-    paths = {}
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        value = os.environ.get(name)
-        if not value:
-            raise ModelError(f"{name} is not set; the model runs as the command bench of signoff")
-        paths[name] = Path(value)
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not paths[name].is_file():
-            raise ModelError(f"{name} names {paths[name]}, which is not a file")
-    return paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"], paths["SIGNOFF_DIR"]
+    return input_file("SIGNOFF_HEADER"), input_file("SIGNOFF_NETLIST"), run_folder("SIGNOFF_DIR")
+
+
+def text_of(path, name):
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ModelError(f"{name} names {path}, which cannot be read: {error}") from None
+    if not any(line.strip() and not line.lstrip().startswith("*") for line in text.splitlines()):
+        raise ModelError(f"{name} names {path}, which is empty")
+    return text
+
+
+def check_inputs(header, netlist_path):
+    """The netlist holds every block, and the header's model files every kit device that they use."""
+    cells = subcircuits(text_of(netlist_path, "SIGNOFF_NETLIST"))
+    missing = [name for name in BLOCKS if name not in cells]
+    if missing:
+        raise ModelError(f"SIGNOFF_NETLIST names {netlist_path}, which has no subcircuit {', '.join(missing)}")
+    used = {item.model for block in blocks(netlist_path).values() for item in block.devices + block.parts}
+
+    text_of(header, "SIGNOFF_HEADER")
+    defined = {statement.split()[1].lower() for statement in active(header)
+               if statement.split()[0].lower() == ".subckt" and len(statement.split()) > 1}
+    lacking = sorted(used - defined)
+    if lacking:
+        raise ModelError(f"SIGNOFF_HEADER names {header}, whose model files define no {', '.join(lacking)}")
+
+
+def simulator():
+    if shutil.which(SIMULATOR) is None:
+        raise ModelError(f"{SIMULATOR} is not on PATH")
 
 
 def run(deck, folder, name):
     """Run one deck in its own folder and return its log; any ngspice error fails."""
-    folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                            timeout=600)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        path.write_text(deck)
+    except OSError as error:
+        raise ModelError(f"cannot write the deck {path}: {error.strerror}") from None
+    try:
+        result = subprocess.run([SIMULATOR, "-b", path.name], cwd=folder, capture_output=True, text=True,
+                                timeout=TIME_LIMIT)
+    except FileNotFoundError:
+        raise ModelError(f"{SIMULATOR} is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"{SIMULATOR} ran past {TIME_LIMIT} s on {path}") from None
+    except OSError as error:
+        raise ModelError(f"{SIMULATOR} did not start on {path}: {error}") from None
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     trouble = re.search(r"(?im)^.*(error|no such vector|not available|singular matrix|timestep too small).*$", log)
@@ -119,8 +214,10 @@ op
         values[match.group(1).lower()] = float(match.group(2))
     missing = [vector for vector in vectors if vector.lower() not in values]
     if missing:
-        raise ModelError(f"the operating point at in = {level} V lacks {len(missing)} values, "
-                         f"the first {missing[0]}")
+        devices = sorted({vector.split("[")[0] for vector in missing})
+        more = f" and {len(devices) - 1} more" if len(devices) > 1 else ""
+        raise ModelError(f"the operating point at in = {level} V lacks the values of {devices[0]}{more}, "
+                         f"which the model needs")
 
     devices, parts = {}, {}
     for name, block in found.items():

@@ -1,0 +1,3 @@
+* ==============================================================================
+* model_empty.spice   Header or netlist with no statement
+* ==============================================================================
