@@ -207,10 +207,12 @@ def distance(first, second):
 
 
 def cancel(pole_list, zero_list, tolerance=DOUBLET):
-    """Pole and zero groups within tolerance of each other, nearest first.
+    """Pole and zero groups within tolerance of each other, those on one net first, then nearest first.
 
     Two real roots are matched only against a conjugate pair, which is how a
-    doublet splits when its two roots nearly coincide.
+    doublet splits when its two roots nearly coincide. A bias net makes a
+    pole and a zero on itself, and it keeps them both even where another
+    net's root sits closer.
     """
     candidates = []
     for poles_at in clusters(pole_list):
@@ -220,10 +222,10 @@ def cancel(pole_list, zero_list, tolerance=DOUBLET):
             if len(poles_at) != len(zeros_at) or (len(poles_at) == 2 and not complex_pair):
                 continue
             group = ([pole_list[k] for k in poles_at], [zero_list[k] for k in zeros_at])
-            candidates.append((distance(*group), group))
+            candidates.append((group[0][0].net != group[1][0].net, distance(*group), group))
 
     doublets, used = [], set()
-    for gap, (poles_in, zeros_in) in sorted(candidates, key=lambda item: item[0]):
+    for _, gap, (poles_in, zeros_in) in sorted(candidates, key=lambda item: item[:2]):
         members = {id(root) for root in poles_in + zeros_in}
         if gap <= tolerance and not members & used:
             doublets.append(Row(poles_in + zeros_in))

@@ -96,6 +96,27 @@ def test_doublet_is_cancelled():
     assert doublet.lag(OMEGA) == pytest.approx(expected, abs=1e-9)
 
 
+def root(kind, megahertz, net):
+    return poles.Root(kind, complex(megahertz) * 2e6 * math.pi, [(net, 1.0)])
+
+
+def test_doublet_keeps_to_its_net():
+    # the bias pole is 0.3% from the n2 zero but cancels its own zero, 4.8% away
+    bias_pole, n2_zero, bias_zero = root("pole", -72.05, "bias"), root("zero", -71.84, "n2"), \
+        root("zero", -75.49, "bias")
+    doublet, = poles.cancel([bias_pole], [n2_zero, bias_zero])
+    assert doublet.roots == [bias_pole, bias_zero]
+
+
+def test_two_real_poles_cancel_a_zero_pair():
+    # (s + 17.35)(s + 18.44) against (s + 17.65)^2 + 0.60^2, in MHz: 1.4% and 2.5% apart
+    first, second = root("pole", -17.35, "feed"), root("pole", -18.44, "cascode")
+    upper, lower = root("zero", -17.65 + 0.60j, "cascode"), root("zero", -17.65 - 0.60j, "cascode")
+    doublet, = poles.cancel([first, second], [upper, lower])
+    assert sorted(map(id, doublet.roots)) == sorted(map(id, (first, second, upper, lower)))
+    assert poles.cancel([first, second], [upper, lower], tolerance=0.02) == []
+
+
 def test_far_pole_is_dropped():
     # C2 of 1 fF puts the output pole at 1e11 rad/s, where it takes 0.006 deg
     found = poles.table(feed_forward(c2=1e-15), OMEGA / (2 * math.pi))
