@@ -145,3 +145,122 @@ The first nodal solve gave a loop gain of 0.02 at 1 kHz, where the transistors g
 ---------------------------------------------
 
 With the bias nets and the input held at AC ground the model's gain margin at tt into 150 pF was 29.0 dB, against 23.9 dB from the transistors, although the phase margins agreed within 0.4 deg. The cascode gates are fed by long, weak diodes, whose nets move above 10 MHz. The bias tree's devices and the 1 kOhm source are now in the solve, and the model gives 25.6 dB. The rest of the gap was not traced; the body-resistance network of the kit's models is not in the stamp. No row rests on the model's gain margin.
+
+7. Poles and zeros at the crossover
+===================================
+
+The model bench breaks its nodal loop at fb, where the loop bench opens the transistors' loop, and lists each pole and zero of the loop gain with the phase that it takes at the crossover. The poles are the generalized eigenvalues of G + sC with fb driven, and the zeros those of the pencil bordered by the drive at fb and the sense at out. Each root is named by the net whose admittance moves it most, which is the net with the largest product of the left and right eigenvectors, and the table gives that share. A pole group and a zero group within 5% of each other cancel as a doublet, and a root above the crossover that takes less than 0.5 deg is dropped. The listed, cancelled and dropped roots together must give the nodal loop's own phase at the crossover within 0.25 deg, or the bench fails.
+
+The table below comes from ``signoff sim signoff/scopebuffer.toml model --corner ff_hot`` at commit e3f6e0a, whose circuit is that of section 5, at 1.98 V and 85 C with in = 0.45 V into 150 pF. Nets are named as in scopebuffer_open. The crossover is at 2.41 MHz, and a negative phase is a lead.
+
+.. list-table::
+   :header-rows: 1
+
+   * - root
+     - frequency
+     - Q
+     - phase at 2.41 MHz (deg)
+     - net (share)
+     - next nets
+   * - pole
+     - 3.55 Hz
+     - -
+     - 90.00
+     - xcore.n1 (0.88)
+     - xcore.x1.pm2 0.09
+   * - pole
+     - 6.282 MHz
+     - -
+     - 21.00
+     - xcore.x1.nd1 (0.81)
+     - xcore.x1.pm1 0.17
+   * - pole
+     - 7.064 MHz
+     - -
+     - 18.85
+     - ib_gmt (0.49)
+     - xcore.n2 0.44
+   * - pole pair
+     - 11.16 MHz
+     - 0.60
+     - 20.55
+     - ib_gmt (0.66)
+     - xcore.n2 0.28
+   * - zero
+     - 14.09 MHz
+     - -
+     - -9.71
+     - pad (1.00)
+     - -
+   * - zero
+     - 14.11 MHz
+     - -
+     - -9.70
+     - xcore.x1.nd1 (0.32)
+     - ib_ncas 0.20, xcore.x1.f1 0.10
+   * - zero pair
+     - 14.28 MHz
+     - 0.52
+     - -18.64
+     - ib_gmt (0.91)
+     - xcore.nt 0.06
+   * - zero, right half-plane
+     - 46.59 MHz
+     - -
+     - 2.96
+     - xcore.n2 (0.81)
+     - ib_gmt 0.08, xcore.x2.d21 0.06
+   * - pole
+     - 49.27 MHz
+     - -
+     - 2.80
+     - xcore.n2 (0.50)
+     - ib_gmt 0.23, ib_nt 0.13
+   * - zero
+     - 72.23 MHz
+     - -
+     - -1.91
+     - xcore.n2 (0.54)
+     - ib_ref2 0.26, ib_gmt 0.12
+   * - pole pair
+     - 95.56 MHz
+     - 0.53
+     - 2.72
+     - ib_ncas (0.48)
+     - xcore.x1.f2 0.21, xcore.x1.f1 0.17
+   * - pole
+     - 127.3 MHz
+     - -
+     - 1.09
+     - xcore.x1.f1 (0.60)
+     - xcore.x1.f2 0.38
+   * - zero
+     - 158.7 MHz
+     - -
+     - -0.87
+     - xcore.x1.pm2 (0.35)
+     - ib_ncas 0.23, xcore.x1.pm1 0.12
+   * - zero pair
+     - 208.4 MHz
+     - 1.25
+     - -0.53
+     - xcore.x1.pm2 (0.39)
+     - ib_ncas 0.26, xcore.x1.f1 0.11
+   * - zero
+     - 239.7 MHz
+     - -
+     - -0.58
+     - xcore.x1.pm2 (0.47)
+     - xcore.x1.pm1 0.22, in 0.13
+   * - pole
+     - 259.1 MHz
+     - -
+     - 0.53
+     - in (0.70)
+     - xcore.x1.f2 0.23, ib_ncas 0.05
+
+Nine doublets, most of them a bias net's own pole and zero, cancel with -0.14 deg in all, and three poles and three zeros far above the crossover were dropped with 0.54 deg in all. The roots give -118.97 deg at the crossover against -119.01 deg from the nodal loop, a phase margin of 61.0 deg (60.6 deg from the transistors).
+
+Besides the dominant pole at n1, the TCFC inner loop and the first-stage mirror take most of the phase margin. The TCFC pole at 7.06 MHz and the pole pair at 11.2 MHz, both shared between n2 and the gate net of gmt (ib_gmt), take 39.4 deg, and the zero pair at 14.3 MHz gives 18.6 deg back, so the inner loop costs 20.8 deg net. The mirror pole at nd1 costs a further 21.0 deg, of which its zero returns 9.7 deg, while the zero of Rs with the pin load returns 9.7 deg and the second-stage roots at n2 with the folding nodes above 45 MHz take 7.7 deg.
+
+From the same stage parameters the paper's closed form puts its first non-dominant pole at 11.7 MHz and its zero at 17.6 MHz, and equation 33 gives 85.6 deg. That pole and zero take 4.4 deg net at the equation's own GBW of 2.85 MHz, against the 20.8 deg of the inner loop above, and the equation holds no mirror, folding node or pin.
