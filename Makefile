@@ -8,7 +8,7 @@ JOBS    ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 
-.PHONY: all deps gds sim pytest signoff pending test clean cm2-sweep plots
+.PHONY: all deps gds sim poles pytest signoff pending test clean cm2-sweep plots
 
 all: test
 
@@ -24,6 +24,11 @@ gds:
 # one bench at one corner
 sim: gds
 	signoff sim signoff/scopebuffer.toml $(BENCH) --corner $(CORNER) -j $(JOBS)
+
+# the model's poles and zeros at the crossover, at one corner
+poles: gds
+	signoff sim signoff/scopebuffer.toml model --corner $(CORNER)
+	@sed -n '/^note: poles/,/^tcfc_pm_deg/p' build/signoff/scopebuffer.sim.model/spec/model/$(CORNER)/command.log
 
 # measurement code
 pytest:

@@ -150,7 +150,7 @@ The script computes the centroid of each device of every pair from the gates tha
 
 ## 7. Model
 
-`model/` is the TCFC error and noise model, on numpy, scipy and python-control. The command bench `python3 -m model.bench` (the bench model of `signoff/scopebuffer.toml`) simulates the follower's operating point and the transistor loop at the corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so the extracted core and its wiring enter the model. It solves the loop nodally from every device's small-signal parameters, the MIMs, the bias tree, the pad network and the loads, and prints pm_error_deg, the worse of 20 pF and 150 pF at the three input levels, with the paper's equation 33 beside it. It also prints the named stage parameters (gm1, gm2, gmt, gm3, gmf, kt, the output resistances and node capacitances), the input-referred noise of each device group, the offset of each matched pair from the kit's mismatch constants, the error budget of a 0.5 V step into 150 pF, and the supply current of each block. At in = 0.45 V into 150 pF it lists every pole and zero of the loop gain that takes phase at the crossover, each with the net that it lives on and the degrees that it takes there, and prints the paper's closed-form pole, zero and phase margin beside them (design notes, section 7). `signoff sim signoff/scopebuffer.toml model --corner ff_hot` prints the table at one corner.
+`model/` is the TCFC error and noise model, on numpy, scipy and python-control. The command bench `python3 -m model.bench` (the bench model of `signoff/scopebuffer.toml`) simulates the follower's operating point and the transistor loop at the corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so the extracted core and its wiring enter the model. It solves the loop nodally from every device's small-signal parameters, the MIMs, the bias tree, the pad network and the loads, and prints pm_error_deg, the worse of 20 pF and 150 pF at the three input levels, with the paper's equation 33 beside it. It also prints the named stage parameters (gm1, gm2, gmt, gm3, gmf, kt, the output resistances and node capacitances), the input-referred noise of each device group, the offset of each matched pair from the kit's mismatch constants, the error budget of a 0.5 V step into 150 pF, and the supply current of each block. At in = 0.45 V into 150 pF it lists every pole and zero of the loop gain that takes phase at the crossover, each with the net that it lives on and the degrees that it takes there, and prints the paper's closed-form pole, zero and phase margin beside them (design notes, section 7). `make poles CORNER=ff_hot` runs the bench at one corner and prints the table from its log.
 
 ## 8. Documents
 
