@@ -52,8 +52,12 @@ def run_folder():
     return folder
 
 
-def read_columns(path, min_rows=100):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_columns(path, min_rows=100, scale="time"):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames.
+
+    The first column is the analysis scale (time, or v-sweep for a .dc sweep)
+    and must rise.
+    """
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -63,7 +67,7 @@ def read_columns(path, min_rows=100):
         raise WaveformError(f"{path} is empty")
 
     names = lines[0]
-    if names[0] != "time" or len(set(names)) != len(names):
+    if names[0] != scale or len(set(names)) != len(names):
         raise WaveformError(f"{path} has no usable header: {' '.join(names)}")
 
     rows = []
@@ -81,7 +85,7 @@ def read_columns(path, min_rows=100):
     if not np.all(np.isfinite(data)):
         raise WaveformError(f"{path} holds NaN or infinite values")
     if np.any(np.diff(data[:, 0]) <= 0):
-        raise WaveformError(f"{path} has time that does not increase")
+        raise WaveformError(f"{path} has {scale} that does not increase")
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
