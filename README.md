@@ -113,7 +113,7 @@ make deps test
 
 ## 5. Benches
 
-Every bench is a plain ngspice deck under `benches/` that includes `spice/scopebuffer.spice`, drives `in` through 1 kOhm with 10 ns edges, feeds ibias from a 10 uA source and loads the pin with the board capacitance and 100 kOhm to vdd/2. Settling, start-up and loop figures are computed by the Python scripts beside the decks, whose known-answer tests are under `tests/`. Inner nets of the core are probed by their flat names in the extraction (x1_stail, not x1.stail).
+Every bench is a plain ngspice deck under `benches/` that includes `spice/scopebuffer.spice`, drives `in` through 1 kOhm with 10 ns edges, feeds ibias from a 10 uA source and loads the pin with the board capacitance and 100 kOhm to vdd/2. Settling, start-up, loop and transfer figures are computed by the Python scripts beside the decks, whose known-answer tests are under `tests/`. Inner nets of the core are probed by their flat names in the extraction (x1_stail, not x1.stail).
 
 | bench | analysis | figures |
 |---|---|---|
@@ -125,10 +125,13 @@ Every bench is a plain ngspice deck under `benches/` that includes `spice/scopeb
 | startup | supply ramp 0 to vdd in 10 us, 20 pF and 150 pF copies, load split 200 kOhm to vdd and 200 kOhm to ground | time_us, settling time of each bias net, pin_error_mv against v(in), bias_error_mv against a copy on a fixed supply |
 | core_loop | the core alone in `signoff/core.toml`: bias from bench currents, Tian probe at fb, res_generic_po Rs to the load | pm_deg and the other loop figures |
 | model | command bench, `python3 -m model.bench` (section 7) | pm_error_deg, the model's and the transistors' margins, stage parameters, noise and offset terms, error budget, supply current by block |
-| pin | the pad network alone, pin swept 0.15 V to 0.75 V, AC at 0.45 V | leak_na at three levels, pin_cap_pf (no row; for the datasheet) |
-| psrr | AC on vdd, follower into 150 pF | psrr_1k_db, psrr_100k_db, psrr_1m_db (no row; for the datasheet) |
+| pin | the pad network alone, pin swept 0.15 V to 0.75 V, AC at 0.45 V | leak_na, the largest magnitude over the sweep (row pin_leakage, run at 85 C), the leakage at three levels, pin_cap_pf |
+| psrr | AC on vdd, follower into 150 pF, the load's mid-supply held fixed | psrr_1k_db (row psrr_1k), psrr_100k_db (row psrr_100k), psrr_1m_db |
+| transfer | .dc sweep of in from 0.15 V to 0.75 V in 20 mV steps, 150 pF and 100 kOhm to vdd/2 | offset_mv at 0.45 V (row transfer_offset), gain_error_ppm (row gain_error) and inl_uv (row inl), from a least-squares line through pin minus in |
 
 The start-up figure is the whole run (60 us, so the row fails) unless each pin ends within 2 mV of its input and each bias net within 0.3 mV of the copy that was powered from the start.
+
+The rows of the pin, psrr and transfer benches are the project's own, in `signoff/scopebuffer.toml`, and hold at every corner like those of the specification. They cover figures that the datasheet guarantees. The transfer bench has no mismatch, so its offset is the systematic part plus the Rs drop of the load current, and the gain error is mostly Rs against the 100 kOhm load. Note that under the sign-off's HSPICE-compatible ngspice behaviour every point of a .dc sweep is solved from scratch, which is why the sweep takes 20 mV steps. pin_cap_pf and psrr_1m_db feed no row.
 
 ## 6. Layout
 
