@@ -2,12 +2,18 @@
 # core.py   Layout of the scopebuffer core in klayout.db
 # ==============================================================================
 # Every size is in nm on the 5 nm grid. Devices sit in rows of MOS segments,
-# each row inside its own tap ring. Source and drain columns rise in met1 to
-# met2 tracks above the row, gate bars drop in met1 to met2 tracks below it,
-# and every track runs right to its net's met3 column in one channel. The MIM
-# units of Cm1 and Cm2 share one met3 bottom plate, out, right of the channel.
+# each row inside its own tap ring, and rows of one well stand side by side in
+# tiers as far as the widest row allows. Source and drain columns rise in met1
+# to met2 tracks above their tier, gate bars drop to met2 tracks below it, and
+# every track runs right to its net's met3 column in one channel. Only n2 is
+# wired on met4 instead. The MIM units of Cm1 and Cm2 share one met3 bottom
+# plate, out, right of the channel.
+# Widths and lengths are read from the schematic; nets and patterns are drawn
+# here, so that LVS still compares two descriptions of the circuit.
 
 import argparse
+import math
+import os
 import sys
 from dataclasses import dataclass, field
 
@@ -48,7 +54,11 @@ TRACK_GAP    = 500    # ring to the first track
 COLUMN_M3    = 400    # met3 channel column width
 CHANNEL      = 1000   # channel column pitch
 BOTTOM_GAP   = 1400   # channel to the MIM bottom plate, over the 1.2 um rule
-ROW_GAP      = 600
+ROW_GAP      = 600    # between tiers
+RING_SPACE   = 700    # between rings in a tier, over the implant spacing
+FINGER       = 10000  # widest finger where the schematic gives no nf
+MIM_GAP      = 2000   # between MIM units, room for the met4 straps
+MIM_MARGIN   = 2500   # bottom plate past the outer units
 
 
 def snap(value):
@@ -92,6 +102,89 @@ def cut_positions(start, end, size, pitch):
 
 
 # ------------------------------------------------------------------------------
+# Sizes from the schematic
+# ------------------------------------------------------------------------------
+SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "spice", "core.spice")
+
+
+@dataclass
+class Part:
+    """Equal units of one schematic device, sizes in nm."""
+    name: str
+    width: int
+    length: int
+    units: int
+    fingers: int = 0           # nf of one unit, 0 where the schematic gives none
+
+
+def deck_lines(path):
+    """Lines of a deck and of the decks that it includes, continuations joined."""
+    lines = []
+    with open(path) as deck:
+        for text in deck:
+            text = text.strip()
+            if not text or text.startswith("*"):
+                continue
+            if text.startswith("+"):
+                lines[-1] += " " + text[1:]
+            elif text.lower().startswith(".include"):
+                lines += deck_lines(os.path.join(os.path.dirname(path), text.split()[1].strip("\"'")))
+            else:
+                lines.append(text)
+    return lines
+
+
+class Schematic:
+    """Kit devices of the core by flat name, such as X1.XMA1, with their w, l and nf."""
+
+    def __init__(self, path=SCHEMATIC, top="core"):
+        cells, body = {}, None
+        for line in deck_lines(path):
+            words = line.split()
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                body = cells.setdefault(words[1].lower(), [])
+            elif keyword == ".ends":
+                body = None
+            elif body is not None:
+                if not keyword.startswith("x"):
+                    raise ValueError(f"{path}: no drawing for '{line}'")
+                body.append(words)
+        self.devices = {}
+        self.flatten(cells, top, "")
+
+    def flatten(self, cells, cell, prefix):
+        for words in cells[cell]:
+            nodes = [word for word in words[1:] if "=" not in word]
+            values = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+            if nodes[-1].lower() in cells:
+                self.flatten(cells, nodes[-1].lower(), prefix + words[0] + ".")
+            else:
+                self.devices[prefix + words[0]] = values
+
+    def __getitem__(self, name):
+        """The device called name or, where there is none, its units (name and one more letter or digit)."""
+        names = [name] if name in self.devices else [
+            key for key in self.devices if key[:-1] == name and key[-1].isalnum()]
+        if not names:
+            raise KeyError(f"{name} is not in the schematic")
+        sizes = {(self.devices[key]["w"], self.devices[key]["l"], self.devices[key].get("nf", "0"))
+                 for key in names}
+        if len(sizes) > 1:
+            raise ValueError(f"units of {name} differ in size")
+        width, length, fingers = sizes.pop()
+        return Part(name, snap(float(width) * 1000), snap(float(length) * 1000), len(names), int(fingers))
+
+
+def split(part, share=1, finger=FINGER, even=False):
+    """Finger count and width of one share of a unit: its nf, or fingers up to finger wide."""
+    width = part.width / share
+    count = max(1, part.fingers // share) if part.fingers else math.ceil(width / finger)
+    count += count % 2 if even else 0
+    return count, snap(width / count)
+
+
+# ------------------------------------------------------------------------------
 # MOS rows
 # ------------------------------------------------------------------------------
 @dataclass
@@ -115,13 +208,9 @@ class Row:
     kind: str                  # nmos, pmos or pmos_lvt
     segments: list
     supply: str                # ring net
-    terminals: list = field(default_factory=list)    # (net, x, y, "up" or "down")
+    terminals: list = field(default_factory=list)    # (net, x, y of the mcon, "up" or "down")
     gates: dict = field(default_factory=dict)        # device: gate boxes
-    bottom: int = 0
-    top: int = 0
     ring: db.Box = None
-    tracks_above: dict = field(default_factory=dict)  # net: track y
-    tracks_below: dict = field(default_factory=dict)
 
 
 def unit(device, gate, count):
@@ -142,6 +231,18 @@ def row_width(row):
     drawn = sum(COLUMN * (len(segment.fingers) + 1) + segment.length * len(segment.fingers)
                 for segment in row.segments)
     return drawn + SEGMENT_GAP * (len(row.segments) - 1)
+
+
+def ring_width(row):
+    return row_width(row) + 2 * (RING_GAP + RING)
+
+
+def up_nets(row):
+    return [net for segment in row.segments for net in segment.columns] + [row.supply]
+
+
+def down_nets(row):
+    return [finger.gate for segment in row.segments for finger in segment.fingers]
 
 
 def draw_row(canvas, row, y_top, right_edge):
@@ -165,9 +266,16 @@ def draw_row(canvas, row, y_top, right_edge):
             li_bottom, li_top = licons[0] - CUT / 2 - 80, licons[-1] + CUT / 2 + 80
             canvas.box("li", centre - CUT / 2, li_bottom, centre + CUT / 2, li_top)
             mcons = cut_positions(li_bottom, li_top, CUT, 360)
+
+            # one mcon under the via stack of a short net, so that no met1 runs
+            # beside the neighbouring columns; its currents are small
+            if net in NEAR:
+                mcons = mcons[-1:]
             for y in mcons:
                 canvas.square("mcon", centre, y, CUT)
-            row.terminals.append((net, centre, mcons[0] - CUT / 2 - 60, "up"))
+            canvas.box("met1", centre - STRIP / 2, mcons[0] - CUT / 2 - 60, centre + STRIP / 2,
+                       mcons[-1] + CUT / 2 + 60)
+            row.terminals.append((net, centre, mcons[-1], "up"))
 
         # gates and their bars
         bar_top = y_top - width - BAR_GAP
@@ -188,7 +296,7 @@ def draw_row(canvas, row, y_top, right_edge):
             canvas.square("licon", centre, middle, CUT)
             canvas.square("li", centre, middle, BAR)
             canvas.square("mcon", centre, middle, CUT)
-            row.terminals.append((segment.fingers[first].gate, centre, middle + CUT / 2 + 60, "down"))
+            row.terminals.append((segment.fingers[first].gate, centre, middle, "down"))
         x = end + SEGMENT_GAP
 
     # implants and thresholds over the diffusion
@@ -247,32 +355,81 @@ def draw_ring(canvas, row, inner):
     mcons = cut_positions(outer.bottom + 600, outer.top - 600, CUT, 720)
     for y in mcons:
         canvas.square("mcon", x, y, CUT)
-    row.terminals.append((row.supply, x, mcons[0] - CUT / 2 - 60, "up"))
+    canvas.box("met1", x - STRIP / 2, mcons[0] - CUT / 2 - 60, x + STRIP / 2, mcons[-1] + CUT / 2 + 60)
+    row.terminals.append((row.supply, x, mcons[-1], "up"))
 
 
-def place_tracks(row):
-    """Met2 tracks: source and drain nets above the ring, gate nets below."""
-    above, below = [], []
-    for net, _, _, direction in row.terminals:
-        group = above if direction == "up" else below
-        if net not in group:
-            group.append(net)
-    row.tracks_above = {net: row.ring.top + TRACK_GAP + TRACK / 2 + index * TRACK_PITCH
-                        for index, net in enumerate(above)}
-    row.tracks_below = {net: row.ring.bottom - TRACK_GAP - TRACK / 2 - index * TRACK_PITCH
-                        for index, net in enumerate(below)}
-    row.top = row.ring.top + TRACK_GAP + len(above) * TRACK_PITCH
-    row.bottom = row.ring.bottom - TRACK_GAP - len(below) * TRACK_PITCH
+# ------------------------------------------------------------------------------
+# Tiers of rows with their met2 tracks
+# ------------------------------------------------------------------------------
+@dataclass
+class Tier:
+    rows: list
+    above: dict                # net: track y
+    below: dict
+    bottom: int
 
 
-def wire_row(canvas, row, channel):
-    """Met1 from each terminal to its track, and each track to its channel column."""
-    spans = {}
-    for net, x, y, direction in row.terminals:
-        tracks = row.tracks_above if direction == "up" else row.tracks_below
-        track = tracks[net]
-        end = track + (VIA1 / 2 + 100) * (1 if direction == "up" else -1)
-        canvas.box("met1", x - STRIP / 2, y, x + STRIP / 2, end)
+def group_tiers(rows, capacity):
+    """Consecutive rows of one well side by side while they fit in capacity."""
+    groups = []
+    for row in rows:
+        last = groups[-1] if groups else []
+        same_well = all((other.kind == "nmos") == (row.kind == "nmos") for other in last)
+        width = sum(ring_width(other) + RING_SPACE for other in last) + ring_width(row)
+        if last and same_well and width <= capacity:
+            last.append(row)
+        else:
+            groups.append([row])
+
+    # rows on the short nets go nearest the channel
+    return [sorted(group, key=lambda row: not set(NEAR) & set(up_nets(row) + down_nets(row)))
+            for group in groups]
+
+
+def band(rows, nets_of):
+    """Nets with a track in the band, the short nets left out."""
+    return [net for net in dict.fromkeys(net for row in rows for net in nets_of(row)) if net not in NEAR]
+
+
+def draw_tier(canvas, rows, top, right):
+    """Rows from right leftward, diffusion tops level, tracks above and below the rings."""
+    above, below = band(rows, up_nets), band(rows, down_nets)
+    ring_top = top - TRACK_GAP - len(above) * TRACK_PITCH
+    edge = right
+    for row in rows:
+        draw_row(canvas, row, ring_top - RING - RING_GAP - POLY_CAP, edge - RING - RING_GAP)
+        edge = row.ring.left - RING_SPACE
+    ring_bottom = min(row.ring.bottom for row in rows)
+    return Tier(
+        rows,
+        {net: ring_top + TRACK_GAP + TRACK / 2 + index * TRACK_PITCH for index, net in enumerate(above)},
+        {net: ring_bottom - TRACK_GAP - TRACK / 2 - index * TRACK_PITCH for index, net in enumerate(below)},
+        ring_bottom - TRACK_GAP - len(below) * TRACK_PITCH)
+
+
+def wire_tier(canvas, tier, channel):
+    """Met1 from each terminal to its track, and each track to its channel column.
+
+    The short nets take no track. A via stack on each of their mcons meets a
+    met4 line at the mcon's height, which runs to the net's met4 column, well
+    above the met1 and met2 of the other nets.
+    """
+    spans, lines = {}, {}
+    for net, x, y, direction in (terminal for row in tier.rows for terminal in row.terminals):
+        if net in NEAR:
+            canvas.square("met1", x, y, 340)
+            canvas.square("via1", x, y, VIA1)
+            canvas.square("met2", x, y, 400)
+            canvas.square("via2", x, y, VIA23)
+            canvas.square("met3", x, y, 500)
+            canvas.square("via3", x, y, VIA23)
+            lines.setdefault((net, y), []).append(x)
+            continue
+        track = (tier.above if direction == "up" else tier.below)[net]
+        sign = 1 if direction == "up" else -1
+        canvas.box("met1", x - STRIP / 2, y - sign * (CUT / 2 + 60), x + STRIP / 2,
+                   track + sign * (VIA1 / 2 + 100))
         canvas.square("via1", x, track, VIA1)
         spans.setdefault((net, track), []).append(x)
     for (net, track), xs in spans.items():
@@ -280,6 +437,9 @@ def wire_row(canvas, row, channel):
         canvas.box("met2", min(xs) - VIA1 / 2 - 100, track - TRACK / 2, column + VIA23 / 2 + 100,
                    track + TRACK / 2)
         canvas.square("via2", column, track, VIA23)
+    for (net, y), xs in lines.items():
+        column = channel.column(net, y)
+        canvas.box("met4", min(xs) - COLUMN_M3 / 2, y - COLUMN_M3 / 2, column, y + COLUMN_M3 / 2)
 
 
 # ------------------------------------------------------------------------------
@@ -288,7 +448,7 @@ def wire_row(canvas, row, channel):
 class Channel:
     def __init__(self, order, left):
         self.x = {net: left + CHANNEL / 2 + index * CHANNEL for index, net in enumerate(order) if net}
-        self.slots = len(order)
+        self.right = left + len(order) * CHANNEL
         self.reach = {}
 
     def column(self, net, y):
@@ -299,48 +459,60 @@ class Channel:
     def draw(self, canvas, ports):
         for net, (low, high) in self.reach.items():
             x = self.x[net]
-            canvas.box("met3", x - COLUMN_M3 / 2, low - 400, x + COLUMN_M3 / 2, high + 400)
+            layer = "met4" if net in NEAR else "met3"
+            canvas.box(layer, x - COLUMN_M3 / 2, low - 400, x + COLUMN_M3 / 2, high + 400)
             if net in ports:
                 canvas.label(net, x, (low + high) / 2, COLUMN_M3, COLUMN_M3)
 
-    @property
-    def right(self):
-        return min(self.x.values()) - CHANNEL / 2 + self.slots * CHANNEL
+
+def channel_order(rows):
+    """The short nets first with a blank column after them, the MIM top plates last, out on the plate."""
+    plates = [net for _, net in MIMS]
+    nets = dict.fromkeys(net for row in rows for net in up_nets(row) + down_nets(row))
+    return NEAR + [None] + [net for net in nets if net not in NEAR + plates + ["out"]] + plates
 
 
 # ------------------------------------------------------------------------------
 # MIM units
 # ------------------------------------------------------------------------------
-def draw_mims(canvas, channel, left, bottom, units, columns):
+def mim_plate(units, columns):
+    """Unit pitch and the bottom plate's width and height for units in columns."""
+    pitch = max(max(width, length) for _, _, width, length in units) + MIM_GAP
+    rows = -(-len(units) // columns)
+    return pitch, 2 * MIM_MARGIN + columns * pitch - MIM_GAP, 2 * MIM_MARGIN + rows * pitch - MIM_GAP
+
+
+def draw_mims(canvas, channel, left, top, units, columns):
     """MIM units on one met3 bottom plate, out; each met4 top plate reaches its net's column.
 
-    The straps run in the gaps between unit rows: nt below its unit, n1 above,
-    so no strap crosses a plate of the other net.
+    Units fill the rows from the top. The straps run in the gaps between unit
+    rows, above the units of the first net and below all others, so no strap
+    crosses a plate of another net.
     """
-    pitch, margin, gap = 27000, 2500, 2000
-    rows = (len(units) + columns - 1) // columns
-    plate = db.Box(snap(left), snap(bottom), snap(left + 2 * margin + columns * pitch - gap),
-                   snap(bottom + 2 * margin + rows * pitch - gap))
+    pitch, plate_width, plate_height = mim_plate(units, columns)
+    first = units[0][1]
+    if sum(net == first for _, net, _, _ in units) > columns:
+        raise ValueError(f"the {first} units need more than the top row")
+    plate = db.Box(snap(left), snap(top - plate_height), snap(left + plate_width), snap(top))
     canvas.box("met3", plate.left, plate.bottom, plate.right, plate.top)
     straps = {}
-    for index, (name, net, size) in enumerate(units):
+    for index, (name, net, width, length) in enumerate(units):
         column, row = index % columns, index // columns
-        x = plate.left + margin + column * pitch + (pitch - gap) / 2
-        y = plate.bottom + margin + row * pitch + (pitch - gap) / 2
-        half = size / 2
-        canvas.box("capm", x - half, y - half, x + half, y + half)
+        x = plate.left + MIM_MARGIN + column * pitch + (pitch - MIM_GAP) / 2
+        y = plate.top - MIM_MARGIN - row * pitch - (pitch - MIM_GAP) / 2
+        canvas.box("capm", x - width / 2, y - length / 2, x + width / 2, y + length / 2)
 
         # top plate contacts on met4 fingers, not a full sheet
         # Magic counts met4 over the capm as met4 to met3 capacitance on top
         # of the MIM itself, about 0.1 fF/um2, so the fingers cover a sixth.
-        fingers = cut_positions(x - half + 1000, x + half - 1000, VIA23, 2000)
-        rungs = cut_positions(y - half + 1000, y + half - 1000, VIA23, 2000)
+        fingers = cut_positions(x - width / 2 + 1000, x + width / 2 - 1000, VIA23, 2000)
+        rungs = cut_positions(y - length / 2 + 1000, y + length / 2 - 1000, VIA23, 2000)
         for vx in fingers:
             canvas.box("met4", vx - 200, rungs[0] - 200, vx + 200, rungs[-1] + 200)
             for vy in rungs:
                 canvas.square("via3", vx, vy, VIA23)
         canvas.box("met4", fingers[0] - 200, y - 1000, fingers[-1] + 200, y + 1000)
-        strap_y = y + (pitch / 2 if net == "n1" else -pitch / 2)
+        strap_y = y + (pitch / 2 if net == first else -pitch / 2)
         canvas.box("met4", x - 1000, y, x + 1000, strap_y)
         straps.setdefault((net, strap_y), []).append(x)
     for (net, strap_y), xs in straps.items():
@@ -391,161 +563,180 @@ def check_centroids(canvas, gates, pairs, tolerance=5):
 # ------------------------------------------------------------------------------
 # Row patterns
 # ------------------------------------------------------------------------------
-def common_source(width, length, source, units, dummies=True):
+def common_source(source, units, share=1, finger=FINGER, dummies=True):
     """One diffusion of multi-finger units that share their source columns.
 
-    units holds (device, gate, drain, fingers) with an even finger count, so that
-    each unit starts and ends on the source.
+    units holds (part, gate, drain); each stands for 1/share of a unit of its
+    part, in an even number of fingers so that it starts and ends on the source.
     """
-    columns, fingers = [source], []
+    columns, fingers, sizes = [source], [], set()
     if dummies:
         columns.append(source)
         fingers.append(Finger("dummy", source))
-    for device, gate, drain, count in units:
+    for part, gate, drain in units:
+        count, width = split(part, share, finger, even=True)
+        sizes.add((width, part.length))
         for index in range(count):
-            fingers.append(Finger(device, gate))
+            fingers.append(Finger(part.name, gate))
             columns.append(drain if index % 2 == 0 else source)
     if dummies:
         fingers.append(Finger("dummy", source))
         columns.append(source)
+    if len(sizes) != 1:
+        names = ", ".join(part.name for part, _, _ in units)
+        raise ValueError(f"fingers of one diffusion differ in size: {names}")
+    width, length = sizes.pop()
     return [Segment(width, length, columns, fingers)]
 
 
-def abba(width, length, source, first, second, gate):
-    """Two single-finger units a side in ABBA, dummies at both ends.
+def abba(source, gate, first, second):
+    """Two devices of one finger a unit in ABBA, dummies at both ends.
 
-    first and second are (device, drain). The outer units face the inner ones,
-    so each device has one finger of each orientation.
+    first and second are (part, drain), each part split into two fingers. The
+    outer fingers face the inner ones, so each device has one finger of each
+    orientation.
     """
     (a, drain_a), (b, drain_b) = first, second
+    width, length = snap(a.width * a.units / 2), a.length
+    if (width, length) != (snap(b.width * b.units / 2), b.length):
+        raise ValueError(f"{a.name} and {b.name} differ in size")
     return [
         Segment(width, length, [source, source, drain_a],
-                [Finger("dummy", source), Finger(a, gate)]),
+                [Finger("dummy", source), Finger(a.name, gate)]),
         Segment(width, length, [drain_b, source, drain_b],
-                [Finger(b, gate), Finger(b, gate)]),
+                [Finger(b.name, gate), Finger(b.name, gate)]),
         Segment(width, length, [drain_a, source, source],
-                [Finger(a, gate), Finger("dummy", source)]),
+                [Finger(a.name, gate), Finger("dummy", source)]),
     ]
 
 
-def single(device, width, length, source, gate, drain, fingers=1):
-    """One device alone, source on the outer columns."""
-    columns = [source] + [drain if index % 2 == 0 else source for index in range(fingers)]
-    return [Segment(width, length, columns, unit(device, gate, fingers))]
+def single(part, source, gate, drain, finger=FINGER):
+    """Every unit of one device on one diffusion, source on the outer columns."""
+    count, width = split(part, finger=finger)
+    count *= part.units
+    columns = [source] + [drain if index % 2 == 0 else source for index in range(count)]
+    return [Segment(width, part.length, columns, unit(part.name, gate, count))]
 
 
 # ------------------------------------------------------------------------------
-# The core, top to bottom
+# The core
 # ------------------------------------------------------------------------------
-def core_rows():
+def core_rows(part):
     pair = lambda order: common_source(
-        15000, 1000, "stail",
-        [("XMA", "in", "f2", 6) if device == "A" else ("XMB", "fb", "f1", 6) for device in order])
+        "stail", [(part["X1.XMA"], "in", "f2") if device == "A" else (part["X1.XMB"], "fb", "f1")
+                  for device in order], finger=15000)
+    second_pair = [(part["X2.XM21"], "n1", "d21"), (part["X2.XM22"], "ib_ref2", "n2")]
     return [
-        # folding sinks, 7.2 um units keep the wide model bin of the 14.4 um device
+        # NMOS rows
+        # folding sinks in ABBA and their diode
         Row("sinks", "nmos",
-            abba(7200, 10000, "vss", ("XMN1", "f1"), ("XMN2", "f2"), "ib_sink")
-            + single("XMND", 4000, 10000, "vss", "ib_sink", "ib_sink"), "vss"),
+            abba("vss", "ib_sink", (part["X1.XMN1"], "f1"), (part["X1.XMN2"], "f2"))
+            + single(part["X1.XMND"], "vss", "ib_sink", "ib_sink"), "vss"),
         # NMOS cascodes and their diode
         Row("ncascodes", "nmos",
-            single("XMC1", 10000, 500, "f1", "ib_ncas", "nd1")
-            + single("XMC2", 10000, 500, "f2", "ib_ncas", "n1")
-            + single("XMCD", 1000, 12000, "vss", "ib_ncas", "ib_ncas"), "vss"),
-        # input pair, two rows of ABBA and BAAB, 15 um fingers
-        Row("pair_upper", "pmos_lvt", pair("ABBA"), "vdd"),
-        Row("pair_lower", "pmos_lvt", pair("BAAB"), "vdd"),
-        # first-stage tail and its diode
-        Row("tail1", "pmos_lvt",
-            single("XMTD1", 10000, 1000, "vdd", "ib_tail1", "ib_tail1")
-            + single("XMT1", 9000, 1000, "vdd", "ib_tail1", "stail", fingers=4), "vdd"),
-        # PMOS mirror in ABBA with the cascode bias diode
-        Row("mirror", "pmos_lvt",
-            abba(5000, 8000, "vdd", ("XMM1", "pm1"), ("XMM2", "pm2"), "nd1")
-            + single("XMPD", 1000, 6000, "vdd", "ib_pcas", "ib_pcas"), "vdd"),
+            single(part["X1.XMC1"], "f1", "ib_ncas", "nd1")
+            + single(part["X1.XMC2"], "f2", "ib_ncas", "n1")
+            + single(part["X1.XMCD"], "vss", "ib_ncas", "ib_ncas"), "vss"),
+        # gmt's bias and sink, then the second-stage mirror, gm3 and gmt, all on n2, at the channel end
+        Row("output", "nmos",
+            single(part["X2.XMGD"], "vss", "ib_gmt", "ib_gmt")
+            + single(part["X2.XMSD"], "vss", "ib_nt", "ib_nt")
+            + single(part["X2.XMSK"], "vss", "ib_nt", "nt")
+            + abba("vss", "d21", (part["X2.XM24"], "d21"), (part["X2.XM25"], "n2"))
+            + single(part["X3.XM3"], "vss", "n2", "out")
+            + single(part["X2.XM26"], "nt", "ib_gmt", "n2"), "vss"),
+
+        # PMOS rows, the n2 row first, right under the NMOS n2 row to keep n2's column short
+        # second-stage tail, n2 source and the pair in ABBA, n2 at the channel end
+        Row("stage2", "pmos_lvt",
+            single(part["X2.XMTD"], "vdd", "ib_tail2", "ib_tail2")
+            + single(part["X2.XMT"], "vdd", "ib_tail2", "s2")
+            + common_source("s2", second_pair + second_pair[::-1], share=2)
+            + single(part["X2.XMTS"], "vdd", "ib_tail2", "n2"), "vdd"),
+        # gmf and its vref2 replica on one diffusion, fingers alike
+        Row("feedforward", "pmos",
+            common_source("vdd", [(part["X2.XMR"], "ib_ref2", "ib_ref2"), (part["X3.XMF"], "n1", "out")]),
+            "vdd"),
         # PMOS cascodes
         Row("pcascodes", "pmos_lvt",
-            single("XMPC1", 10000, 500, "pm1", "ib_pcas", "nd1")
-            + single("XMPC2", 10000, 500, "pm2", "ib_pcas", "n1"), "vdd"),
-        # gmf and its vref2 replica on one diffusion, 10 um fingers alike
-        Row("feedforward", "pmos",
-            common_source(10000, 500, "vdd", [("XMR", "ib_ref2", "ib_ref2", 2),
-                                              ("XMF", "n1", "out", 16)]), "vdd"),
-        # second-stage tail, n2 source and the pair in ABBA
-        Row("stage2", "pmos_lvt",
-            single("XMTD2", 10000, 1000, "vdd", "ib_tail2", "ib_tail2")
-            + single("XMT2", 10000, 1000, "vdd", "ib_tail2", "s2", fingers=6)
-            + single("XMTS", 9000, 1000, "vdd", "ib_tail2", "n2", fingers=2)
-            + common_source(10000, 500, "s2", [("XM21", "n1", "d21", 4), ("XM22", "ib_ref2", "n2", 4),
-                                               ("XM22", "ib_ref2", "n2", 4), ("XM21", "n1", "d21", 4)]),
-            "vdd"),
-        # second-stage NMOS mirror in ABBA
-        Row("mirror2", "nmos",
-            abba(5000, 1000, "vss", ("XM24", "d21"), ("XM25", "n2"), "d21"), "vss"),
-        # gm3 beside gmt, so that n2 stays short, and the sinks under nt
-        Row("output", "nmos",
-            single("XM3", 10000, 500, "vss", "n2", "out", fingers=2)
-            + single("XM26", 1500, 500, "nt", "ib_gmt", "n2")
-            + single("XMGD", 1000, 16000, "vss", "ib_gmt", "ib_gmt")
-            + single("XMSD", 2000, 2000, "vss", "ib_nt", "ib_nt")
-            + single("XMSK", 2000, 2000, "vss", "ib_nt", "nt", fingers=4), "vss"),
+            single(part["X1.XMPC1"], "pm1", "ib_pcas", "nd1")
+            + single(part["X1.XMPC2"], "pm2", "ib_pcas", "n1"), "vdd"),
+        # PMOS mirror in ABBA with the cascode bias diode
+        Row("mirror", "pmos_lvt",
+            abba("vdd", "nd1", (part["X1.XMM1"], "pm1"), (part["X1.XMM2"], "pm2"))
+            + single(part["X1.XMPD"], "vdd", "ib_pcas", "ib_pcas"), "vdd"),
+        # first-stage tail and its diode
+        Row("tail1", "pmos_lvt",
+            single(part["X1.XMTD"], "vdd", "ib_tail1", "ib_tail1")
+            + single(part["X1.XMT"], "vdd", "ib_tail1", "stail"), "vdd"),
+        # input pair, one row in ABBA and one in BAAB, 15 um fingers
+        Row("pair_upper", "pmos_lvt", pair("ABBA"), "vdd"),
+        Row("pair_lower", "pmos_lvt", pair("BAAB"), "vdd"),
     ]
 
 
-# n2 sits alone at the channel's near edge, a blank slot from its neighbour,
-# because the gain margin rests on the small capacitance there
-CHANNEL_ORDER = ["n2", None, "d21", "s2", "ib_gmt", "ib_nt", "ib_ref2", "ib_tail2", "stail", "ib_tail1",
-                 "in", "fb", "f1", "f2", "ib_sink", "ib_ncas", "nd1", "pm1", "pm2", "ib_pcas",
-                 "vss", "vdd", "nt", "n1"]
+# n2 runs on met4 to the channel's first column, a blank column from the next,
+# and its rows sit nearest the channel, because the gain margin rests on its capacitance
+NEAR = ["n2"]
 PORTS = ["in", "fb", "out", "vdd", "vss", "ib_tail1", "ib_tail2", "ib_ref2", "ib_pcas", "ib_sink",
          "ib_ncas", "ib_gmt", "ib_nt"]
-MATCHED = [("XMA", "XMB"), ("XMN1", "XMN2"), ("XMM1", "XMM2"), ("XM24", "XM25"), ("XM21", "XM22")]
-CM1_UNITS, CM1_SIZE = 9, 25000
-CM2_SIZE = 24500
+MATCHED = [("X1.XMA", "X1.XMB"), ("X1.XMN1", "X1.XMN2"), ("X1.XMM1", "X1.XMM2"), ("X2.XM24", "X2.XM25"),
+           ("X2.XM21", "X2.XM22")]
+
+# MIMs by top plate net, Cm2 first so that its unit sits in the top row near gmt
+MIMS = [("XCM2", "nt"), ("XCM1", "n1")]
 
 
-def up_nets(row):
-    nets = [net for segment in row.segments for net in segment.columns]
-    return list(dict.fromkeys(nets + [row.supply]))
+def build(name="core", schematic=SCHEMATIC):
+    canvas, part = Canvas(name), Schematic(schematic)
+    rows = core_rows(part)
 
-
-def build(name="core"):
-    canvas = Canvas(name)
-    rows, cursor, gates = core_rows(), 0, {}
-
-    # rows, top down, flush right against the channel to keep the tracks short
-    right_edge = max(row_width(row) for row in rows)
+    # tiers, top down, flush right against the channel to keep the tracks short
+    right = max(ring_width(row) for row in rows)
+    tiers, cursor = [], 0
+    for group in group_tiers(rows, right):
+        tiers.append(draw_tier(canvas, group, cursor, right))
+        cursor = tiers[-1].bottom - ROW_GAP
+    gates = {}
     for row in rows:
-        above = len(up_nets(row)) * TRACK_PITCH + TRACK_GAP + RING + RING_GAP + POLY_CAP
-        draw_row(canvas, row, cursor - above, right_edge)
-        place_tracks(row)
-        cursor = row.bottom - ROW_GAP
         for device, boxes in row.gates.items():
             gates.setdefault(device, []).extend(boxes)
 
-    # one n-well over each run of PMOS rows
+    # one n-well over each run of PMOS tiers
     run = []
-    for row in rows + [None]:
-        if row is not None and row.kind != "nmos":
-            run.append(row)
+    for tier in tiers + [None]:
+        if tier is not None and tier.rows[0].kind != "nmos":
+            run += tier.rows
             continue
         if run:
-            left = min(r.ring.left for r in run) - NWELL
-            right = max(r.ring.right for r in run) + NWELL
-            canvas.box("nwell", left, run[-1].ring.bottom - NWELL, right, run[0].ring.top + NWELL)
+            well = db.Box()
+            for row in run:
+                well += row.ring
+            canvas.box("nwell", well.left - NWELL, well.bottom - NWELL, well.right + NWELL, well.top + NWELL)
         run = []
 
-    # channel and MIM plate
-    channel = Channel(CHANNEL_ORDER, max(row.ring.right for row in rows) + 1000)
-    plate_left = channel.right + BOTTOM_GAP
-    channel.x["out"] = plate_left + 700
-    units = [("XCM2", "nt", CM2_SIZE)]
-    units += [(f"XCM1{chr(65 + index)}", "n1", CM1_SIZE) for index in range(CM1_UNITS)]
-    plate = draw_mims(canvas, channel, plate_left, cursor + ROW_GAP, units, 2)
-    for row in rows:
-        wire_row(canvas, row, channel)
-    channel.reach.pop("out", None)
+    # channel, then the MIM plate in as many unit columns as keep the box smallest
+    channel = Channel(channel_order(rows), right + 1000)
+    units = []
+    for name, net in MIMS:
+        mim = part[name]
+        units += [(name, net, mim.width, mim.length)] * mim.units
+    height = -cursor - ROW_GAP
+
+    def area(columns):
+        _, plate_width, plate_height = mim_plate(units, columns)
+        return (channel.right + BOTTOM_GAP + plate_width) * max(height, plate_height)
+
+    columns = min(range(1, len(units) + 1), key=area)
+    plate = draw_mims(canvas, channel, channel.right + BOTTOM_GAP, 0, units, columns)
+
+    # out's column lies on the plate's edge and runs on to the out tracks
+    channel.x["out"] = plate.left + COLUMN_M3 / 2
+    channel.column("out", plate.bottom + 400)
+    channel.column("out", plate.top - 400)
+    for tier in tiers:
+        wire_tier(canvas, tier, channel)
     channel.draw(canvas, PORTS)
-    canvas.label("out", plate.left + 700, plate.top - 2000, 400, 400)
     return canvas, gates
 
 

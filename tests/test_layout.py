@@ -1,18 +1,18 @@
 # ==============================================================================
-# test_layout.py   Centroid check of the core layout script
+# test_layout.py   Centroid check, sizes and packing of the core layout
 # ==============================================================================
 
 import os
-import sys
+import re
+import shutil
 
 import klayout.db as db
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "layout"))
+from layout import core
 
-import core  # noqa: E402
-
+ROOT  = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
 PITCH = 1360
 WIDTH = 1000
 
@@ -57,8 +57,9 @@ def test_centroid_of_nothing_fails():
 
 def drawn_pair(order):
     canvas = core.Canvas("pair")
-    units = [("XMA", "in", "f2", 2) if device == "A" else ("XMB", "fb", "f1", 2) for device in order]
-    row = core.Row("pair", "pmos_lvt", core.common_source(5000, 1000, "stail", units), "vdd")
+    a, b = core.Part("XMA", 10000, 1000, 1), core.Part("XMB", 10000, 1000, 1)
+    units = [(a, "in", "f2") if device == "A" else (b, "fb", "f1") for device in order]
+    row = core.Row("pair", "pmos_lvt", core.common_source("stail", units, finger=5000), "vdd")
     core.draw_row(canvas, row, 0, core.row_width(row))
     return canvas, row.gates
 
@@ -84,3 +85,110 @@ def test_gate_that_is_not_drawn_fails():
 def test_core_pairs_share_centroids():
     canvas, gates = core.build()
     assert core.check_centroids(canvas, gates, core.MATCHED) == []
+
+
+# ------------------------------------------------------------------------------
+# Sizes from the schematic
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def small():
+    return core.Schematic(os.path.join(CASES, "layout_top.spice"), top="top")
+
+
+def test_devices_are_flattened_through_includes(small):
+    assert set(small.devices) == {"X1.XMT", "X1.XMTD", "X1.XMA1", "X1.XMA2", "X1.XMA3", "X1.XMF",
+                                  "X1.XMUA", "X1.XMUB", "XCAPA", "XCAPB", "XCAPC"}
+
+
+def test_name_stands_for_its_device_before_its_units(small):
+    assert small["X1.XMT"] == core.Part("X1.XMT", 36000, 1000, 1)
+    assert small["X1.XMA"] == core.Part("X1.XMA", 90000, 1000, 3)
+    assert small["XCAP"] == core.Part("XCAP", 20000, 20000, 3)
+    assert small["XCAPA"].units == 1
+
+
+def test_units_that_differ_fail(small):
+    with pytest.raises(ValueError, match="differ"):
+        small["X1.XMU"]
+
+
+def test_missing_device_fails(small):
+    with pytest.raises(KeyError):
+        small["X1.XMQ"]
+
+
+def test_element_that_cannot_be_drawn_fails():
+    with pytest.raises(ValueError, match="R1"):
+        core.Schematic(os.path.join(CASES, "layout_resistor.spice"), top="top")
+
+
+def test_fingers_follow_nf_or_the_widest_finger(small):
+    assert core.split(small["X1.XMT"]) == (4, 9000)
+    assert core.split(small["X1.XMF"]) == (4, 5000)
+    assert core.split(small["X1.XMA"], finger=15000) == (6, 15000)
+    assert core.split(core.Part("X", 30000, 500, 1), even=True) == (4, 7500)
+    assert core.split(core.Part("X", 80000, 500, 1), share=2) == (4, 10000)
+
+
+def test_drawn_widths_and_lengths_match_the_schematic():
+    part = core.Schematic()
+    canvas, gates = core.build()
+    for device, boxes in gates.items():
+        if device == "dummy":
+            continue
+        expected = part[device]
+        assert {box.width() for box in boxes} == {expected.length}, device
+        drawn = sum(box.height() for box in boxes)
+        assert drawn == pytest.approx(expected.width * expected.units, abs=5 * len(boxes)), device
+
+
+# ------------------------------------------------------------------------------
+# Packing
+# ------------------------------------------------------------------------------
+
+def test_rows_share_tiers_by_width_and_well():
+    part = core.Part("X", 10000, 500, 1, 1)
+    rows = [core.Row(name, kind, core.single(part, "s", "g", "d"), "vdd")
+            for name, kind in [("p1", "pmos"), ("p2", "pmos_lvt"), ("p3", "pmos"), ("n1", "nmos"), ("n2", "nmos")]]
+    two = 2 * core.ring_width(rows[0]) + core.RING_SPACE
+    tiers = core.group_tiers(rows, two)
+    assert [[row.name for row in tier] for tier in tiers] == [["p1", "p2"], ["p3"], ["n1", "n2"]]
+
+
+def test_rows_on_n2_go_nearest_the_channel():
+    part = core.Part("X", 10000, 500, 1, 1)
+    rows = [core.Row("far", "nmos", core.single(part, "vss", "g", "d"), "vss"),
+            core.Row("near", "nmos", core.single(part, "vss", "n2", "d"), "vss")]
+    tiers = core.group_tiers(rows, 10 * core.ring_width(rows[0]))
+    assert [row.name for row in tiers[0]] == ["near", "far"]
+
+
+def core_box():
+    canvas, _ = core.build()
+    return canvas.top.bbox()
+
+
+def test_core_box_is_well_filled():
+    canvas, _ = core.build()
+    rings = sum(polygon.bbox().area() for polygon in canvas.region("tap").merged().each())
+    mims = canvas.region("capm").bbox().area()
+    assert (rings + mims) / canvas.top.bbox().area() > 0.45
+
+
+def test_core_follows_a_retuned_schematic(tmp_path):
+    for name in os.listdir(os.path.join(ROOT, "spice")):
+        shutil.copy(os.path.join(ROOT, "spice", name), tmp_path)
+    deck = tmp_path / "core.spice"
+    text = deck.read_text()
+    text = re.sub(r"^XCM1[C-Z] .*\n", "", text, flags=re.MULTILINE)
+    deck.write_text(text)
+    stage = tmp_path / "first_stage.spice"
+    stage.write_text(re.sub(r"^(XMM[12] .*) w=\S+ l=\S+", r"\1 w=5 l=4", stage.read_text(), flags=re.MULTILINE))
+
+    canvas, gates = core.build(schematic=str(deck))
+    assert core.check_centroids(canvas, gates, core.MATCHED) == []
+    assert len(list(canvas.region("capm").each())) == 3
+    assert sum(box.height() for box in gates["X1.XMM1"]) == 5000
+    assert {box.width() for box in gates["X1.XMM1"]} == {4000}
+    assert canvas.top.bbox().area() < core_box().area()
