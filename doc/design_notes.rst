@@ -131,6 +131,33 @@ With the rows drawn from the left edge the extraction gave n2 73 fF of wiring, a
 
 Magic counts met4 over the MIM as met4 to met3 capacitance on top of the MIM device, so a full met4 sheet over each unit put 540 fF from n1 to out, 4.8% on Cm1, and 64 fF from nt to out. The top plates are now contacted by met4 fingers over the via3 columns, which brought n1 to out down to 440 fF. The rest appears to be counted on the capm area itself, since it stayed when the met4 over each unit fell to about a sixth, and it is left in place: it raises Cm1 and Cm2 alike by about 4% and moves the gain-bandwidth at ss_hot from 1.76 MHz on the schematic to 1.68 MHz, against 1.5 MHz.
 
+5.5 Packing the rows
+--------------------
+
+With every row flush right against the channel the bounding box was 161.5 um by 215.4 um (34,780 um²), about half of it empty. Rows of one well now share a tier where their widths allow, up to the width of the widest row (the folding sinks today), and the MIM array takes the number of unit columns that keeps the box smallest. The script reads the sizes from the schematic, so the packing follows a retune. The core is now 161.5 um by 138.0 um (22,288 um², the lvs figure of ``signoff run signoff/core.toml``). Adjacent rings in a tier first sat 0.6 um apart, which left their tap implants 0.35 um apart against 0.38 um (nsdm.1 and psdm.1, 16 errors in KLayout), and they now sit 0.7 um apart.
+
+The first packed layout gave n2 30.5 fF of wiring, because its PMOS and NMOS rows had landed two tiers apart. The steps below brought it to 16.9 fF, each measured with ``signoff extract signoff/core.toml core``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - n2 wiring (fF)
+   * - first packed layout, n2 on the first met2 track of each band
+     - 30.5
+   * - one mcon on each n2 column, so that no met1 runs beside the neighbouring source columns
+     - 24.0
+   * - second-stage mirror, gm3 and gmt in one row at the channel end
+     - 22.1
+   * - NMOS tiers above PMOS ones, the two n2 rows meeting at the boundary
+     - 20.8
+   * - via stacks from the n2 contacts to met4 lines and a met4 column, no met2 tracks
+     - 16.9
+
+A Magic extraction of the packed layout with n2's via stacks, lines and column left out (run outside the project) gave 10.5 fF on the contacts, columns and gate of n2 alone, mostly between the second-stage pair's drains and the s2 columns beside them. The wiring proper is therefore about 6.5 fF. While n2 still ran on met2 tracks, a met4 column alone saved 0.75 fF and a blank track beside the n2 track another 0.75 fF. The blank channel column beside n2 saves 0.25 fF in the packed layout and is kept.
+
+Other nets moved as well, because tracks of rows further from the channel now cross the nearer rows. Against the layout with flush rows, f1 and f2 went from 88 fF to 97 fF, nd1 from 45 fF to 56 fF, pm1 and pm2 from 20 fF to 30 fF and d21 from 30 fF to 37 fF, while nt stayed at 60 fF once Cm2 was moved to the top row near gmt. In dev runs of ``signoff sim signoff/scopebuffer.toml loop --corner ff_hot`` the gain margin into 150 pF rose from 20.0 dB to 23.1 dB and the phase margin stayed at 60.0 deg to 60.1 deg. The core-alone row of ``signoff run signoff/core.toml`` gives 60.3 deg at ff_hot into 150 pF, as before, and 68.5 deg into 20 pF.
+
 6. The TCFC model
 =================
 

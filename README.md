@@ -132,17 +132,23 @@ The start-up figure is the whole run (60 us, so the row fails) unless each pin e
 
 ## 6. Layout
 
-`layout/core.py` draws the core with klayout.db, in about 160 um by 215 um (34,780 um², the bounding box that lvs reports). Each stage's devices sit in rows of MOS segments inside their own tap ring, PMOS rows in one n-well on vdd. Source and drain columns rise in met1 to met2 tracks above each row, gate bars drop to met2 tracks below it, and each track runs right to its net's met3 column in one channel. The rows end flush against the channel, and n2 has the channel's first column to itself, a blank column from its neighbour, which holds its wiring to 41 fF. Cm1 (nine 25 um units, top plates on n1) and Cm2 (one 24.5 um unit, top plate on nt) share one met3 bottom plate, out, and their met4 straps run in the gaps between units.
+`layout/core.py` draws the core with klayout.db, in 161.5 um by 138.0 um (22,288 um², the bounding box that lvs reports in `signoff run signoff/core.toml`). It reads every width, length and unit count from `spice/core.spice` and the files that it includes, and draws the nets and the device patterns itself, so LVS still compares two descriptions of the circuit. A device without nf is split into fingers no wider than 10 um (15 um in the input pair), so a retuned schematic needs no edit of the script unless a device is added or moves to another net.
 
-| matched pair | arrangement | unit |
+Each stage's devices sit in rows of MOS segments inside their own tap ring. Rows of one well stand side by side in tiers, in the order of the script, as far as the widest row allows, and each run of PMOS tiers lies in one n-well on vdd. Source and drain columns rise in met1 to met2 tracks above their tier, gate bars drop to met2 tracks below it, and each track runs right to its net's met3 column in one channel. Cm1 (top plates on n1) and Cm2 (top plate on nt) share one met3 bottom plate, out, right of the channel, in as many unit columns as keep the bounding box smallest. Cm2's unit sits in the top row near gmt, and the met4 straps run in the gaps between units.
+
+n2 is wired apart from the other nets, because the gain margin rests on its capacitance. Each n2 contact carries a via stack to a met4 line, which runs to a met4 column at the channel's near edge, a blank column from the next. The rows on n2 sit nearest the channel in their tiers, and the NMOS tier on n2 lies directly above the PMOS tier on n2. Its wiring is 16.9 fF in `signoff extract signoff/core.toml core`, summed over the capacitors on n2.
+
+The matched pairs are drawn as follows.
+
+| matched pair | arrangement | fingers |
 |---|---|---|
-| input pair XMA / XMB | two rows, ABBA over BAAB, a dummy at each end | 6 fingers of 15/1 |
-| folding sinks XMN1 / XMN2 | ABBA, outer units facing inward, dummies | 7.2/10 |
-| PMOS mirror XMM1 / XMM2 | ABBA, dummies | 5/8 |
-| second-stage pair XM21 / XM22 | ABBA on one diffusion, dummies | 4 fingers of 10/0.5 |
-| second-stage mirror XM24 / XM25 | ABBA, dummies | 5/1 |
+| input pair XMA / XMB | one row in ABBA and one in BAAB, side by side or stacked as the widths allow, a dummy at each end | each unit of the schematic in an even number of fingers |
+| folding sinks XMN1 / XMN2 | ABBA, outer units facing inward, dummies | two a side |
+| PMOS mirror XMM1 / XMM2 | ABBA, dummies | two a side |
+| second-stage pair XM21 / XM22 | ABBA on one diffusion, dummies | two units a side, each in an even number of fingers |
+| second-stage mirror XM24 / XM25 | ABBA, dummies | two a side |
 
-The script computes the centroid of each device of every pair from the gates that it drew, prints both, and exits non-zero where they differ by more than 5 nm. Every finger of 7 um or more keeps the model bin of the schematic's wide device; the 10 um mirror devices are two 5 um fingers a side. Magic and netgen check the GDS through `signoff run signoff/core.toml`, and the extraction replaces the schematic core in every bench of `signoff/scopebuffer.toml`.
+The script computes the centroid of each device of every pair from the gates that it drew, prints both, and exits non-zero where they differ by more than 5 nm. Every finger of 7 um or more keeps the model bin of the schematic's wide device. Magic and netgen check the GDS through `signoff run signoff/core.toml`, and the extraction replaces the schematic core in every bench of `signoff/scopebuffer.toml`.
 
 ![core layout](doc/plots/core_layout.png)
 
