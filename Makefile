@@ -44,7 +44,7 @@ pending:
 test: pending pytest signoff
 
 clean:
-	rm -rf build .pytest_cache tests/__pycache__ benches/__pycache__ model/__pycache__ scripts/__pycache__
+	rm -rf build .pytest_cache tests/__pycache__ benches/__pycache__ model/__pycache__ scripts/__pycache__ layout/__pycache__
 
 # loop margins against Cm2, with and without Rs (recorded in doc/design_notes.rst)
 cm2-sweep:
