@@ -9,6 +9,9 @@
 .subckt sky130_fd_pr__nfet_01v8 d g s b
 .ends sky130_fd_pr__nfet_01v8
 
+.subckt sky130_fd_pr__nfet_01v8_lvt d g s b
+.ends sky130_fd_pr__nfet_01v8_lvt
+
 .subckt sky130_fd_pr__pfet_01v8 d g s b
 .ends sky130_fd_pr__pfet_01v8
 
