@@ -4,7 +4,7 @@
 
 .subckt second_stage n1 n2 nt vdd vss ib_tail2 ib_ref2 ib_gmt ib_nt
 
-* vref2, a pfet_01v8 replica of gmf at one twelfth of its width and current
+* vref2, a pfet_01v8 replica of gmf at one eleventh of its width and current
 XMR    ib_ref2 ib_ref2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * tail and its diode
