@@ -291,7 +291,9 @@ def draw_row(canvas, row, y_top, right_edge):
                    middle + CUT / 2 + 100)
         for first, last in bars_by_gate(segment.fingers):
             left, right = gate_left[first], gate_left[last - 1] + length
-            canvas.box("poly", left, bar_top - BAR, right, bar_top)
+            # a bar over one short gate is widened to enclose its licon by 80 nm
+            spread = max(0, (BAR - (right - left)) / 2)
+            canvas.box("poly", left - spread, bar_top - BAR, right + spread, bar_top)
             centre, middle = (left + right) / 2, bar_top - BAR / 2
             canvas.square("licon", centre, middle, CUT)
             canvas.square("li", centre, middle, BAR)
