@@ -42,6 +42,11 @@ With the first bias tree the loop bench gave 1.57 MHz at ss_hot against 1.5 MHz,
 
 The first loop bench measured the margins with ngspice's meas inside the deck. A failed meas keeps its old value, and a search for the -180 deg crossing cannot see a phase that rises through +180 deg (design review, R2). The bench now writes the probe data, and ``benches/loopgain.py`` computes the return ratio, the unity-gain frequency, the phase margin and every odd-multiple-of-180 crossing above it. Its tests compare the result with closed-form loops and with a two-stage transconductor loop in ngspice whose loop gain is known.
 
+2.7 Overshoot on the rising edge
+--------------------------------
+
+With gmf of 40/0.5 the rising 0.2 V to 0.7 V edge into 150 pF overshot by 93 mV at tt, while every other edge stayed within 7 mV (dev runs of the step deck). During the rise n1 falls by about 0.2 V so that gmf can source the 200 uA that 150 pF takes, the second-stage pair steers fully and n2 falls to 35 mV. gm3 stays off until the first stage has brought n1 back, at I1/Cm1, and out runs on meanwhile. gmf and its replica were made four times wider (160/0.5 and 20/0.5) at the same currents, so n1 moves less. The overshoot fell to 67 mV at tt, 43 mV at ss_cold and 88 mV at ff_hot, and both margins rose slightly. Folding sinks 20% stronger than the tail took off a further 6 mV to 9 mV but cost noise margin, so they were not kept.
+
 3. The TCFC second stage
 ========================
 
@@ -92,19 +97,14 @@ The mirror now drains straight into n2, and gmt is a common-gate NMOS from nt in
 
 Cm2 now adds gain margin, with Rs and without it, at the cost of a few degrees of phase margin. Cm2 stays at 1.2 pF. The gain margin without Rs is well above what the plan expected (4 dB to 8 dB) in both circuits, because gmf's feed-forward path and the push-pull output already damp the output pole pair.
 
-2.7 Overshoot on the rising edge
---------------------------------
-
-With gmf of 40/0.5 the rising 0.2 V to 0.7 V edge into 150 pF overshot by 93 mV at tt, while every other edge stayed within 7 mV (dev runs of the step deck). During the rise n1 falls by about 0.2 V so that gmf can source the 200 uA that 150 pF takes, the second-stage pair steers fully and n2 falls to 35 mV. gm3 stays off until the first stage has brought n1 back, at I1/Cm1, and out runs on meanwhile. gmf and its replica were made four times wider (160/0.5 and 20/0.5) at the same currents, so n1 moves less. The overshoot fell to 67 mV at tt, 43 mV at ss_cold and 88 mV at ff_hot, and both margins rose slightly. Folding sinks 20% stronger than the tail took off a further 6 mV to 9 mV but cost noise margin, so they were not kept.
-
 4. Behaviour seen and left as it is
 ===================================
 
-The rising edge into 150 pF still overshoots by 43 mV to 88 mV (2.7). Settling to 0.1% takes 0.82 us at tt against 4 us.
+The rising edge into 150 pF still overshoots by 37 mV to 73 mV (2.7 and 8.3). Settling to 0.1% takes 0.50 us at tt against 4 us.
 
-During the supply ramp of the startup bench the pin rises to about 0.489 V into 150 pF and 0.471 V into 20 pF, some 39 mV above its final 0.45 V, and settles within 1.23 us of vdd reaching 90% at every corner (dev run of the startup bench at tt for the peak, the whole run for the time). The load is now split to vdd and ground, so it ramps with the supply as on a board; the earlier bench held it at a fixed vdd/2 and showed a 12 mV excursion.
+During the supply ramp of the startup bench the pin rises to about 0.489 V into 150 pF and 0.471 V into 20 pF, some 39 mV above its final 0.45 V, and settles within 1.11 us of vdd reaching 90% at every corner (dev run of the startup bench at tt before the retune of section 8 for the peak, the whole run of the README for the time). The load is now split to vdd and ground, so it ramps with the supply as on a board; the earlier bench held it at a fixed vdd/2 and showed a 12 mV excursion.
 
-The offset row gives 0.776 mV on the extracted core and 1.05 mV on the schematic (dev run with ``--schematic``). The extraction holds each finger as its own device with its own mismatch draw, so the 30 fixed seeds give a different set of samples; a 30-sample sigma carries about 13% of error besides.
+The offset row gives 0.99 mV on the extracted core (0.776 mV before the retune of section 8, whose first-stage mirror is a quarter of the area). The extraction holds each finger as its own device with its own mismatch draw, so the 30 fixed seeds give a different set of samples; a 30-sample sigma carries about 13% of error besides.
 
 5. Drawing the core
 ===================
@@ -291,3 +291,127 @@ Nine doublets, most of them a bias net's own pole and zero, cancel with -0.14 de
 Besides the dominant pole at n1, the TCFC inner loop and the first-stage mirror take most of the phase margin. The TCFC pole at 7.06 MHz and the pole pair at 11.2 MHz, both shared between n2 and the gate net of gmt (ib_gmt), take 39.4 deg, and the zero pair at 14.3 MHz gives 18.6 deg back, so the inner loop costs 20.8 deg net. The mirror pole at nd1 costs a further 21.0 deg, of which its zero returns 9.7 deg, while the zero of Rs with the pin load returns 9.7 deg and the second-stage roots at n2 with the folding nodes above 45 MHz take 7.7 deg.
 
 From the same stage parameters the paper's closed form puts its first non-dominant pole at 11.7 MHz and its zero at 17.6 MHz, and equation 33 gives 85.6 deg. That pole and zero take 4.4 deg net at the equation's own GBW of 2.85 MHz, against the 20.8 deg of the inner loop above, and the equation holds no mirror, folding node or pin.
+
+8. Retuning for 3 MHz into 150 pF
+=================================
+
+The stretch row gbw_3m asks for 3 MHz at every corner into 150 pF, against 1.68 MHz at ss_hot in the design of sections 5 to 7. The budgets were 200 uA or less at tt, 27.5 nV/rtHz or less at 100 kHz and 85 C, a rising-edge overshoot into 150 pF no worse than before at any corner (tt 65.1 mV, ss_cold 40.6 mV, ss_hot 67.8 mV, ff_cold 59.3 mV, ff_hot 88.7 mV, from the whole run of the README before this change), and 55 deg of phase margin at the fast corners. Each attempt below was drawn with ``layout/core.py`` and run on its extraction. The loop, step, noise and idle figures come from ``signoff sim signoff/scopebuffer.toml BENCH --corner X`` at the corners named, and each pole table from ``make poles CORNER=ff_hot`` on the attempt's own circuit, at in = 0.45 V into 150 pF, with the roots that take 2 deg or more at the crossover. Nets are those of the core (x1 is the first stage).
+
+The table of section 7 shows where the phase went before the change. The mirror pole at nd1 (6.3 MHz) and the TCFC poles near 7 MHz and 11 MHz sit close to a 2.4 MHz crossover, so Cm1 could not be made smaller on its own. The plan therefore raised gm2 gm3/C2 and moved the mirror doublet up before Cm1 came down.
+
+8.1 First attempt: the plan's route
+-----------------------------------
+
+The second-stage tail went to 40 uA (eight units of its diode) and the output stage to 60 uA (a third unit of 2.5 uA into the vref2 replica, which gmf copies eight times). gm3 moved to 20/0.25, the second-stage pair to 40/0.5 so that its drain adds less to n2, and the first-stage mirror to 5/4 a side. Cm1 became five 25 um units. At ff_hot the model gives gm2 262 uS, gm3 1119 uS and C2 78 fF, so gm2 gm3/C2 is 2.7 times the 239 uS, 692 uS and 119 fF of before, and the mirror pole moved from 6.3 MHz to 21 MHz.
+
+The table at ff_hot has its crossover at 4.30 MHz.
+
+=========  =========  ====  =====  ========
+root       frequency  Q     deg    net
+=========  =========  ====  =====  ========
+pole       7.94 Hz          90.0   n1
+pole       7.5 MHz          29.9   ib_gmt
+pole pair  12.8 MHz   0.58  33.2   ib_gmt
+zero       14.1 MHz         -17.0  pad
+zero pair  14.7 MHz   0.51  -32.1  ib_gmt
+pole       21.2 MHz         11.5   ib_pcas
+zero       33.8 MHz         -7.3   x1.nd1
+pole       46.9 MHz         5.2    ib_tail1
+zero       49.3 MHz         -5.0   ib_tail1
+pole pair  95.6 MHz   0.53  4.9    ib_ncas
+pole       98.8 MHz         2.5    n2
+zero, rhp  103 MHz          2.4    n2
+zero pair  168 MHz    0.51  -2.9   ib_ref2
+=========  =========  ====  =====  ========
+
+The loop reached 2.96 MHz at ss_hot, with 61.7 deg and 22.5 dB at ff_hot into 150 pF. The supply current was 196.1 uA at tt and the noise 26.5 nV/rtHz at ss_hot and 85 C. The rising-edge overshoot was 64.3 mV at tt, 45.4 mV at ss_cold, 67.5 mV at ss_hot, 58.2 mV at ff_cold and 85.4 mV at ff_hot. The attempt fell short twice: Cm1 still held the crossover 1% under 3 MHz at ss_hot, where gm1 is lowest, and the overshoot at ss_cold was 4.8 mV over its budget, because the faster slew needs more current from gmf.
+
+8.2 Second attempt: a smaller Cm1
+---------------------------------
+
+Cm1 became five 23.5 um units (6.29 pF at ss_hot, 4.94 pF at ff_hot in the model), everything else as in 8.1. The table at ff_hot has its crossover at 4.77 MHz.
+
+=========  =========  ====  =====  ========
+root       frequency  Q     deg    net
+=========  =========  ====  =====  ========
+pole       8.98 Hz          90.0   n1
+pole       7.47 MHz         32.6   ib_gmt
+pole pair  12.8 MHz   0.58  36.9   ib_gmt
+zero       14.1 MHz         -18.7  pad
+zero pair  14.7 MHz   0.51  -35.4  ib_gmt
+pole       21.2 MHz         12.7   ib_pcas
+zero       33.8 MHz         -8.1   x1.nd1
+pole       46.9 MHz         5.8    ib_tail1
+zero       49.3 MHz         -5.5   ib_tail1
+pole pair  95.6 MHz   0.53  5.4    ib_ncas
+pole       98.4 MHz         2.8    n2
+zero, rhp  111 MHz          2.5    n2
+pole       128 MHz          2.1    x1.f1
+zero pair  172 MHz    0.51  -3.1   ib_ref2
+=========  =========  ====  =====  ========
+
+The loop reached 3.29 MHz at ss_hot, with 58.9 deg and 21.6 dB at ff_hot and 61.4 deg at ff_cold into 150 pF. The rising-edge overshoot grew to 48.8 mV at ss_cold and 89.1 mV at ff_hot, over both budgets, so the attempt fell short on the overshoot alone.
+
+The rising edge at ss_cold was then probed on the extraction (a dev deck that writes n1, n2 and nt from the step bench's run). n1 fell by 0.12 V so that gmf could source about 290 uA into 150 pF, the second-stage pair steered fully, and n2 fell from 0.77 V to 45 mV. gm3 stayed off for about 250 ns, until n2 had climbed back, while out ran on. Two cures were tried at ss_cold. In the probe deck, an NMOS follower that holds n2 up from a fixed gate voltage took the overshoot from 48.9 mV to between 44.5 mV (n2 held at 0.29 V) and 41.7 mV (0.62 V). A wider or shorter gmf moves n1 less. In dev runs of the step bench on the schematic core, where the overshoot was 49.4 mV, gmf of 240/0.5 at the same 60 uA gave 45.5 mV and 240/0.35 gave 42.0 mV, and 240/0.35 with the follower at a fixed 1.4 V gave 37.2 mV.
+
+8.3 Third attempt: gmf at L 0.35 um and a hold on gm3
+----------------------------------------------------
+
+gmf became 220/0.35 at eleven times its replica (20/0.35 at 5 uA, the third bias unit of 8.1 removed), so the output stage runs at 55 uA and n1 moves less for the slewing current. The fixed-voltage follower of 8.2 became a minimum-current hold that tracks the process (``spice/output_stage.spice``). XMH, an nfet_01v8_lvt follower from vdd, sources current into n2 once n2 falls to the level at which gm3 would carry about 5 uA. Its gate comes from a stack at 2.5 uA from a new bias unit (ib_hold): a copy of XMH over XM3R, a half-width copy of gm3. In operation n2 sits 0.12 V to 0.16 V above that level, so XMH carries 59 nA to 71 nA, and the stack's top is 1.11 V to 1.39 V, 0.23 V below vdd at ss_cold, where the low-threshold devices are needed (dev operating points of the extraction at tt, ss_cold and ff_hot, in = 0.15 V). The dc gain at ff_hot fell from 105.0 dB in the first attempt to 98.1 dB, against its 90 dB limit. Cm1 became six 21.5 um units (the same 5.5 pF as five 23.5 um units), so that the MIM array of the packed layout (section 5.5) fills the core's height. The first cut ran the output stage at 60 uA (gmf at twelve times its replica) and drew 199.9 uA at tt, with no margin left in the 200 uA budget, so gmf went to eleven times.
+
+At ff_hot the model gives gm2 261 uS, gm3 1135 uS and C2 60 fF at in = 0.45 V, so gm2 gm3/C2 is 3.6 times that of before, and the n2 wiring is 14 fF in the extraction. The table at ff_hot has its crossover at 4.61 MHz.
+
+=========  =========  ====  =====  ========
+root       frequency  Q     deg    net
+=========  =========  ====  =====  ========
+pole       24.3 Hz          90.0   n1
+pole       7.65 MHz         31.1   n2
+pole pair  12.6 MHz   0.51  39.7   ib_gmt
+zero pair  13.9 MHz   0.50  -36.5  ib_gmt
+zero       14.1 MHz         -18.1  pad
+pole       21.5 MHz         12.1   ib_pcas
+zero       32.4 MHz         -8.1   ib_pcas
+pole       41.6 MHz         6.3    ib_tail1
+zero       46.3 MHz         -5.7   ib_tail1
+pole pair  97.8 MHz   0.53  5.1    ib_ncas
+zero pair  109 MHz    0.51  -4.8   ib_ref2
+pole pair  123 MHz    0.50  4.3    ib_ref2
+zero, rhp  132 MHz          2.0    n2
+pole pair  170 MHz    0.50  3.1    ib_hold
+=========  =========  ====  =====  ========
+
+At ss_hot the crossover is at 3.35 MHz, and the same roots take less phase there.
+
+=========  =========  ====  =====  ========
+root       frequency  Q     deg    net
+=========  =========  ====  =====  ========
+pole       12.8 Hz          90.0   n1
+pole       5.82 MHz         29.9   n2
+zero       10.6 MHz         -17.6  pad
+pole pair  11.2 MHz   0.50  32.9   ib_gmt
+zero pair  12.3 MHz   0.51  -30.0  ib_gmt
+pole       16.4 MHz         11.6   ib_pcas
+zero       17.7 MHz         -10.7  ib_pcas
+pole       20 MHz           9.5    ib_pcas
+zero       27.7 MHz         -6.9   x1.nd1
+pole       44.1 MHz         4.3    ib_tail1
+zero       49 MHz           -3.9   ib_tail1
+pole pair  87.9 MHz   0.51  4.2    ib_ncas
+zero pair  99.5 MHz   0.51  -3.8   ib_ref2
+pole pair  124 MHz    0.50  3.1    ib_ref2
+pole pair  156 MHz    0.50  2.4    ib_hold
+=========  =========  ====  =====  ========
+
+The whole run of the README, section 1, met every row of both configurations. The loop reached 3.18 MHz at ss_hot into 150 pF and 3.36 MHz at ss_cold, with 58.4 deg and 23.7 dB at ff_hot into 150 pF (60.9 deg at ff_cold) and 21.7 dB at ff_hot into 20 pF. The supply current was 194.7 uA at tt, the noise 26.5 nV/rtHz at 100 kHz and 85 C (ss), and the offset sigma 0.99 mV. The rising-edge overshoot into 150 pF was 51.9 mV at tt, 37.2 mV at ss_cold, 55.4 mV at ss_hot, 46.9 mV at ff_cold and 72.8 mV at ff_hot, below the figures of before at every corner, and settling took 0.60 us at worst. The stretch row gbw_3m is met at every corner, and a project row (gbw_150p) now holds 3 MHz as a guarantee.
+
+The TCFC pole at n2 (7.7 MHz at ff_hot) and the pole pair that gmt's gate net ib_gmt shares with n2 are now the largest non-dominant roots, and the zero pair on ib_gmt and the zero of Rs with the pin load give most of their phase back. The mirror doublet sits near 21 MHz, above the 20 MHz budget at the fast corners (17 MHz to 18 MHz in the model's own single-pole figure). ib_gmt appears because gmt's gate is fed by a long, weak diode and is not an AC ground; a capacitor to vss on ib_gmt merged its roots into one n2 pole near 9 MHz in a dev run of the model, with the margin unchanged, so none was added.
+
+8.4 gmf's drain left open in a dev extraction
+---------------------------------------------
+
+In the first extraction of the third attempt the loop bench gave phase margins of -66 deg to 31 deg. The extracted netlist showed gmf's drain on an unnamed net, not on out. The earlier layout script joined gmf's out track to out through the MIM bottom plate, and with Cm1 down to five units in two columns the plate no longer reached the feedforward row's track, once the hold row had pushed the rows down. ``signoff sim`` runs the benches on the extraction without comparing it with the schematic, so nothing else flagged it. The packed layout now runs out's column along the plate's edge to every out track, and LVS in the whole run covers the case.
+
+8.5 Poly contact on a short gate
+--------------------------------
+
+The first whole run after the retune failed DRC with licon.8 (poly enclosure of the poly contact under 0.05 um) at XM3R, a single finger at L = 0.25 um whose gate bar was as wide as the gate. A bar over one short gate is now widened to BAR, which encloses its licon by 80 nm.

@@ -2,8 +2,9 @@
 # cm2_sweep.py   Loop margins against Cm2, with and without Rs
 # ==============================================================================
 # Each variant is a copy of the project under build/cm2_sweep with XCM2 resized
-# (and, for the no-Rs cases, Rs cut to a 0.2-square sliver); the loop bench then
-# runs on it at one corner through signoff sim.
+# (and, for the no-Rs cases, Rs cut to a 0.2-square sliver) and its core redrawn
+# from the resized schematic; the loop bench then runs on its extraction at one
+# corner through signoff sim.
 
 import os
 import re
@@ -29,7 +30,7 @@ def resize(path, pattern, replacement):
 def variant(name, side, keep_rs):
     folder = os.path.join(WORK, name)
     shutil.rmtree(folder, ignore_errors=True)
-    for part in ("spice", "benches", "signoff"):
+    for part in ("spice", "benches", "signoff", "layout"):
         shutil.copytree(os.path.join(ROOT, part), os.path.join(folder, part))
 
     resize(os.path.join(folder, "spice", "core.spice"),
@@ -47,6 +48,12 @@ def main():
         for side in SIDES_UM:
             name = f"{'rs' if keep_rs else 'nors'}_{side}"
             folder = variant(name, side, keep_rs)
+            os.makedirs(os.path.join(folder, "build", "gds"), exist_ok=True)
+            drawn = subprocess.run([sys.executable, "layout/core.py", "build/gds/core.gds"],
+                                   cwd=folder, capture_output=True, text=True)
+            if drawn.returncode != 0:
+                print(drawn.stdout + drawn.stderr)
+                sys.exit(f"cm2_sweep: layout failed for {name}")
             result = subprocess.run(["signoff", "sim", "signoff/scopebuffer.toml", "loop",
                                      "--corner", corner],
                                     cwd=folder, capture_output=True, text=True)

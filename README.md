@@ -8,7 +8,7 @@ scopebuffer is a low-noise unity-gain output buffer and pad driver for a SKY130 
             +-----------+   one bias current for each bias point of the core
             | bias_tree |-------------------------------------------------+
             +-----------+                                                 |
-                               Cm1 11.25 pF (n1 -- out)                   |
+                               Cm1 5.5 pF (n1 -- out)                     |
                  +---------------------||-----------------------+         |
                  |                Cm2 1.2 pF (nt -- out)        |         |
                  |            +--------||-------------------+   |         |
@@ -23,45 +23,59 @@ scopebuffer is a low-noise unity-gain output buffer and pad driver for a SKY130 
                  +------------------->| output_stage |---out----+--[Rs 80]--+-- pad
                                       | NMOS gm3 (n2)|                       |
                                       | PMOS gmf (n1)|          gate-off clamps
-                                      +--------------+          (pad_network)
+                                      | gm3 hold     |          (pad_network)
+                                      +--------------+
 ```
 
 The datasheet, `doc/datasheet.rst`, gives the electrical characteristics with minimum, typical and maximum over the corners, the typical curves, the error budget, the pad network, the area and the supply current by block.
 
 ## 1. Results
 
-The figures below come from one whole run of `make signoff` (both configurations in `signoff/`) on 2026-12-24, on the design of the commit "Model: noise terms by device group, offset terms from the kit's mismatch constants, error budget with a python-control step response, supply current by block; the budget reuses the bench's operating points". The core was drawn by `layout/core.py`, passed DRC in KLayout and Magic and LVS in netgen, and every bench simulated its Magic extraction (capacitance only). The bias tree and the pad network are still schematic, with junction areas. Each figure is the worst over the five corners of the specification, the input levels and the loads that the row covers. Both configurations ended in SIGNOFF PASS.
+The figures below come from one whole run of `make signoff` (both configurations in `signoff/`) on 2026-12-25, on the design of the commit "Layout: a gate bar over one short gate is widened to enclose its poly contact (licon.8 at gm3's replica, L = 0.25 um)". The core was drawn by `layout/core.py`, passed DRC in KLayout and Magic and LVS in netgen, and every bench simulated its Magic extraction (capacitance only). The bias tree and the pad network are still schematic, with junction areas. Each figure is the worst over the five corners of the specification, the input levels and the loads that the row covers. Both configurations ended in SIGNOFF PASS, in 1 min 54 s on 8 cores.
 
 | row | limit | worst figure | margin | where | source |
 |---|---|---|---|---|---|
-| settle_tt, 0.2 V to 0.7 V step to 0.1% | at most 4 us | 0.848 us | 3.15 us | tt, 150 pF | extracted core |
-| settle, every corner, 20 pF and 150 pF | at most 4 us | 1.004 us | 3.00 us | ss_hot, 150 pF | extracted core |
-| phase_margin | at least 50 deg | 60.0 deg | 10.0 deg | ff_hot, 150 pF | extracted core |
-| gain_margin | at least 10 dB | 20.0 dB | 10.0 dB | ff_hot, 150 pF | extracted core |
-| startup, 10 us supply ramp | at most 20 us | 1.23 us | 18.8 us | ff_hot | extracted core |
-| noise_100k at 85 C | at most 30 nV/rtHz | 27.1 nV/rtHz | 2.9 nV/rtHz | ss, 1.62 V, 85 C | extracted core |
-| dc_gain | at least 90 dB | 104.8 dB | 14.8 dB | ss_hot and ff_hot | extracted core |
-| offset_sigma, 30 seeds | at most 2 mV | 0.776 mV | 1.22 mV | tt | extracted core |
-| gbw into 150 pF | at least 1.5 MHz | 1.68 MHz | 0.18 MHz | ss_hot | extracted core |
-| iq | at most 220 uA | 164 uA | 56 uA | tt | extracted core |
-| core_phase_margin, core alone | at least 50 deg | 60.3 deg | 10.3 deg | ff_hot, 150 pF | extracted core |
-| model_pm | at most 5 deg | 0.389 deg | 4.61 deg | ff_hot | model against extracted core |
-| noise_1k (stretch) | at most 150 nV/rtHz | 99.5 nV/rtHz | 50.5 nV/rtHz | ss_cold | extracted core |
-| gbw_3m (stretch) | at least 3 MHz | 1.68 MHz, missed | | ss_hot | extracted core |
+| settle_tt, 0.2 V to 0.7 V step to 0.1% | at most 4 us | 0.497 us | 3.50 us | tt, 150 pF | extracted core |
+| settle, every corner, 20 pF and 150 pF | at most 4 us | 0.595 us | 3.41 us | ss_hot, 150 pF | extracted core |
+| phase_margin | at least 50 deg | 58.4 deg | 8.4 deg | ff_hot, 150 pF | extracted core |
+| gain_margin | at least 10 dB | 21.7 dB | 11.7 dB | ff_hot, 20 pF | extracted core |
+| startup, 10 us supply ramp | at most 20 us | 1.11 us | 18.9 us | ff_hot | extracted core |
+| noise_100k at 85 C | at most 30 nV/rtHz | 26.5 nV/rtHz | 3.5 nV/rtHz | ss, 1.62 V, 85 C | extracted core |
+| dc_gain | at least 90 dB | 98.4 dB | 8.4 dB | ff_hot | extracted core |
+| offset_sigma, 30 seeds | at most 2 mV | 0.991 mV | 1.01 mV | tt | extracted core |
+| gbw into 150 pF | at least 1.5 MHz | 3.18 MHz | 1.68 MHz | ss_hot | extracted core |
+| iq | at most 220 uA | 194.7 uA | 25.3 uA | tt | extracted core |
+| core_phase_margin, core alone | at least 50 deg | 58.7 deg | 8.7 deg | ff_hot, 150 pF | extracted core |
+| model_pm | at most 5 deg | 0.742 deg | 4.26 deg | ff_hot | model against extracted core |
+| noise_1k (stretch) | at most 150 nV/rtHz | 101.4 nV/rtHz | 48.6 nV/rtHz | ss_cold | extracted core |
+| gbw_3m (stretch) | at least 3 MHz | 3.18 MHz | 0.18 MHz | ss_hot | extracted core |
 
-`signoff/pending` holds only the stretch row gbw_3m, which gates nothing. The two layout faults of `signoff/core.toml` and the two circuit faults of `signoff/scopebuffer.toml` (a dropped tail bias unit, and Cm1 drawn from three units, which moves the model's Cm1) are each caught. The offset row on the schematic core gives 1.05 mV (`signoff sim signoff/scopebuffer.toml offset --corner tt --schematic`); the extraction draws each finger's mismatch apart, so the 30 samples differ.
+The project's own rows in `signoff/scopebuffer.toml` hold what the datasheet guarantees beyond the specification, at every corner of the same run.
+
+| project row | limit | worst figure | where |
+|---|---|---|---|
+| gbw_150p, unity-gain frequency into 150 pF | at least 3 MHz | 3.18 MHz | ss_hot |
+| overshoot, largest step edge | at most 80 mV | 72.8 mV | ff_hot, rising into 150 pF |
+| pin_leakage at 85 C | at most 0.5 nA | 0.149 nA | ff |
+| psrr_1k | at least 50 dB | 59.9 dB | ss_hot |
+| psrr_100k | at least 20 dB | 31.5 dB | ss_hot |
+| transfer_offset at 0.45 V, no mismatch | -0.5 mV to 1.5 mV | 0.336 mV to 0.605 mV | ff_cold, ss_hot |
+| gain_error | -1500 ppm to 0 | -928 ppm to -663 ppm | ss_hot, ff_cold |
+| inl | at most 50 uV | 13.2 uV | ss_hot |
+
+Every row of both configurations is met. `signoff/pending` lists only the parts of the modes and of the drawn macro that are planned and not built yet. The two layout faults of `signoff/core.toml` and the two circuit faults of `signoff/scopebuffer.toml` (a dropped tail bias unit, and Cm1 drawn from two of its six units, which moves the model's Cm1) are each caught.
 
 The next table gives the worst figure of each loop and step row at each corner from the same run. The noise row runs each corner's process and supply at 85 C. The overshoot is that of the rising edge into 150 pF, past its final value.
 
 | corner | settle (us) | overshoot (mV) | PM (deg) | GM (dB) | GBW (MHz) | DC gain (dB) | noise at 100 kHz, 85 C (nV/rtHz) | model PM error (deg) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 0.848 | 65.1 | 63.9 | 23.5 | 2.06 | 111.4 | 25.6 | 0.29 |
-| ss_cold, 1.62 V, -40 C | 0.850 | 40.6 | 67.8 | 27.0 | 1.76 | 109.5 | 27.1 | 0.21 |
-| ss_hot, 1.62 V, 85 C | 1.004 | 67.8 | 65.1 | 24.2 | 1.68 | 104.8 | 27.1 | 0.25 |
-| ff_cold, 1.98 V, -40 C | 0.695 | 59.3 | 62.0 | 23.2 | 2.68 | 116.1 | 24.3 | 0.36 |
-| ff_hot, 1.98 V, 85 C | 0.792 | 88.7 | 60.0 | 20.0 | 2.34 | 104.8 | 24.3 | 0.39 |
+| tt, 1.80 V, 27 C | 0.497 | 51.9 | 62.5 | 23.3 | 3.90 | 108.2 | 25.1 | 0.56 |
+| ss_cold, 1.62 V, -40 C | 0.551 | 37.2 | 66.3 | 25.1 | 3.36 | 107.6 | 26.5 | 0.41 |
+| ss_hot, 1.62 V, 85 C | 0.595 | 55.4 | 63.5 | 23.6 | 3.18 | 101.8 | 26.5 | 0.48 |
+| ff_cold, 1.98 V, -40 C | 0.400 | 46.9 | 60.9 | 23.1 | 5.07 | 111.9 | 23.9 | 0.68 |
+| ff_hot, 1.98 V, 85 C | 0.447 | 72.8 | 58.4 | 21.7 | 4.43 | 98.4 | 23.9 | 0.74 |
 
-Against the schematic with estimated wire loads (the whole run before the core was drawn), the extraction took 4.9 dB of gain margin at ff_hot and 0.08 MHz of bandwidth at ss_hot. The design notes, section 5, say where the capacitance came from.
+The core was retuned for 3 MHz into 150 pF in three recorded attempts (design notes, section 8). Against the run before it (1.68 MHz at ss_hot, 60.0 deg at ff_hot), the unity-gain frequency rose 1.9 times at ss_hot, the supply current rose from 164 uA to 195 uA, the noise fell from 27.1 nV/rtHz to 26.5 nV/rtHz, and the rising-edge overshoot fell at every corner (ff_hot from 88.7 mV to 72.8 mV). The offset sigma rose from 0.776 mV to 0.991 mV, because the first-stage mirror is a quarter of its former area.
 
 The step and loop gain at tt, on the extracted core, are plotted below. `make plots` (which needs matplotlib) makes them, with the noise and supply-rejection curves of the datasheet, by running the benches at tt through `signoff sim`.
 
@@ -87,10 +101,10 @@ Each block is one hand-written SPICE subcircuit under `spice/`. The core (`core.
 
 | block | file | function | current at tt |
 |---|---|---|---|
-| bias_tree | bias_tree.spice | NMOS reference at ibias and one current per bias point, built from identical 2 um units | 10 uA reference, 32.5 uA of branches |
-| first_stage | first_stage.spice | pfet_01v8_lvt pair, four 90/1 units a side, well on vdd; NMOS folding sinks; wide-swing PMOS cascode mirror to n1 | 39 uA |
-| second_stage | second_stage.spice | lvt PMOS pair with n1 against vref2; NMOS mirror into n2; gmt as a common-gate NMOS from nt into n2 with a constant sink, Cm2 on nt | 41 uA |
-| output_stage | output_stage.spice | NMOS gm3 driven from n2 and pfet_01v8 gmf driven from n1, push-pull | 40 uA (gm3 45 uA with the load) |
+| bias_tree | bias_tree.spice | NMOS reference at ibias and one current per bias point, built from identical 2 um units | 10 uA reference, 35 uA of branches |
+| first_stage | first_stage.spice | pfet_01v8_lvt pair, four 90/1 units a side, well on vdd; NMOS folding sinks; wide-swing PMOS cascode mirror (5/4 a side) to n1 | 46 uA |
+| second_stage | second_stage.spice | lvt PMOS pair with n1 against vref2 at a 40 uA tail; NMOS mirror into n2; gmt as a common-gate NMOS from nt into n2 with a constant sink, Cm2 on nt | 60 uA |
+| output_stage | output_stage.spice | NMOS gm3 (20/0.25) driven from n2 and pfet_01v8 gmf (220/0.35) driven from n1, push-pull; a minimum-current hold on gm3 from its own replica bias (ib_hold) | 55 uA and 2.5 uA of hold bias |
 | pad_network | pad_network.spice | Rs of 80 Ohm res_generic_po from out to pad, gate-off clamps at pad and out | leakage |
 
 ## 4. Use
@@ -109,7 +123,7 @@ and passes the tests (the pending list, the measurement and layout tests, then t
 make deps test
 ```
 
-`.ci/run` runs the second command and prints its wall time; the whole of it took about two minutes on 8 cores here. `make gds` writes `build/gds/core.gds` and checks the centroids of the matched pairs. One bench at one corner runs with `make sim BENCH=step CORNER=tt`.
+`.ci/run` runs the second command and prints its wall time; the whole of it took about three minutes on 8 cores here. `make gds` writes `build/gds/core.gds` and checks the centroids of the matched pairs. One bench at one corner runs with `make sim BENCH=step CORNER=tt`.
 
 ## 5. Benches
 
@@ -135,11 +149,11 @@ The rows of the pin, psrr and transfer benches are the project's own, in `signof
 
 ## 6. Layout
 
-`layout/core.py` draws the core with klayout.db, in 161.5 um by 138.0 um (22,288 um², the bounding box that lvs reports in `signoff run signoff/core.toml`). It reads every width, length and unit count from `spice/core.spice` and the files that it includes, and draws the nets and the device patterns itself, so LVS still compares two descriptions of the circuit. A device without nf is split into fingers no wider than 10 um (15 um in the input pair), so a retuned schematic needs no edit of the script unless a device is added or moves to another net.
+`layout/core.py` draws the core with klayout.db, in 162.5 um by 122.4 um (19,882 um², the area figure of `signoff run signoff/core.toml`). It reads every width, length and unit count from `spice/core.spice` and the files that it includes, and draws the nets and the device patterns itself, so LVS still compares two descriptions of the circuit. A device without nf is split into fingers no wider than 10 um (15 um in the input pair), so a retuned schematic needs no edit of the script unless a device is added or moves to another net.
 
-Each stage's devices sit in rows of MOS segments inside their own tap ring. Rows of one well stand side by side in tiers, in the order of the script, as far as the widest row allows, and each run of PMOS tiers lies in one n-well on vdd. Source and drain columns rise in met1 to met2 tracks above their tier, gate bars drop to met2 tracks below it, and each track runs right to its net's met3 column in one channel. Cm1 (top plates on n1) and Cm2 (top plate on nt) share one met3 bottom plate, out, right of the channel, in as many unit columns as keep the bounding box smallest. Cm2's unit sits in the top row near gmt, and the met4 straps run in the gaps between units.
+Each stage's devices sit in rows of MOS segments inside their own tap ring. The gm3 hold follower and its replica, on nfet_01v8_lvt, have a row of their own under the lvtn layer. Rows of one well stand side by side in tiers, in the order of the script, as far as the tier's width allows (one to two times the widest row, whichever gives the smallest box), and each run of PMOS tiers lies in one n-well on vdd. Source and drain columns rise in met1 to met2 tracks above their tier, gate bars drop to met2 tracks below it, and each track runs right to its net's met3 column in one channel. Cm1 (top plates on n1) and Cm2 (top plate on nt) share one met3 bottom plate, out, right of the channel, in as many unit columns as keep the bounding box smallest. Cm2's unit sits in the top row near gmt, and the met4 straps run in the gaps between units.
 
-n2 is wired apart from the other nets, because the gain margin rests on its capacitance. Each n2 contact carries a via stack to a met4 line, which runs to a met4 column at the channel's near edge, a blank column from the next. The rows on n2 sit nearest the channel in their tiers, and the NMOS tier on n2 lies directly above the PMOS tier on n2. Its wiring is 16.9 fF in `signoff extract signoff/core.toml core`, summed over the capacitors on n2.
+n2 is wired apart from the other nets, because the gain margin rests on its capacitance. Each n2 contact carries a via stack to a met4 line, which runs to a met4 column at the channel's near edge, a blank column from the next. The rows on n2 sit nearest the channel in their tiers, and the NMOS tier on n2 lies directly above the PMOS tier on n2. Its wiring is 14.4 fF in the extraction of the whole run, summed over the capacitors on n2.
 
 The matched pairs are drawn as follows.
 
