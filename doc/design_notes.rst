@@ -134,7 +134,7 @@ Magic counts met4 over the MIM as met4 to met3 capacitance on top of the MIM dev
 5.5 Packing the rows
 --------------------
 
-With every row flush right against the channel the bounding box was 161.5 um by 215.4 um (34,780 um²), about half of it empty. Rows of one well now share a tier where their widths allow, up to the width of the widest row (the folding sinks today), and the MIM array takes the number of unit columns that keeps the box smallest. The script reads the sizes from the schematic, so the packing follows a retune. The core is now 161.5 um by 138.0 um (22,288 um², the lvs figure of ``signoff run signoff/core.toml``). Adjacent rings in a tier first sat 0.6 um apart, which left their tap implants 0.35 um apart against 0.38 um (nsdm.1 and psdm.1, 16 errors in KLayout), and they now sit 0.7 um apart.
+With every row flush right against the channel the bounding box was 161.5 um by 215.4 um (34,780 um²), about half of it empty. Rows of one well now share a tier where their widths allow, up to the width of the widest row (the folding sinks today), and the MIM array takes the number of unit columns that keeps the box smallest. The script reads the sizes from the schematic, so the packing follows a retune. On the circuit before the retune of section 8 the core came to 161.5 um by 138.0 um (22,288 um², the area figure of ``signoff run signoff/core.toml``), and on the retuned one to 162.5 um by 122.4 um (19,882 um², whole run of the README). The script now also tries tier widths of one to two times the widest row and keeps the smallest box, which is still the widest row today. Adjacent rings in a tier first sat 0.6 um apart, which left their tap implants 0.35 um apart against 0.38 um (nsdm.1 and psdm.1, 16 errors in KLayout), and they now sit 0.7 um apart.
 
 The first packed layout gave n2 30.5 fF of wiring, because its PMOS and NMOS rows had landed two tiers apart. The steps below brought it to 16.9 fF, each measured with ``signoff extract signoff/core.toml core``.
 
