@@ -123,7 +123,7 @@ and passes the tests (the pending list, the measurement and layout tests, then t
 make deps test
 ```
 
-`.ci/run` runs the second command and prints its wall time; the whole of it took about three minutes on 8 cores here. `make gds` writes `build/gds/core.gds` and checks the centroids of the matched pairs. One bench at one corner runs with `make sim BENCH=step CORNER=tt`.
+`.ci/run` runs the second command and prints its wall time; the whole of it took 141 s on 8 cores here. `make gds` writes `build/gds/core.gds` and checks the centroids of the matched pairs. One bench at one corner runs with `make sim BENCH=step CORNER=tt`.
 
 ## 5. Benches
 
