@@ -212,6 +212,10 @@ class Row:
     gates: dict = field(default_factory=dict)        # device: gate boxes
     ring: db.Box = None
 
+    @property
+    def nmos(self):
+        return self.kind.startswith("nmos")
+
 
 def unit(device, gate, count):
     return [Finger(device, gate)] * count
@@ -305,7 +309,7 @@ def draw_row(canvas, row, y_top, right_edge):
     left = min(box.left for box in diff_boxes)
     right = max(box.right for box in diff_boxes)
     lowest = min(box.bottom for box in diff_boxes)
-    implant = "nsdm" if row.kind.startswith("nmos") else "psdm"
+    implant = "nsdm" if row.nmos else "psdm"
     canvas.box(implant, left - IMPLANT, lowest - IMPLANT, right + IMPLANT, y_top + IMPLANT)
     if row.kind.endswith("_lvt"):
         canvas.box("lvtn", left - LVTN, lowest - LVTN, right + LVTN, y_top + LVTN)
@@ -320,7 +324,7 @@ def draw_row(canvas, row, y_top, right_edge):
 
 def draw_ring(canvas, row, inner):
     outer = inner.enlarged(RING, RING)
-    tap_implant = "psdm" if row.kind.startswith("nmos") else "nsdm"
+    tap_implant = "psdm" if row.nmos else "nsdm"
     sides = [
         db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
         db.Box(outer.left, inner.top, outer.right, outer.top),
@@ -377,7 +381,7 @@ def group_tiers(rows, capacity):
     groups = []
     for row in rows:
         last = groups[-1] if groups else []
-        same_well = all(other.kind.startswith("nmos") == row.kind.startswith("nmos") for other in last)
+        same_well = all(other.nmos == row.nmos for other in last)
         width = sum(ring_width(other) + RING_SPACE for other in last) + ring_width(row)
         if last and same_well and width <= capacity:
             last.append(row)
@@ -722,7 +726,7 @@ def draw(name, schematic, tier_width):
     # one n-well over each run of PMOS tiers
     run = []
     for tier in tiers + [None]:
-        if tier is not None and not tier.rows[0].kind.startswith("nmos"):
+        if tier is not None and not tier.rows[0].nmos:
             run += tier.rows
             continue
         if run:
