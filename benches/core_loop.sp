@@ -29,7 +29,7 @@ VMID   mid 0 {vdd/2}
 VINV   srcv 0 {vin_dc}
 RINV   srcv inv 1k
 XBV    vdd tv1 tv2 rv2 pcv snv ncv gtv ntv hv core_bias
-XDUTV  inv fbv outv vdd 0 tv1 tv2 rv2 pcv snv ncv gtv ntv hv core
+XDUTV  inv fbv outv vdd 0 vdd 0 tv1 tv2 rv2 pcv snv ncv gtv ntv hv core
 VPRBV  fbv outv DC 0 AC 1
 IPRBV  0 fbv DC 0 AC 0
 XRSV   outv padv sky130_fd_pr__res_generic_po w=4 l=6.73
@@ -40,7 +40,7 @@ RLV    padv mid 100k
 VINI   srci 0 {vin_dc}
 RINI   srci ini 1k
 XBI    vdd ti1 ti2 ri2 pci sni nci gti nti hi core_bias
-XDUTI  ini fbi outi vdd 0 ti1 ti2 ri2 pci sni nci gti nti hi core
+XDUTI  ini fbi outi vdd 0 vdd 0 ti1 ti2 ri2 pci sni nci gti nti hi core
 VPRBI  fbi outi DC 0 AC 0
 IPRBI  0 fbi DC 0 AC 1
 XRSI   outi padi sky130_fd_pr__res_generic_po w=4 l=6.73

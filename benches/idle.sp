@@ -13,7 +13,7 @@ IBIAS  0    ib   10u
 * 20 us at each level, 10 ns edges
 VSRC   src  0    PWL(0 0.15 20u 0.15 20.01u 0.45 40u 0.45 40.01u 0.75 60u 0.75)
 RIN    src  in   1k
-XDUT   vdd  0    in ib pad scopebuffer
+XDUT   vdd  0    in ib pad vdd 0 scopebuffer
 CL     pad  0    150p
 RL     pad  mid  100k
 

@@ -15,7 +15,7 @@ VDD    vdd 0 {vdd}
 IBIASV 0 ibv 10u
 VINV   srcv 0 {vin_dc}
 RINV   srcv inv 1k
-XDUTV  vdd 0 inv ibv padv fbv outv scopebuffer_open
+XDUTV  vdd 0 inv ibv padv vdd 0 fbv outv scopebuffer_open
 VPRBV  fbv outv DC 0 AC 1
 IPRBV  0 fbv DC 0 AC 0
 CLV    padv 0 {cload}
@@ -25,7 +25,7 @@ RLV    padv mid 100k
 IBIASI 0 ibi 10u
 VINI   srci 0 {vin_dc}
 RINI   srci ini 1k
-XDUTI  vdd 0 ini ibi padi fbi outi scopebuffer_open
+XDUTI  vdd 0 ini ibi padi vdd 0 fbi outi scopebuffer_open
 VPRBI  fbi outi DC 0 AC 0
 IPRBI  0 fbi DC 0 AC 1
 CLI    padi 0 {cload}

@@ -13,7 +13,7 @@ IBIAS  0    ib   10u
 * The source resistor is made noiseless so that the figure is the buffer's own.
 VSRC   src  0    DC 0.45 AC 1
 RIN    src  in   1k noisy=0
-XDUT   vdd  0    in ib pad scopebuffer
+XDUT   vdd  0    in ib pad vdd 0 scopebuffer
 CL     pad  0    150p
 RL     pad  mid  100k
 

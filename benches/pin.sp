@@ -8,9 +8,12 @@
 
 VDD    vdd  0    {vdd}
 
-* pin driven by the bench, out on its secondary clamps alone
+* pin driven by the bench, buffered mode: output switch closed, bypass open
+* out is left to the switch's own junctions, in sits at 0.45 V behind 1 kOhm.
 VPIN   pad  0    DC 0.45 AC 1
-XPAD   out  pad  vdd 0 pad_network
+VSRC   src  0    0.45
+RIN    src  in   1k
+XPAD   out  pad  in vdd 0 vdd 0 0 vdd pad_network
 
 .control
 set num_threads=1

@@ -15,7 +15,7 @@ VMID   mid  0    {vdd/2}
 
 VSRC   src  0    0.45
 RIN    src  in   1k
-XDUT   vdd  0    in ib pad scopebuffer
+XDUT   vdd  0    in ib pad vdd 0 scopebuffer
 CL     pad  0    150p
 RL     pad  mid  100k
 

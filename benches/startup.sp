@@ -16,7 +16,7 @@ VDD      vdd    0 PWL(0 0 10u {vdd})
 IBIAS20  0      ib20   10u
 VSRC20   src20  0      0.45
 RIN20    src20  in20   1k
-XDUT20   vdd    0      in20 ib20 pad20 scopebuffer
+XDUT20   vdd    0      in20 ib20 pad20 vdd 0 scopebuffer
 CL20     pad20  0      20p
 RLH20    pad20  vdd    200k
 RLL20    pad20  0      200k
@@ -25,7 +25,7 @@ RLL20    pad20  0      200k
 IBIAS150 0      ib150  10u
 VSRC150  src150 0      0.45
 RIN150   src150 in150  1k
-XDUT150  vdd    0      in150 ib150 pad150 scopebuffer
+XDUT150  vdd    0      in150 ib150 pad150 vdd 0 scopebuffer
 CL150    pad150 0      150p
 RLH150   pad150 vdd    200k
 RLL150   pad150 0      200k
@@ -36,7 +36,7 @@ VFULL    vfull  0      {vdd}
 IBIASFIX 0      ibfix  10u
 VSRCFIX  srcfix 0      0.45
 RINFIX   srcfix infix  1k
-XFIXED   vfull  0      infix ibfix padfix scopebuffer
+XFIXED   vfull  0      infix ibfix padfix vfull 0 scopebuffer
 CLFIX    padfix 0      150p
 RLHFIX   padfix vfull  200k
 RLLFIX   padfix 0      200k

@@ -13,7 +13,7 @@ VMID     mid   0 {vdd/2}
 IBIAS20  0     ib20   10u
 VSRC20   src20 0      PWL(0 0.2 2u 0.2 2.01u 0.7 12u 0.7 12.01u 0.2)
 RIN20    src20 in20   1k
-XDUT20   vdd   0      in20 ib20 pad20 scopebuffer
+XDUT20   vdd   0      in20 ib20 pad20 vdd 0 scopebuffer
 CL20     pad20 0      20p
 RL20     pad20 mid    100k
 
@@ -21,7 +21,7 @@ RL20     pad20 mid    100k
 IBIAS150 0      ib150  10u
 VSRC150  src150 0      PWL(0 0.2 2u 0.2 2.01u 0.7 12u 0.7 12.01u 0.2)
 RIN150   src150 in150  1k
-XDUT150  vdd    0      in150 ib150 pad150 scopebuffer
+XDUT150  vdd    0      in150 ib150 pad150 vdd 0 scopebuffer
 CL150    pad150 0      150p
 RL150    pad150 mid    100k
 

@@ -12,7 +12,7 @@ IBIAS  0    ib   10u
 
 VSRC   src  0    0.45
 RIN    src  in   1k
-XDUT   vdd  0    in ib pad scopebuffer
+XDUT   vdd  0    in ib pad vdd 0 scopebuffer
 CL     pad  0    150p
 RL     pad  mid  100k
 

@@ -167,7 +167,7 @@ VMID   mid  0    {{vdd/2}}
 IBIAS  0    ib   10u
 VSRC   src  0    {source}
 RIN    src  in   {source_resistor}
-XDUT   vdd  0    in ib pad scopebuffer
+XDUT   vdd  0    in ib pad vdd 0 scopebuffer
 CL     pad  0    150p
 RL     pad  mid  100k
 """

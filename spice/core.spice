@@ -8,10 +8,10 @@
 .include second_stage.spice
 .include output_stage.spice
 
-.subckt core in fb out vdd vss ib_tail1 ib_tail2 ib_ref2 ib_pcas ib_sink ib_ncas ib_gmt ib_nt ib_hold
+.subckt core in fb out vdd vss run stop ib_tail1 ib_tail2 ib_ref2 ib_pcas ib_sink ib_ncas ib_gmt ib_nt ib_hold
 
-X1     in fb n1 vdd vss ib_tail1 ib_sink ib_ncas ib_pcas first_stage
-X2     n1 n2 nt vdd vss ib_tail2 ib_ref2 ib_gmt ib_nt second_stage
+X1     in fb n1 vdd vss run ib_tail1 ib_sink ib_ncas ib_pcas first_stage
+X2     n1 n2 nt vdd vss stop ib_tail2 ib_ref2 ib_gmt ib_nt second_stage
 X3     n1 n2 out vdd vss ib_hold output_stage
 
 * Cm1, 5.5 pF as six 21.5 um units, top plate on n1

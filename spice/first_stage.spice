@@ -3,7 +3,7 @@
 * ==============================================================================
 * n1 falls when inp rises: the two later paths to out both invert.
 
-.subckt first_stage inp inn n1 vdd vss ib_tail1 ib_sink ib_ncas ib_pcas
+.subckt first_stage inp inn n1 vdd vss run ib_tail1 ib_sink ib_ncas ib_pcas
 
 * tail and its diode
 * diode at 5 uA, same density as the tail
@@ -49,5 +49,11 @@ XMM2   pm2 nd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10
 XMPD   ib_pcas ib_pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPC1  nd1 ib_pcas pm1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMPC2  n1  ib_pcas pm2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* off-mode holds
+* n1 at vdd turns gmf off. nd1 sits between two cascodes that are both off and
+* would float.
+XMHN1  n1  run vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHND  nd1 run vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends first_stage

@@ -1,19 +1,21 @@
 * ==============================================================================
-* scopebuffer.spice   Top cell: bias tree, core and pad network
+* scopebuffer.spice   Top cell: bias tree, core, mode control and pad network
 * ==============================================================================
 * scopebuffer_open leaves the feedback wire open for the loop bench;
-* scopebuffer closes it at the sense point, ahead of Rs.
+* scopebuffer closes it at the sense point, ahead of the output switch and Rs.
 
 .include bias_tree.spice
 .include core.spice
+.include mode_ctrl.spice
 .include pad_network.spice
 
-.subckt scopebuffer_open vdd vss in ibias pad fb out
-XBIAS  ibias vdd vss ib_tail1 ib_tail2 ib_ref2 ib_pcas ib_sink ib_ncas ib_gmt ib_nt ib_hold bias_tree
-XCORE  in fb out vdd vss ib_tail1 ib_tail2 ib_ref2 ib_pcas ib_sink ib_ncas ib_gmt ib_nt ib_hold core
-XPAD   out pad vdd vss pad_network
+.subckt scopebuffer_open vdd vss in ibias pad en byp fb out
+XBIAS  ibias vdd vss run stop ib_tail1 ib_tail2 ib_ref2 ib_pcas ib_sink ib_ncas ib_gmt ib_nt ib_hold ib_timer bias_tree
+XCORE  in fb out vdd vss run stop ib_tail1 ib_tail2 ib_ref2 ib_pcas ib_sink ib_ncas ib_gmt ib_nt ib_hold core
+XMODE  en byp ib_timer vdd vss run stop osw oswb bsw bswb mode_ctrl
+XPAD   out pad in vdd vss osw oswb bsw bswb pad_network
 .ends scopebuffer_open
 
-.subckt scopebuffer vdd vss in ibias pad
-XOPEN  vdd vss in ibias pad out out scopebuffer_open
+.subckt scopebuffer vdd vss in ibias pad en byp
+XOPEN  vdd vss in ibias pad en byp out out scopebuffer_open
 .ends scopebuffer

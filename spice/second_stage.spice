@@ -2,7 +2,7 @@
 * second_stage.spice   Second stage with the TCFC transconductor gmt
 * ==============================================================================
 
-.subckt second_stage n1 n2 nt vdd vss ib_tail2 ib_ref2 ib_gmt ib_nt
+.subckt second_stage n1 n2 nt vdd vss stop ib_tail2 ib_ref2 ib_gmt ib_nt
 
 * vref2, a pfet_01v8 replica of gmf at one eleventh of its width and current
 XMR    ib_ref2 ib_ref2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -38,5 +38,9 @@ XMSKC  nt ib_nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 
 XMSKD  nt ib_nt vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * matching 10 uA into n2; 1.8 times the tail diode, its Vsd being twice the diode's
 XMTS   n2 ib_tail2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+
+* off-mode hold, n2 at vss turns gm3 off
+* minimum size, since every femtofarad on n2 lowers the output pole
+XMHN2  n2 stop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends second_stage
