@@ -13,7 +13,7 @@ VDD    vdd  0    {vdd}
 VPIN   pad  0    DC 0.45 AC 1
 VSRC   src  0    0.45
 RIN    src  in   1k
-XPAD   out  pad  in vdd 0 vdd 0 0 vdd pad_network
+XPAD   out  pad  in vdd 0 vdd vdd 0 0 vdd pad_network
 
 .control
 set num_threads=1

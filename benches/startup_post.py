@@ -22,7 +22,11 @@ SETTLED       = "v(xfixed.xopen.{})"
 
 
 def bias_nets(path):
-    """Nets that run from XBIAS to XCORE in scopebuffer_open."""
+    """Bias currents (ib_*) that run from XBIAS to XCORE in scopebuffer_open.
+
+    The mode lines run and stop join the two as well, and are logic levels,
+    not bias nets.
+    """
     try:
         with open(path) as handle:
             text = handle.read()
@@ -37,7 +41,7 @@ def bias_nets(path):
             ports[fields[0].upper()] = set(fields[1:-1])
     if len(ports) != 2:
         raise waveform.WaveformError(f"{path} has no XBIAS and XCORE instances")
-    nets = ports["XBIAS"] & ports["XCORE"] - {"vdd", "vss"}
+    nets = {net for net in ports["XBIAS"] & ports["XCORE"] if net.startswith("ib_")}
     if not nets:
         raise waveform.WaveformError(f"{path} has no net between XBIAS and XCORE")
     return nets

@@ -4,8 +4,10 @@
 # Y(s) v = i, with Y = G + sC built from each device at its operating point:
 # the drain current gm vgs + gmbs vbs + gds vds, the charge matrix
 # C_ij = dQ_i/dV_j of the four terminals, and the junctions capbd and capbs.
-# Only the supplies and the input source are AC ground; the bias tree's
-# diodes and mirrors are in the solve like every other device.
+# Only the supplies, the input source and the mode lines are AC ground; the
+# bias tree's diodes and mirrors are in the solve like every other device.
+# The mode lines are logic levels held at a rail by mode_ctrl's drivers, so
+# mode_ctrl itself stays out of the solve.
 
 import numpy as np
 import scipy.linalg
@@ -15,7 +17,7 @@ from benches.loopgain import loop_gain
 from . import ModelError
 from .netlist import MIM_MODEL
 
-AC_GROUND = {"vdd", "vss", "mid", "src"}
+AC_GROUND = {"vdd", "vss", "mid", "src", "run", "stop", "osw_soft", "osw", "oswb", "bsw", "bswb"}
 SOURCE_RESISTANCE = 1e3     # the benches drive in through 1 kOhm
 TERMINALS = ("g", "d", "s", "b")
 FREQUENCY = np.logspace(-3, 9, 481)   # the loop bench's grid, dec 40 from 1 mHz to 1 GHz

@@ -30,7 +30,7 @@ class Stages:
     c_mirror: float
     cm1: float
     cm2: float
-    rs: float
+    rs: float       # Rs with the closed output switch
     c_pad: float    # pin capacitance of the clamps and wiring, less the load
 
     @property
@@ -78,9 +78,13 @@ def stages(blocks, point, circuit, cload):
     cm1 = _capacitor(blocks, point, "n1", "out")
     cm2 = _capacitor(blocks, point, "nt", "out")
     resistors = [point.parts["pad_network", part.path] for part in blocks["pad_network"].parts
-                 if {part.first, part.second} == {"out", "pad"}]
+                 if {part.first, part.second} == {"x", "pad"}]
     if len(resistors) != 1:
-        raise ModelError(f"expected one resistor from out to pad, found {len(resistors)}")
+        raise ModelError(f"expected one resistor from x to pad, found {len(resistors)}")
+    switch = sum(point.devices["pad_network", device.path]["gds"] for device in blocks["pad_network"].devices
+                 if {device.drain, device.source} == {"out", "x"})
+    if switch <= 0:
+        raise ModelError("the output switch from out to x is missing or open")
     return Stages(
         gm1=_transconductance(blocks, point, "fb", ("stail", "f1")),
         gm2=_transconductance(blocks, point, "n1", ("s2", "d21")),
@@ -99,7 +103,7 @@ def stages(blocks, point, circuit, cload):
         c_mirror=total_capacitance("nd1"),
         cm1=cm1,
         cm2=cm2,
-        rs=resistors[0],
+        rs=resistors[0] + 1 / switch,
         c_pad=total_capacitance("pad") - cload,
     )
 

@@ -11,7 +11,7 @@ STAGE_OF_DRAIN = {
     "stail": "first_stage", "ib_tail1": "first_stage", "pm1": "first_stage", "pm2": "first_stage",
     "ib_pcas": "first_stage",
     "s2": "second_stage", "ib_tail2": "second_stage", "n2": "second_stage", "ib_ref2": "second_stage",
-    "out": "output_stage",
+    "out": "output_stage", "n1": "first_stage", "nd1": "first_stage",
 }
 
 

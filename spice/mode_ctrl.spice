@@ -4,7 +4,7 @@
 * Static CMOS, no clock. Gate sizes are small because every load but the two
 * switch drivers is a gate or two.
 
-.subckt mode_ctrl en byp ib_timer vdd vss run stop osw oswb bsw bswb
+.subckt mode_ctrl en byp ib_timer vdd vss run stop osw_soft osw oswb bsw bswb
 
 * input inverters
 XMENP  enb   en    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -19,19 +19,34 @@ XMBYN  bypb  byp   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0
 XCT    ib_timer vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 XMRST  ib_timer enb   vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ramp squared
-* The first inverter is long, so it draws little current while the slow ramp
-* passes through its threshold.
-XMQ1P  rampb ib_timer vdd vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMQ1N  rampb ib_timer vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMQ2P  done  rampb vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMQ2N  done  rampb vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* two thresholds on the ramp
+* The first closes the soft switch, a few kOhm that brings the pin to the
+* core's level with no step at out. The second, about 2 us later, closes the
+* output switch. The first inverters are long, so they draw little current
+* while the slow ramp passes their thresholds.
+XMQ1P  rampb1 ib_timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMQ1N  rampb1 ib_timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMQ2P  done1  rampb1 vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQ2N  done1  rampb1 vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* second threshold near 1.2 V, strong PMOS over a weak NMOS
+XMQ3P  rampb2 ib_timer vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMQ3N  rampb2 ib_timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMQ4P  done2  rampb2 vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQ4N  done2  rampb2 vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* output switch, closed when en is high and the timer has run out
+* soft switch, closed when en is high and the first threshold is passed
+XMW1P  soft0  en    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMW2P  soft0  done1 vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMW1N  soft0  en    nw   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMW2N  nw     done1 vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMW3P  osw_soft soft0 vdd vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMW3N  osw_soft soft0 vss vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* output switch, closed when en is high and the second threshold is passed
 XMA1P  osw0  en    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA2P  osw0  done  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA2P  osw0  done2 vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMA1N  osw0  en    na   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA2N  na    done  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA2N  na    done2 vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * drivers of the transmission gate, about 0.2 pF of gate each
 XMDOP  osw   osw0  vdd  vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDON  osw   osw0  vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -47,11 +62,13 @@ XMB2N  bsw   osw   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0
 XMBBP  bswb  bsw   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBBN  bswb  bsw   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* core and bias tree stopped once en is low and the output switch is open
-XMS1P  ns    en    vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS2P  stop0 osw   ns   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* core and bias tree stopped once en is low and both switches are open
+XMS1P  ns1   en    vdd  vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMS2P  ns2   osw   ns1  vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMS3P  stop0 osw_soft ns2 vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMS1N  stop0 en    vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMS2N  stop0 osw   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMS3N  stop0 osw_soft vss vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * two gate delays more before the holds act
 XMD1P  stopd stop0 vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD1N  stopd stop0 vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -5,11 +5,17 @@
 * margin. The loop sees Rs plus the output switch, held between 55 Ohm and
 * 110 Ohm.
 
-.subckt pad_network out pad in vdd vss osw oswb bsw bswb
+.subckt pad_network out pad in vdd vss osw_soft osw oswb bsw bswb
 
 * output switch, core out to x
 XMON   out  osw  x    vss  sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMOP   out  oswb x    vdd  sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* soft switch, a few kOhm ahead of the output switch
+* It brings the pin to the core's level at wake. Joining a pin held at vdd/2
+* straight to the core pushed out up by the full difference, n1 followed it
+* through Cm1 into its clamps, and the pin then fell 50 mV below in.
+XMOS   out  osw_soft x   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Rs, x to the pin
 XRS    x    pad  sky130_fd_pr__res_generic_po w=4 l=4.6
