@@ -624,6 +624,15 @@ def single(part, source, gate, drain, finger=FINGER):
     return [Segment(width, part.length, columns, unit(part.name, gate, count))]
 
 
+def switch_pair(source, gate, first, second):
+    """Two single-finger switches of one size on one diffusion, their source column shared."""
+    (a, drain_a), (b, drain_b) = first, second
+    if (a.width, a.length) != (b.width, b.length) or a.units != 1 or b.units != 1:
+        raise ValueError(f"{a.name} and {b.name} are not two single switches of one size")
+    return [Segment(a.width, a.length, [drain_a, source, drain_b],
+                    [Finger(a.name, gate), Finger(b.name, gate)])]
+
+
 # ------------------------------------------------------------------------------
 # The core
 # ------------------------------------------------------------------------------
@@ -647,7 +656,8 @@ def core_rows(part):
         Row("hold", "nmos_lvt",
             single(part["X3.XMHD"], "hr", "ib_hold", "ib_hold")
             + single(part["X3.XMH"], "n2", "ib_hold", "vdd"), "vss"),
-        # gmt's bias and sink, then the second-stage mirror, gm3 and gmt, all on n2, at the channel end
+        # gmt's bias and sink, then the second-stage mirror, gm3, gmt and n2's off-mode switch, all on n2,
+        # at the channel end
         Row("output", "nmos",
             single(part["X2.XMGD"], "vss", "ib_gmt", "ib_gmt")
             + single(part["X2.XMSD"], "vss", "ib_nt", "ib_nt")
@@ -655,7 +665,8 @@ def core_rows(part):
             + abba("vss", "d21", (part["X2.XM24"], "d21"), (part["X2.XM25"], "n2"))
             + single(part["X3.XM3R"], "vss", "hr", "hr")
             + single(part["X3.XM3"], "vss", "n2", "out")
-            + single(part["X2.XM26"], "nt", "ib_gmt", "n2"), "vss"),
+            + single(part["X2.XM26"], "nt", "ib_gmt", "n2")
+            + single(part["X2.XMHN2"], "vss", "stop", "n2"), "vss"),
 
         # PMOS rows, the n2 row first, right under the NMOS n2 row to keep n2's column short
         # second-stage tail, n2 source and the pair in ABBA, n2 at the channel end
@@ -668,10 +679,11 @@ def core_rows(part):
         Row("feedforward", "pmos",
             common_source("vdd", [(part["X2.XMR"], "ib_ref2", "ib_ref2"), (part["X3.XMF"], "n1", "out")]),
             "vdd"),
-        # PMOS cascodes
+        # PMOS cascodes, then the off-mode switches of nd1 and n1 on one diffusion
         Row("pcascodes", "pmos_lvt",
             single(part["X1.XMPC1"], "pm1", "ib_pcas", "nd1")
-            + single(part["X1.XMPC2"], "pm2", "ib_pcas", "n1"), "vdd"),
+            + single(part["X1.XMPC2"], "pm2", "ib_pcas", "n1")
+            + switch_pair("vdd", "run", (part["X1.XMHND"], "nd1"), (part["X1.XMHN1"], "n1")), "vdd"),
         # PMOS mirror in ABBA with the cascode bias diode
         Row("mirror", "pmos_lvt",
             abba("vdd", "nd1", (part["X1.XMM1"], "pm1"), (part["X1.XMM2"], "pm2"))
@@ -689,8 +701,8 @@ def core_rows(part):
 # n2 runs on met4 to the channel's first column, a blank column from the next,
 # and its rows sit nearest the channel, because the gain margin rests on its capacitance
 NEAR = ["n2"]
-PORTS = ["in", "fb", "out", "vdd", "vss", "ib_tail1", "ib_tail2", "ib_ref2", "ib_pcas", "ib_sink",
-         "ib_ncas", "ib_gmt", "ib_nt", "ib_hold"]
+PORTS = ["in", "fb", "out", "vdd", "vss", "run", "stop", "ib_tail1", "ib_tail2", "ib_ref2", "ib_pcas",
+         "ib_sink", "ib_ncas", "ib_gmt", "ib_nt", "ib_hold"]
 MATCHED = [("X1.XMA", "X1.XMB"), ("X1.XMN1", "X1.XMN2"), ("X1.XMM1", "X1.XMM2"), ("X2.XM24", "X2.XM25"),
            ("X2.XM21", "X2.XM22")]
 

@@ -149,11 +149,13 @@ The rows of the pin, psrr and transfer benches are the project's own, in `signof
 
 ## 6. Layout
 
-`layout/core.py` draws the core with klayout.db, in 162.5 um by 122.4 um (19,882 um², the area figure of `signoff run signoff/core.toml`). It reads every width, length and unit count from `spice/core.spice` and the files that it includes, and draws the nets and the device patterns itself, so LVS still compares two descriptions of the circuit. A device without nf is split into fingers no wider than 10 um (15 um in the input pair), so a retuned schematic needs no edit of the script unless a device is added or moves to another net.
+`layout/core.py` draws the core with klayout.db, in 164.5 um by 124.0 um (20,390 um², the area figure of `signoff run signoff/core.toml`). It reads every width, length and unit count from `spice/core.spice` and the files that it includes, and draws the nets and the device patterns itself, so LVS still compares two descriptions of the circuit. A device without nf is split into fingers no wider than 10 um (15 um in the input pair), so a retuned schematic needs no edit of the script unless a device is added or moves to another net.
 
 Each stage's devices sit in rows of MOS segments inside their own tap ring. The gm3 hold follower and its replica, on nfet_01v8_lvt, have a row of their own under the lvtn layer. Rows of one well stand side by side in tiers, in the order of the script, as far as the tier's width allows (one to two times the widest row, whichever gives the smallest box), and each run of PMOS tiers lies in one n-well on vdd. Source and drain columns rise in met1 to met2 tracks above their tier, gate bars drop to met2 tracks below it, and each track runs right to its net's met3 column in one channel. Cm1 (top plates on n1) and Cm2 (top plate on nt) share one met3 bottom plate, out, right of the channel, in as many unit columns as keep the bounding box smallest. Cm2's unit sits in the top row near gmt, and the met4 straps run in the gaps between units.
 
-n2 is wired apart from the other nets, because the gain margin rests on its capacitance. Each n2 contact carries a via stack to a met4 line, which runs to a met4 column at the channel's near edge, a blank column from the next. The rows on n2 sit nearest the channel in their tiers, and the NMOS tier on n2 lies directly above the PMOS tier on n2. Its wiring is 14.4 fF in the extraction of the whole run, summed over the capacitors on n2.
+n2 is wired apart from the other nets, because the gain margin rests on its capacitance. Each n2 contact carries a via stack to a met4 line, which runs to a met4 column at the channel's near edge, a blank column from the next. The rows on n2 sit nearest the channel in their tiers, and the NMOS tier on n2 lies directly above the PMOS tier on n2. Its wiring is 14.9 fF in the extraction of `signoff run signoff/core.toml`, summed over the capacitors on n2.
+
+The off-mode switches are placed beside the nets that they hold. XMHN2 (n2 to vss, gate stop) ends the NMOS row on n2 at the channel, right of gmt, and its n2 contact joins gmt's met4 line. XMHN1 and XMHND (n1 and nd1 to vdd, gate run) share one diffusion at the end of the PMOS cascode row, which already carries the n1 and nd1 tracks, with their source column on vdd between them. run and stop have channel columns and labels like the other ports. The switches add 0.6 fF of wiring to n2, 2.3 fF to n1 and 2.0 fF to nd1.
 
 The matched pairs are drawn as follows.
 
