@@ -5,7 +5,7 @@
 * out up to 16% off their ratio from the narrow-width effect, so ratios are
 * made by repeating units.
 
-.subckt bias_tree ibias vdd vss run stop ib_tail1 ib_tail2 ib_ref2 ib_pcas ib_sink ib_ncas ib_gmt ib_nt ib_hold ib_timer
+.subckt bias_tree ibias vdd vss run stop ib_tail1 ib_tail2 ib_ref2 ib_pcas ib_sink ib_ncas ib_gmt ib_nt ib_hold ib_soft ib_timer
 
 * reference diode, 10 uA
 * L = 2 um keeps the ratios at 0.14 V of overdrive
@@ -52,8 +52,11 @@ XMP4   ib_nt    pfeed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.5
 * 2.5 uA, gm3 hold replica
 XMP5   ib_hold  pfeed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* about 0.6 uA, wake timer of mode_ctrl, one unit at four times its length
+* about 0.6 uA each, the two wake-timer ramps of mode_ctrl
+* one unit at four times its length, since a full unit would need four times
+* the MIM for the same delay
 XMP6   ib_timer pfeed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP7   ib_soft  pfeed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * off-mode holds
 * ibias is held near vss and takes the bias generator's 10 uA, so a generator

@@ -4,7 +4,7 @@
 * Static CMOS, no clock. Gate sizes are small because every load but the two
 * switch drivers is a gate or two.
 
-.subckt mode_ctrl en byp ib_timer vdd vss run stop osw_soft osw oswb bsw bswb
+.subckt mode_ctrl en byp ib_soft ib_timer vdd vss run stop osw_soft osw oswb bsw bswb
 
 * input inverters
 XMENP  enb   en    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -13,24 +13,26 @@ XMBYP  bypb  byp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.
 XMBYN  bypb  byp   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * wake timer
-* One bias-tree current charges the MIM from zero while en is high, so the
-* delay scales with C/I like the core's own slew I1/Cm1 and tracks it over the
-* corners. The reset discharges it at once when en falls.
+* Bias-tree currents charge two MIMs from zero while en is high, so each delay
+* scales with C/I like the core's own slew I1/Cm1 and tracks it over the
+* corners. The soft ramp has half the capacitance of the main one and its
+* detector is the same inverter, so the soft switch leads the output switch
+* by half the delay at every corner. Threshold skew alone gave no spacing at
+* ss_cold, where 1.62 V leaves both devices of an inverter barely on.
+XCS    ib_soft  vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCT    ib_timer vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XMRS   ib_soft  enb   vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRST  ib_timer enb   vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* two thresholds on the ramp
-* The first closes the soft switch, a few kOhm that brings the pin to the
-* core's level with no step at out. The second, about 2 us later, closes the
-* output switch. The first inverters are long, so they draw little current
-* while the slow ramp passes their thresholds.
-XMQ1P  rampb1 ib_timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMQ1N  rampb1 ib_timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ramps squared
+* The first inverters are long, so they draw little current while a slow
+* ramp passes their thresholds.
+XMQ1P  rampb1 ib_soft vdd vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMQ1N  rampb1 ib_soft vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMQ2P  done1  rampb1 vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMQ2N  done1  rampb1 vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* second threshold near 1.2 V, strong PMOS over a weak NMOS
-XMQ3P  rampb2 ib_timer vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMQ3N  rampb2 ib_timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMQ3P  rampb2 ib_timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMQ3N  rampb2 ib_timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMQ4P  done2  rampb2 vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMQ4N  done2  rampb2 vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

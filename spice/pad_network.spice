@@ -15,7 +15,7 @@ XMOP   out  oswb x    vdd  sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=11.6 
 * It brings the pin to the core's level at wake. Joining a pin held at vdd/2
 * straight to the core pushed out up by the full difference, n1 followed it
 * through Cm1 into its clamps, and the pin then fell 50 mV below in.
-XMOS   out  osw_soft x   vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOS   out  osw_soft x   vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Rs, x to the pin
 XRS    x    pad  sky130_fd_pr__res_generic_po w=4 l=4.6

@@ -10,9 +10,9 @@
 .include pad_network.spice
 
 .subckt scopebuffer_open vdd vss in ibias pad en byp fb out
-XBIAS  ibias vdd vss run stop ib_tail1 ib_tail2 ib_ref2 ib_pcas ib_sink ib_ncas ib_gmt ib_nt ib_hold ib_timer bias_tree
+XBIAS  ibias vdd vss run stop ib_tail1 ib_tail2 ib_ref2 ib_pcas ib_sink ib_ncas ib_gmt ib_nt ib_hold ib_soft ib_timer bias_tree
 XCORE  in fb out vdd vss run stop ib_tail1 ib_tail2 ib_ref2 ib_pcas ib_sink ib_ncas ib_gmt ib_nt ib_hold core
-XMODE  en byp ib_timer vdd vss run stop osw_soft osw oswb bsw bswb mode_ctrl
+XMODE  en byp ib_soft ib_timer vdd vss run stop osw_soft osw oswb bsw bswb mode_ctrl
 XPAD   out pad in vdd vss osw_soft osw oswb bsw bswb pad_network
 .ends scopebuffer_open
 
