@@ -78,12 +78,34 @@ RL_byp075_150   pad_byp075_150 mid 100k
 
 .control
 set num_threads=1
+
+* The band is 0.15 mV at 0.15 V, the error that the default reltol allows there,
+* so reltol is tightened for this run.
 option reltol=1e-4
-save v(en) v(in_off015_20) v(pad_off015_20) v(xd_off015_20.out) v(in_off015_150) v(pad_off015_150) v(xd_off015_150.out) v(in_off075_20) v(pad_off075_20) v(xd_off075_20.out) v(in_off075_150) v(pad_off075_150) v(xd_off075_150.out) v(in_byp015_20) v(pad_byp015_20) v(xd_byp015_20.out) v(in_byp015_150) v(pad_byp015_150) v(xd_byp015_150.out) v(in_byp075_20) v(pad_byp075_20) v(xd_byp075_20.out) v(in_byp075_150) v(pad_byp075_150) v(xd_byp075_150.out)
+
+* en, vdd/2, and in, pin, core out and output-switch gate of every copy
+save v(en) v(mid)
++ v(in_off015_20) v(pad_off015_20) v(xd_off015_20.out) v(xd_off015_20.xopen.osw)
++ v(in_off015_150) v(pad_off015_150) v(xd_off015_150.out) v(xd_off015_150.xopen.osw)
++ v(in_off075_20) v(pad_off075_20) v(xd_off075_20.out) v(xd_off075_20.xopen.osw)
++ v(in_off075_150) v(pad_off075_150) v(xd_off075_150.out) v(xd_off075_150.xopen.osw)
++ v(in_byp015_20) v(pad_byp015_20) v(xd_byp015_20.out) v(xd_byp015_20.xopen.osw)
++ v(in_byp015_150) v(pad_byp015_150) v(xd_byp015_150.out) v(xd_byp015_150.xopen.osw)
++ v(in_byp075_20) v(pad_byp075_20) v(xd_byp075_20.out) v(xd_byp075_20.xopen.osw)
++ v(in_byp075_150) v(pad_byp075_150) v(xd_byp075_150.out) v(xd_byp075_150.xopen.osw)
 tran 2n 18u 0 10n
+
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat v(en) v(in_off015_20) v(pad_off015_20) v(xd_off015_20.out) v(in_off015_150) v(pad_off015_150) v(xd_off015_150.out) v(in_off075_20) v(pad_off075_20) v(xd_off075_20.out) v(in_off075_150) v(pad_off075_150) v(xd_off075_150.out) v(in_byp015_20) v(pad_byp015_20) v(xd_byp015_20.out) v(in_byp015_150) v(pad_byp015_150) v(xd_byp015_150.out) v(in_byp075_20) v(pad_byp075_20) v(xd_byp075_20.out) v(in_byp075_150) v(pad_byp075_150) v(xd_byp075_150.out)
+wrdata wake.dat v(en) v(mid)
++ v(in_off015_20) v(pad_off015_20) v(xd_off015_20.out) v(xd_off015_20.xopen.osw)
++ v(in_off015_150) v(pad_off015_150) v(xd_off015_150.out) v(xd_off015_150.xopen.osw)
++ v(in_off075_20) v(pad_off075_20) v(xd_off075_20.out) v(xd_off075_20.xopen.osw)
++ v(in_off075_150) v(pad_off075_150) v(xd_off075_150.out) v(xd_off075_150.xopen.osw)
++ v(in_byp015_20) v(pad_byp015_20) v(xd_byp015_20.out) v(xd_byp015_20.xopen.osw)
++ v(in_byp015_150) v(pad_byp015_150) v(xd_byp015_150.out) v(xd_byp015_150.xopen.osw)
++ v(in_byp075_20) v(pad_byp075_20) v(xd_byp075_20.out) v(xd_byp075_20.xopen.osw)
++ v(in_byp075_150) v(pad_byp075_150) v(xd_byp075_150.out) v(xd_byp075_150.xopen.osw)
 .endc
 
 .end

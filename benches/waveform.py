@@ -1,5 +1,5 @@
 # ==============================================================================
-# waveform.py   Settling, slew, overshoot and start-up measurements on transients
+# waveform.py   Settling, slew, overshoot and excursion measurements on transients
 # ==============================================================================
 
 import math
@@ -238,6 +238,17 @@ def settle_relative(time, signal, start, end, fraction, final_span, still_span):
     return settle(time, signal, start, end, fraction * abs(final), final_span, still_span)
 
 
+def smallest(values):
+    """Name and value of the smallest entry."""
+    if not values:
+        raise WaveformError("nothing to compare")
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise WaveformError(f"{name} is not finite")
+    name = min(values, key=lambda key: values[key])
+    return name, values[name]
+
+
 def slowest(times):
     """Name and value of the largest entry."""
     if not times:
@@ -286,3 +297,36 @@ def step_edges(time, source, pin, band_fraction, final_span, still_span):
         peak = overshoot(time, pin, edge.start, end, settling.final, edge.direction)
         results.append(StepEdge(edge.direction, initial, settling, slew, peak))
     return results
+
+
+# ------------------------------------------------------------------------------
+# Bands and spans
+# ------------------------------------------------------------------------------
+
+def inside_band(time, signal, at, centre, band):
+    return abs(float(np.interp(at, time, signal)) - centre) <= band
+
+
+def band_entries(time, signal, start, end, centre, band):
+    """Times after start and up to end at which signal comes into centre +/- band."""
+    if band <= 0:
+        raise WaveformError("band must be positive")
+    _span(time, start, end)
+    error = np.abs(signal - centre) - band
+    index = np.nonzero((error[:-1] > 0) & (error[1:] <= 0))[0]
+    fraction = error[index] / (error[index] - error[index + 1])
+    times = time[index] + fraction * (time[index + 1] - time[index])
+    return times[(times > start) & (times <= end)]
+
+
+def excursion(time, signal, start, end, low, high):
+    """Furthest that signal goes below low or above high between start and end, in V.
+
+    Zero when it stays inside.
+    """
+    if not (math.isfinite(low) and math.isfinite(high)) or low > high:
+        raise WaveformError(f"span {low:.6g} V to {high:.6g} V is not ordered")
+    _span(time, start, end)
+    inside = (time > start) & (time < end)
+    values = np.concatenate((signal[inside], np.interp([start, end], time, signal)))
+    return max(float(values.max()) - high, low - float(values.min()), 0.0)
