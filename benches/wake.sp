@@ -8,8 +8,10 @@
 
 VDD    vdd   0    {vdd}
 VMID   mid   0    {vdd/2}
-* en high from 1 us to 13 us, from a logic output with 10 ns edges
-VEN    ensrc 0    PWL(0 0 1u 0 1.01u {vdd} 13u {vdd} 13.01u 0)
+* en high from 1 us to 22 us, from a logic output with 10 ns edges
+* The high time is longer than the 20 us that a wake may take, so a pin that
+* is still moving when en falls fails its row.
+VEN    ensrc 0    PWL(0 0 1u 0 1.01u {vdd} 22u {vdd} 22.01u 0)
 REN    ensrc en   100
 
 * off015_20
@@ -78,12 +80,34 @@ RL_byp075_150   pad_byp075_150 mid 100k
 
 .control
 set num_threads=1
+
+* The band is 0.15 mV at 0.15 V, the error that the default reltol allows there,
+* so reltol is tightened for this run.
 option reltol=1e-4
-save v(en) v(in_off015_20) v(pad_off015_20) v(xd_off015_20.out) v(xd_off015_20.xopen.osw) v(in_off015_150) v(pad_off015_150) v(xd_off015_150.out) v(xd_off015_150.xopen.osw) v(in_off075_20) v(pad_off075_20) v(xd_off075_20.out) v(xd_off075_20.xopen.osw) v(in_off075_150) v(pad_off075_150) v(xd_off075_150.out) v(xd_off075_150.xopen.osw) v(in_byp015_20) v(pad_byp015_20) v(xd_byp015_20.out) v(xd_byp015_20.xopen.osw) v(in_byp015_150) v(pad_byp015_150) v(xd_byp015_150.out) v(xd_byp015_150.xopen.osw) v(in_byp075_20) v(pad_byp075_20) v(xd_byp075_20.out) v(xd_byp075_20.xopen.osw) v(in_byp075_150) v(pad_byp075_150) v(xd_byp075_150.out) v(xd_byp075_150.xopen.osw)
-tran 2n 18u 0 10n
+
+* en, vdd/2, and in, pin, core out and output-switch gate of every copy
+save v(en) v(mid)
++ v(in_off015_20) v(pad_off015_20) v(xd_off015_20.out) v(xd_off015_20.xopen.osw_soft)
++ v(in_off015_150) v(pad_off015_150) v(xd_off015_150.out) v(xd_off015_150.xopen.osw_soft)
++ v(in_off075_20) v(pad_off075_20) v(xd_off075_20.out) v(xd_off075_20.xopen.osw_soft)
++ v(in_off075_150) v(pad_off075_150) v(xd_off075_150.out) v(xd_off075_150.xopen.osw_soft)
++ v(in_byp015_20) v(pad_byp015_20) v(xd_byp015_20.out) v(xd_byp015_20.xopen.osw_soft)
++ v(in_byp015_150) v(pad_byp015_150) v(xd_byp015_150.out) v(xd_byp015_150.xopen.osw_soft)
++ v(in_byp075_20) v(pad_byp075_20) v(xd_byp075_20.out) v(xd_byp075_20.xopen.osw_soft)
++ v(in_byp075_150) v(pad_byp075_150) v(xd_byp075_150.out) v(xd_byp075_150.xopen.osw_soft)
+tran 2n 27u 0 50n
+
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat v(en) v(in_off015_20) v(pad_off015_20) v(xd_off015_20.out) v(xd_off015_20.xopen.osw) v(in_off015_150) v(pad_off015_150) v(xd_off015_150.out) v(xd_off015_150.xopen.osw) v(in_off075_20) v(pad_off075_20) v(xd_off075_20.out) v(xd_off075_20.xopen.osw) v(in_off075_150) v(pad_off075_150) v(xd_off075_150.out) v(xd_off075_150.xopen.osw) v(in_byp015_20) v(pad_byp015_20) v(xd_byp015_20.out) v(xd_byp015_20.xopen.osw) v(in_byp015_150) v(pad_byp015_150) v(xd_byp015_150.out) v(xd_byp015_150.xopen.osw) v(in_byp075_20) v(pad_byp075_20) v(xd_byp075_20.out) v(xd_byp075_20.xopen.osw) v(in_byp075_150) v(pad_byp075_150) v(xd_byp075_150.out) v(xd_byp075_150.xopen.osw)
+wrdata wake.dat v(en) v(mid)
++ v(in_off015_20) v(pad_off015_20) v(xd_off015_20.out) v(xd_off015_20.xopen.osw_soft)
++ v(in_off015_150) v(pad_off015_150) v(xd_off015_150.out) v(xd_off015_150.xopen.osw_soft)
++ v(in_off075_20) v(pad_off075_20) v(xd_off075_20.out) v(xd_off075_20.xopen.osw_soft)
++ v(in_off075_150) v(pad_off075_150) v(xd_off075_150.out) v(xd_off075_150.xopen.osw_soft)
++ v(in_byp015_20) v(pad_byp015_20) v(xd_byp015_20.out) v(xd_byp015_20.xopen.osw_soft)
++ v(in_byp015_150) v(pad_byp015_150) v(xd_byp015_150.out) v(xd_byp015_150.xopen.osw_soft)
++ v(in_byp075_20) v(pad_byp075_20) v(xd_byp075_20.out) v(xd_byp075_20.xopen.osw_soft)
++ v(in_byp075_150) v(pad_byp075_150) v(xd_byp075_150.out) v(xd_byp075_150.xopen.osw_soft)
 .endc
 
 .end

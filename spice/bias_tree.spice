@@ -52,11 +52,11 @@ XMP4   ib_nt    pfeed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.5
 * 2.5 uA, gm3 hold replica
 XMP5   ib_hold  pfeed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* about 0.6 uA each, the two wake-timer ramps of mode_ctrl
-* one unit at four times its length, since a full unit would need four times
+* about 0.3 uA each, the two wake-timer ramps of mode_ctrl
+* one unit at eight times its length, since a full unit would need eight times
 * the MIM for the same delay
-XMP6   ib_timer pfeed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP7   ib_soft  pfeed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP6   ib_timer pfeed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP7   ib_soft  pfeed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * off-mode holds
 * ibias is held near vss and takes the bias generator's 10 uA, so a generator
