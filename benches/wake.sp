@@ -95,7 +95,9 @@ save v(en) v(mid)
 + v(in_byp015_150) v(pad_byp015_150) v(xd_byp015_150.out) v(xd_byp015_150.xopen.osw_soft)
 + v(in_byp075_20) v(pad_byp075_20) v(xd_byp075_20.out) v(xd_byp075_20.xopen.osw_soft)
 + v(in_byp075_150) v(pad_byp075_150) v(xd_byp075_150.out) v(xd_byp075_150.xopen.osw_soft)
-tran 2n 27u 0 50n
+* Steps of at most 20 ns: at 50 ns the trapezoidal rule rang from point to
+* point on the isolated core's out by 0.3 mV, wider than its 0.1% band.
+tran 2n 27u 0 20n
 
 set wr_singlescale
 set wr_vecnames
