@@ -4,25 +4,35 @@
 * Rs is part of the loop's stability: its zero with the pin load sets the gain
 * margin. The loop sees Rs plus the output switch, held between 55 Ohm and
 * 110 Ohm.
+*
+* Multi-finger devices are 10 um fingers with even nf, drain strips on the
+* first node (nf/2 of them) and one more source strip, each strip 0.29 um
+* long.
 
 .subckt pad_network out pad in vdd vss osw oswb bsw bswb
 
 * output switch, core out to x
-XMON   out  osw  x    vss  sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XMOP   out  oswb x    vdd  sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 2 Ohm to 18 Ohm over the corners and 0.15 V to 0.75 V, so that Rs sets the
+* spread; the worst case is ss at 0.75 V, where the NMOS has 0.87 V of Vgs
+XMON   out  osw  x    vss  sky130_fd_pr__nfet_01v8_lvt w=280 l=0.15 nf=28 ad=40.6 as=43.5 pd=288.12 ps=308.7
+* The PMOS barely conducts below 0.75 V, so it is kept narrow to spare out.
+XMOP   out  oswb x    vdd  sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * Rs, x to the pin
-XRS    x    pad  sky130_fd_pr__res_generic_po w=4 l=4.6
+* 70 Ohm at tt, 58 Ohm at res low and -40 C, 86 Ohm at res high and 85 C
+XRS    x    pad  sky130_fd_pr__res_generic_po w=4 l=5.75
 
 * bypass switch, in to x
 * It joins x and never the pad, so an ESD current at the pin reaches it only
-* through Rs.
-XMBN   in   bsw  x    vss  sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMBP   in   bswb x    vdd  sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* through Rs. NMOS alone: an lvt PMOS adds nothing below 0.75 V at ss_cold and
+* leaks about 1 uA from x at ff_hot once the pin reaches vdd in off mode.
+* 0.52 kOhm at 0.75 V and ss. bswb stays a port of the cell and drives
+* nothing here.
+XMBN   in   bsw  x    vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * primary clamps at the pin, gates held off
-XMCN   pad  vss  vss  vss  sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMCP   pad  vdd  vdd  vdd  sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=160.6 ps=160.6
+XMCN   pad  vss  vss  vss  sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMCP   pad  vdd  vdd  vdd  sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * secondary clamps at x, behind Rs
 XMSN   x    vss  vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
