@@ -17,7 +17,7 @@ from benches.loopgain import loop_gain
 from . import ModelError
 from .netlist import MIM_MODEL
 
-AC_GROUND = {"vdd", "vss", "mid", "src", "run", "stop", "osw_soft", "osw", "oswb", "bsw", "bswb"}
+AC_GROUND = {"vdd", "vss", "mid", "src", "run", "stop", "osw_soft", "osw", "oswb", "bsw"}
 SOURCE_RESISTANCE = 1e3     # the benches drive in through 1 kOhm
 TERMINALS = ("g", "d", "s", "b")
 FREQUENCY = np.logspace(-3, 9, 481)   # the loop bench's grid, dec 40 from 1 mHz to 1 GHz

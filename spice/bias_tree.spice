@@ -63,5 +63,8 @@ XMP7   ib_soft  pfeed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.
 * left running neither floats the reference nor pushes current into the core.
 XMOFF  ibias    stop  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMOFFP pfeed    run   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Left alone, ib_hold settles near 0.37 V and the lvt hold follower then
+* carries about 0.3 uA from vdd into n2 at ff_hot.
+XMOFFH ib_hold  stop  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends bias_tree

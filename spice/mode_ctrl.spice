@@ -4,7 +4,7 @@
 * Static CMOS, no clock. Gate sizes are small because every load but the two
 * switch drivers is a gate or two.
 
-.subckt mode_ctrl en byp ib_soft ib_timer vdd vss run stop osw_soft osw oswb bsw bswb
+.subckt mode_ctrl en byp ib_soft ib_timer vdd vss run stop osw_soft osw oswb bsw
 
 * input inverters
 XMENP  enb   en    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -61,8 +61,6 @@ XMB1P  nb    bypb  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.
 XMB2P  bsw   osw   nb   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB1N  bsw   bypb  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMB2N  bsw   osw   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMBBP  bswb  bsw   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBBN  bswb  bsw   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * core and bias tree stopped once en is low and both switches are open
 XMS1P  ns1   en    vdd  vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
