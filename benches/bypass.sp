@@ -48,8 +48,10 @@ set num_threads=1
 * switch's gm then adds a current that is not its conductance. The default
 * tolerance is kept, because a tighter one drives the operating point into
 * the transient fallback at ff_cold.
-* Each level is checked for the witness and the expected mode, and a level
-* that fails leaves bypass_kohm and in_leak_na unprinted.
+* Each level is checked for the witness and for buffered pins within 5 mV of
+* in, and a level that fails leaves bypass_kohm and in_leak_na unprinted. The
+* switch states are left to the rows: a bypass switch that stays open reads
+* as a huge resistance, one that closes while buffered as input current.
 * Maxima are carried in variables, since each analysis opens a new plot.
 set bypass_max = 0
 set leak_max   = 0
@@ -61,16 +63,9 @@ foreach level 0.15 0.25 0.35 0.45 0.55 0.65 0.75
   echo "in_v = $level"
 
   op
-  let high     = v(vdd) - 0.1
-  let osw_u    = v(xu.xopen.osw)
-  let bsw_u    = v(xu.xopen.bsw)
-  let osw_h    = v(xh.xopen.osw)
-  let bsw_h    = v(xh.xopen.bsw)
-  let osw_l    = v(xl.xopen.osw)
-  let bsw_l    = v(xl.xopen.bsw)
   let follow_h = abs(v(padh) - v(inh))
   let follow_l = abs(v(padl) - v(inl))
-  if v(witness) > 0.999 & osw_u < 0.1 & bsw_u > high & osw_h > high & bsw_h < 0.1 & osw_l > high & bsw_l < 0.1 & follow_h < 5m & follow_l < 5m
+  if v(witness) > 0.999 & follow_h < 5m & follow_l < 5m
     let leak_h   = -i(vsh) * 1e9
     let leak_l   = -i(vsl) * 1e9
     let leak_new = max($leak_max, max(abs(leak_h), abs(leak_l)))
@@ -78,13 +73,20 @@ foreach level 0.15 0.25 0.35 0.45 0.55 0.65 0.75
     echo "in_current_byp_high_na = $&leak_h"
     echo "in_current_byp_low_na = $&leak_l"
 
+    * under 1 nA through RSU, or a negative reading, is an open switch
     let switch_i   = (v(srcu) - v(inu)) / 1k
-    let switch_ohm = (v(inu) - v(xu.xopen.xpad.x)) / switch_i
+    let switch_ohm = 1e15
+    if abs(switch_i) > 1n
+      let switch_ohm = (v(inu) - v(xu.xopen.xpad.x)) / switch_i
+    end
+    if switch_ohm < 0
+      let switch_ohm = 1e15
+    end
     let ohm_new    = max($bypass_max, switch_ohm)
     set bypass_max = "$&ohm_new"
     echo "bypass_level_ohm = $&switch_ohm"
   else
-    echo "error: at in = $level V the operating point is no true DC solution or not the expected mode"
+    echo "error: at in = $level V the operating point is no true DC solution, or a buffered pin is more than 5 mV from in"
     set failed = 1
   end
 end

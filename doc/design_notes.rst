@@ -415,3 +415,38 @@ In the first extraction of the third attempt the loop bench gave phase margins o
 --------------------------------
 
 The first whole run after the retune failed DRC with licon.8 (poly enclosure of the poly contact under 0.05 um) at XM3R, a single finger at L = 0.25 um whose gate bar was as wide as the gate. A bar over one short gate is now widened to BAR, which encloses its licon by 80 nm.
+
+9. Off and unbuffered modes
+===========================
+
+Two inputs select the mode. en high is the buffered mode; en low with byp low is off, with the pin at high impedance; en low with byp high is unbuffered, with in joined to the pin through the bypass switch and Rs. mode_ctrl decodes them in static CMOS with no clock. In off mode n1 is held at vdd, n2 and ib_hold at vss, nd1 at vdd, ibias near vss and the bias tree's PMOS feeder at vdd, so every current source of the core is off. Forcing n1 charges Cm1 to vdd minus out, so at wake the inner loops drag out far below in (design review, B1). The core is therefore kept apart from the pin by the output switch until it has settled again, and two bias-tree currents charging MIMs from zero time that wait. The sections below record each failure met on the way, in the order met.
+
+9.1 Wake timer shorter than the core's recovery
+-----------------------------------------------
+
+The first timer charged 1.8 pF from one 2.5 uA unit and closed the output switch 0.5 us after en rose. The isolated core's out was then still near 0 V, dragged down by n1, and the pin fell from 0.9 V to 3 mV before the loop recovered (dev run of the wake deck on the schematic core at tt). The core needs about 0.6 us at tt and up to 1.2 us in the unbuffered copies to settle, so the timer current was cut to about 0.6 uA by a unit four times as long, and later to 0.3 uA (9.4).
+
+9.2 Pin pulled below in as the switch closed
+--------------------------------------------
+
+With the timer at 3 us the pin at vdd/2 was joined to a settled core at in = 0.15 V, and into 150 pF it fell 41 mV below in at tt, 43 mV at ss_hot and 51 mV at ff_hot (dev runs of the wake deck on the schematic core). The 150 pF at 0.8 V to 1 V pushes out up by nearly that much within nanoseconds through 70 Ohm, n1 follows through Cm1 into its junctions to vdd, and Cm1 loses charge that the first stage only returns at I1/Cm1, so the loop undershoots. A soft switch now closes first, a 2/0.5 lvt NMOS of one to a few kOhm, which brings the pin to the core's level over a few hundred nanoseconds with no step at out, and the output switch closes once the pin is there. A dev run with only the soft switch showed no undershoot at all at ff_hot.
+
+9.3 Two thresholds on one ramp at ss_cold
+-----------------------------------------
+
+The soft and the output switch were first timed from one ramp, the second threshold set by an inverter with a strong PMOS over a weak NMOS. At ss_cold the two thresholds fell 0.2 us apart, the output switch closed with the pin still at 0.6 V, and the pin fell 21 mV below in (dev run of the wake deck on the extracted core). At 1.62 V and -40 C the plain PMOS has a threshold near 1.0 V, so no sizing lifts an inverter's switching point much above 0.65 V. The two switches now run from two ramps of equal current, the soft one on half the MIM, each squared by the same long inverter, so the soft switch leads by half the delay at every corner.
+
+9.4 Isolated core settled only 0.52 us before the soft switch
+-------------------------------------------------------------
+
+The first run of the wake bench with its measurement gave core_margin = 0.52 us at tt against the row's 0.5 us. In the unbuffered copy at 0.15 V into 150 pF, in is joined to the pin through the bypass switch and recovers from the wake's kick with the pin's time constant, and the isolated core follows it until 1.13 us. The timer currents were halved to about 0.3 uA (units at L = 16 um), so the soft switch closes near 3.3 us and the output switch near 6.3 us at tt, and the margin is 2.05 us (``signoff sim signoff/scopebuffer.toml wake --corner tt``).
+
+9.5 Numerical ringing of the isolated core
+------------------------------------------
+
+With steps of up to 50 ns the wake bench gave core_margin = -17.8 us at the crossing ss, 1.98 V, -40 C. The isolated out alternated by 0.3 mV from one time point to the next, which is the trapezoidal rule ringing on a node whose time constant is far below the step, not the circuit. At 20 ns the same crossing gave 1.90 us. The deck now steps at 20 ns or less.
+
+9.6 Off current and leakage
+---------------------------
+
+The first bypass switch was a transmission gate. Its lvt PMOS added nothing below 0.75 V at ss_cold, and with the pin at vdd in off mode it leaked 1.0 uA from x at ff_hot (dev runs of the off deck), so the bypass switch is an lvt NMOS alone. ib_hold floated at 0.37 V in off mode, which left the lvt hold follower carrying 0.31 uA to 0.35 uA from vdd into n2 at ff_hot, and it is now held at vss. The rest of the off current at ff_hot is the leakage of mode_ctrl's logic at L = 0.15 um, about 0.4 uA, which a longer channel would cut to 0.1 nA at the cost of slower switch drivers. It was left, since the row allows 2 uA.
