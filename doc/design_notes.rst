@@ -5,7 +5,7 @@ scopebuffer design notes
 1. Design
 =========
 
-scopebuffer is a three-stage follower. A PMOS-input folded cascode drives n1, which carries Cm1 to out and drives both the second stage and the feed-forward PMOS gmf. The second stage compares n1 with vref2, a replica of gmf's gate voltage at its quiescent current, and drives n2, the gate of the NMOS gm3. Cm2 runs from out to nt, and gmt, a common-gate NMOS, passes the Cm2 current into n2. Rs of 80 Ohm sits between the sense point out and the pin.
+scopebuffer is a three-stage follower. A PMOS-input folded cascode drives n1, which carries Cm1 to out and drives both the second stage and the feed-forward PMOS gmf. The second stage compares n1 with vref2, a replica of gmf's gate voltage at its quiescent current, and drives n2, the gate of the NMOS gm3. Cm2 runs from out to nt, and gmt, a common-gate NMOS, passes the Cm2 current into n2. The output switch and Rs, 59.0 Ohm to 103.7 Ohm together over the corners and input levels (rs_ohm of the model bench in the whole run of the README), sit between the sense point out and the pin, and mode_ctrl opens the switch in the off and unbuffered modes (section 9).
 
 These notes record each failure met while sizing the first cut, with its cause and fix, in the order it was met. Figures name the run that made them. The runs of sections 2 and 3 are on the schematic, those of section 5 on the extracted core.
 
@@ -100,11 +100,11 @@ Cm2 now adds gain margin, with Rs and without it, at the cost of a few degrees o
 4. Behaviour seen and left as it is
 ===================================
 
-The rising edge into 150 pF still overshoots by 37 mV to 73 mV (2.7 and 8.3). Settling to 0.1% takes 0.50 us at tt against 4 us.
+The rising edge into 150 pF still overshoots by 37.0 mV to 74.4 mV (2.7 and 8.3). Settling to 0.1% takes 0.49 us at tt against 4 us.
 
-During the supply ramp of the startup bench the pin rises to about 0.489 V into 150 pF and 0.471 V into 20 pF, some 39 mV above its final 0.45 V, and settles within 1.11 us of vdd reaching 90% at every corner (dev run of the startup bench at tt before the retune of section 8 for the peak, the whole run of the README for the time). The load is now split to vdd and ground, so it ramps with the supply as on a board; the earlier bench held it at a fixed vdd/2 and showed a 12 mV excursion.
+During the supply ramp of the startup bench the pin rises to about 0.489 V into 150 pF and 0.471 V into 20 pF, some 39 mV above its final 0.45 V, and settles within 3.14 us of vdd reaching 90% at every corner (dev run of the startup bench at tt before the retune of section 8 for the peak, the whole run of the README for the time). The time now holds the wake timer, which starts as en rises with the supply, and is longest at ss_cold, where the bias tree comes up late in the ramp. The load is now split to vdd and ground, so it ramps with the supply as on a board; the earlier bench held it at a fixed vdd/2 and showed a 12 mV excursion.
 
-The offset row gives 0.99 mV on the extracted core (0.776 mV before the retune of section 8, whose first-stage mirror is a quarter of the area). The extraction holds each finger as its own device with its own mismatch draw, so the 30 fixed seeds give a different set of samples; a 30-sample sigma carries about 13% of error besides.
+The offset row gives 1.01 mV on the extracted core (0.776 mV before the retune of section 8, whose first-stage mirror is a quarter of the area). The extraction holds each finger as its own device with its own mismatch draw, so the 30 fixed seeds give a different set of samples; a 30-sample sigma carries about 13% of error besides.
 
 5. Drawing the core
 ===================
@@ -449,4 +449,63 @@ With steps of up to 50 ns the wake bench gave core_margin = -17.8 us at the cros
 9.6 Off current and leakage
 ---------------------------
 
-The first bypass switch was a transmission gate. Its lvt PMOS added nothing below 0.75 V at ss_cold, and with the pin at vdd in off mode it leaked 1.0 uA from x at ff_hot (dev runs of the off deck), so the bypass switch is an lvt NMOS alone. ib_hold floated at 0.37 V in off mode, which left the lvt hold follower carrying 0.31 uA to 0.35 uA from vdd into n2 at ff_hot, and it is now held at vss. The rest of the off current at ff_hot is the leakage of mode_ctrl's logic at L = 0.15 um, about 0.4 uA, which a longer channel would cut to 0.1 nA at the cost of slower switch drivers. It was left, since the row allows 2 uA.
+The first bypass switch was a transmission gate. Its lvt PMOS added nothing below 0.75 V at ss_cold, and with the pin at vdd in off mode it leaked 1.0 uA from x at ff_hot (dev runs of the off deck), so the bypass switch is an lvt NMOS alone. ib_hold floated at 0.37 V in off mode, which left the lvt hold follower carrying 0.31 uA to 0.35 uA from vdd into n2 at ff_hot, and it is now held at vss. Most of the rest of the off current at ff_hot is the leakage of mode_ctrl's logic at L = 0.15 um, about 0.4 uA in a dev run of the off deck, which a longer channel would cut to 0.1 nA at the cost of slower switch drivers. It was left, since the row allows 2 uA, and the whole run of the README gives 601 nA at ff_hot and 2.9 nA at tt.
+
+9.7 The mode benches at the crossings
+-------------------------------------
+
+The wake, off and bypass benches were run once at four crossings that the configurations never run, with the design of the whole run of the README, through ``signoff sim`` on a scratch configuration that held only these corners. Every mode row held its limit at each of them, as the table gives. sf and fs are the kit's skewed process corners, with the passives typical.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - wake, us
+     - wake excursion, mV
+     - sleep excursion, mV
+     - handover excursion, mV
+     - core margin, us
+     - off current, nA
+     - off leakage, nA
+     - bypass, kOhm
+   * - sf, 1.62 V, 85 C
+     - 5.45
+     - 3.7
+     - 17.0
+     - 15.7
+     - 1.61
+     - 10.4
+     - 1.17
+     - 0.305
+   * - fs, 1.98 V, -40 C
+     - 7.19
+     - 3.7
+     - 19.3
+     - 17.7
+     - 2.32
+     - 0.52
+     - 0.044
+     - 0.104
+   * - ff, 1.62 V, 85 C, passives high
+     - 6.40
+     - 2.1
+     - 16.7
+     - 15.2
+     - 2.04
+     - 349
+     - 1.73
+     - 0.293
+   * - ss, 1.98 V, -40 C, passives low
+     - 6.32
+     - 4.3
+     - 19.7
+     - 18.5
+     - 2.06
+     - 0.20
+     - 0.039
+     - 0.108
+
+9.8 The input at wake
+---------------------
+
+At wake the isolated core's out is dragged towards 0 V through Cm1 (9.1), the input pair's common source follows fb down, and its gate capacitance pulls in down through the 1 kOhm source for about 10 ns. In the wake.dat of the whole run the dip is 36 mV at tt and 72 mV at ff_hot with byp low, and 6 mV to 29 mV with byp high, where the pin loads in through the bypass switch. in then sits up to 7 mV low until out has recovered, about 1 us after en rises. A hold of the pair's common source at vdd in off mode left the dip at 77 mV at ff_hot (dev run of the wake bench on the schematic core), so it was not kept. The pin does not see the dip with byp low, because both switches are open, and with byp high it is part of the handover excursion (21 mV at worst). A DAC that shares its output with other loads sees the dip, and the datasheet states it.
