@@ -49,14 +49,15 @@ XMA1P  osw0  en    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.
 XMA2P  osw0  done2 vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMA1N  osw0  en    na   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMA2N  na    done2 vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* drivers of the transmission gate, about 0.2 pF of gate each
+* drivers of the transmission gate, 0.41 pF of gate on osw
 XMDOP  osw   osw0  vdd  vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDON  osw   osw0  vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMDBP  oswb  osw   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDBN  oswb  osw   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bypass switch, closed exactly when byp is high and the output switch is open
-* Taken from osw itself, so the handover is make-before-break both ways.
+* Taken from osw itself, so it opens only after the output switch has closed
+* and closes within a gate delay of the output switch opening.
 XMB1P  nb    bypb  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB2P  bsw   osw   nb   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB1N  bsw   bypb  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
