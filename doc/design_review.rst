@@ -5,7 +5,7 @@ scopebuffer design review
 1. Findings
 ===========
 
-The plan was reviewed by reading only, against the specification, before any circuit was drawn. The findings DR1 to DR7 were fixed in the plan. A second reading of the plan later gave the cases R1 to R4, and each was checked by the shortest simulation that could show it. A review of the whole circuit at its first landing gave RV1 to RV6, and a review of the extracted design and of the plan beyond the specification gave RV7 to RV12 and B1 to B4. B1 concerns the off and unbuffered modes, which are not built yet, and stands with them in ``signoff/pending``. The table below gives each finding with its severity, the fix or the reason for none, and the bench, row or test that covers it.
+The plan was reviewed by reading only, against the specification, before any circuit was drawn. The findings DR1 to DR7 were fixed in the plan. A second reading of the plan later gave the cases R1 to R4, and each was checked by the shortest simulation that could show it. A review of the whole circuit at its first landing gave RV1 to RV6, and a review of the extracted design and of the plan beyond the specification gave RV7 to RV12 and B1 to B4. B1 concerns the off and unbuffered modes, which were built after the review and are covered by their own benches and rows. The table below gives each finding with its severity, the fix or the reason for none, and the bench, row or test that covers it.
 
 Unless a row says otherwise, figures come from the whole run of ``make signoff`` named in the README, section 1, in which every bench simulates the extracted core. "Dev run" marks a single ``signoff sim`` or ``make`` run outside CI, named where it is quoted.
 
@@ -22,52 +22,52 @@ Unless a row says otherwise, figures come from the whole run of ``make signoff``
      - high
      - An NMOS second-stage pair between n1 = vref2 and n2 = Vgs(gm3) cannot be biased: its source falls below 0 V at ss_cold, and at ff_hot gm3 is overdriven and the pair steers fully.
      - lvt PMOS pair with its tail at vdd, n1 against vref2 from a pfet_01v8 replica of gmf, NMOS mirror into n2. gmt is a separate common-gate device (R1).
-     - idle bench at tt: second-stage tail 0.384 V to 0.385 V; n1 within 1.5 mV of vref2. phase_margin row: 58.4 deg at ff_hot, 150 pF.
+     - idle bench at tt: second-stage tail 0.384 V to 0.385 V; n1 within 1.5 mV of vref2. phase_margin row: 57.95 deg at ff_hot, 150 pF.
    * - DR2
      - high
      - An 80 um² lvt pair alone gives 1.72 mV of offset sigma, and one 30-seed run in five would fail 2 mV.
      - Pair of four 90/1 units a side (360 um²), folding sinks of 144 um², PMOS mirror of 80 um², all drawn in common centroid (R3).
-     - offset_sigma row, 30 seeds at tt: 0.991 mV on the extraction. The model's table of offset terms at tt: pair 0.81 mV, PMOS mirror 0.73 mV (5/4 a side since B4), folding sinks 0.24 mV, the rest under 0.08 mV, 1.12 mV in all (1.04 mV to 1.25 mV over the corners).
+     - offset_sigma row, 30 seeds at tt: 1.009 mV on the extraction. The model's table of offset terms at tt: pair 0.81 mV, PMOS mirror 0.73 mV (5/4 a side since B4), folding sinks 0.24 mV, the rest under 0.08 mV, 1.12 mV in all (1.04 mV to 1.25 mV over the corners).
    * - DR3
      - high
      - At in = 0.75 V and ss_cold the first-stage tail is left 0.13 V to 0.18 V. At in = 0.15 V and ff_hot the folding nodes must stay below 0.33 V while low-noise sinks need more.
      - Pair well on vdd, tail at Vdsat 0.11 V, cascode bias set so the folding nodes sit one sink Vdsat plus 0.07 V up. Loop and noise benches run at 0.15 V, 0.45 V and 0.75 V.
-     - idle bench at three levels: first-stage tail 0.545 V at tt, in = 0.75 V (0.222 V at ss_cold, dev run ``signoff sim ... idle --corner ss_cold``), pair 0.381 V at tt, in = 0.15 V (0.193 V at ff_hot, dev run), folding node 0.374 V to 0.378 V at tt.
+     - idle bench at three levels: first-stage tail 0.545 V at tt, in = 0.75 V (0.222 V at ss_cold), pair 0.381 V at tt, in = 0.15 V (0.193 V at ff_hot), folding node 0.374 V to 0.378 V at tt. The ss_cold and ff_hot figures come from the dev run ``signoff sim signoff/scopebuffer.toml idle --corner ss_cold,ff_hot`` on the design of the whole run.
    * - DR4
      - medium
      - The gain margin rests on the Rs·CL zero. With CL straight on out the plan expected only 4 dB to 8 dB.
-     - Rs of 80 Ohm is in every loop bench through pad_network, and a res_generic_po Rs of the same size in the core-alone bench.
-     - gain_margin row: 23.3 dB at tt and 21.7 dB at ff_hot into 20 pF, 25.8 dB and 23.7 dB into 150 pF. core_phase_margin row in ``signoff/core.toml``: 58.7 deg at ff_hot, 150 pF. The model gives C2 at n2 of 59.8 fF to 65.8 fF with the extracted wiring. With Rs cut, dev run ``make cm2-sweep CORNER=tt``: 14.0 dB at 150 pF, so the margin does not hang on Rs alone in this circuit.
+     - Rs is in every loop bench through pad_network (80 Ohm, 70 Ohm since B1), and a res_generic_po Rs of 80 Ohm (w = 4 um, l = 6.73 um) in the core-alone bench.
+     - gain_margin row: 23.0 dB at tt and 21.4 dB at ff_hot into 20 pF, 25.1 dB and 22.8 dB into 150 pF. core_phase_margin row in ``signoff/core.toml``: 58.6 deg at ff_hot, 150 pF. The model gives C2 at n2 of 60.6 fF to 66.7 fF with the extracted wiring. With Rs cut, dev run ``make cm2-sweep CORNER=tt`` before the modes were added: 14.0 dB at 150 pF, so the margin does not hang on Rs alone in this circuit.
    * - DR5
      - high
      - The paper's equation 33 puts the phase margin 5 to 9 degrees high, so a model built on it misses the model row.
      - The model's margin is to come from a nodal small-signal solve, with equation 33 printed beside it.
-     - model_pm row: 0.41 deg to 0.74 deg at the five corners, worst at ff_hot (model 59.42 deg, transistors 58.68 deg, in = 0.15 V). Equation 33, printed beside it, gives 82.6 deg to 83.8 deg. tests/test_model.py solves a two-pole loop whose margin has a closed form to within 0.05 deg.
+     - model_pm row: 0.41 deg to 0.74 deg at the five corners, worst at ff_hot (model 58.88 deg, transistors 58.14 deg, in = 0.15 V, 150 pF). Equation 33, printed beside it, gives 82.4 deg to 84.3 deg over the corners and levels. tests/test_model.py solves a two-pole loop whose margin has a closed form to within 0.05 deg.
    * - DR6
      - medium
      - gm1 = 150 uS does not come from an 80/1 pair at 7.5 uA, and gm2 = 250 uS at 10 uA is beyond weak inversion at 85 C.
      - Pair of 360/1 a side at 18 uA of tail (gm1 near 180 uS at tt), second-stage tail of 31 uA, 40 uA since the retune for 3 MHz (RV7).
-     - gbw row: 3.90 MHz at tt, 3.18 MHz at ss_hot, 150 pF. The model at in = 0.45 V gives gm1 of 161 uS at ss_hot to 208 uS at ff_cold and gm2 of 247 uS at ss_hot to 339 uS at ff_cold.
+     - gbw row: 3.91 MHz at tt, 3.18 MHz at ss_hot, 150 pF. The model at in = 0.45 V gives gm1 of 161 uS at ss_hot to 208 uS at ff_cold and gm2 of 247 uS at ss_hot to 339 uS at ff_cold.
    * - DR7
      - medium
      - A 100 Ohm Rs of res_generic_po reaches 122 Ohm at res high and 85 C, and the 8.4 uA load drops 1.02 mV.
-     - Rs of 80 Ohm nominal (w = 4 um, l = 6.73 um).
-     - transfer_offset row, no mismatch: 0.435 mV at tt and in = 0.45 V, of which the Rs drop of the 4.5 uA load is 0.37 mV, and 0.336 mV to 0.605 mV over the corners. The model's error budget gives Rs of 67.4 Ohm (ff_cold) to 100.6 Ohm (ss_hot) and an Rs drop at 0.15 V of 0.57 mV to 0.66 mV.
+     - Rs of 80 Ohm nominal (w = 4 um, l = 6.73 um), shortened to 70 Ohm (l = 5.75 um) when the output switch was added in series (B1).
+     - transfer_offset row, no mismatch: 0.398 mV at tt and in = 0.45 V, of which the drop of the 4.5 uA load across the model's 73.4 Ohm of Rs and switch is 0.33 mV, and 0.294 mV to 0.576 mV over the corners. The model gives Rs with the output switch of 59.0 Ohm (ff_cold, 0.15 V) to 103.7 Ohm (ss_hot, 0.75 V) and an Rs drop at 0.15 V of 0.50 mV to 0.61 mV.
    * - R1
      - high
      - With gmt as the mirror's output cascode and kt = 2, Cm2 was to carry no current and give the inner loop no damping.
      - The mirror now drains straight into n2. gmt is a common-gate NMOS from nt into n2 with its own 10 uA sink under nt, and a matching 10 uA PMOS source into n2.
-     - Dev runs at tt, 150 pF, on the schematic of the time. Before the change, raising Cm2 from 2 fF to 1.2 pF lowered the gain margin from 27.3 dB to 23.5 dB. After it, ``make cm2-sweep`` gave 27.6, 29.2 and 31.7 dB for 2 fF, 1.2 pF and 2.45 pF (design notes, section 3). On the retuned, extracted core it gives 23.3, 25.8 and 26.7 dB.
+     - Dev runs at tt, 150 pF, on the schematic of the time. Before the change, raising Cm2 from 2 fF to 1.2 pF lowered the gain margin from 27.3 dB to 23.5 dB. After it, ``make cm2-sweep`` gave 27.6, 29.2 and 31.7 dB for 2 fF, 1.2 pF and 2.45 pF (design notes, section 3). On the retuned, extracted core before the modes were added it gave 23.3, 25.8 and 26.7 dB.
    * - R2
      - medium
      - An inner loop pushed unstable at 20 pF can lift the phase through +180 deg, so a search for -180 deg finds no crossing and both margin rows pass, while no transient ran at 20 pF.
      - The step and startup benches hold a 20 pF and a 150 pF copy and report the slower, and an edge still moving at the end of its window is reported as unsettled. The gain-margin search counts crossings of every odd multiple of 180 deg, rising or falling.
-     - settle row at every corner with both loads (worst 0.595 us at ss_hot). tests/test_loopgain.py holds a rising-crossing case with a known margin.
+     - settle row at every corner with both loads (worst 0.594 us at ss_hot). tests/test_loopgain.py holds a rising-crossing case with a known margin.
    * - R3
      - medium
      - The plan draws the sinks and both mirrors as interdigitated pairs, whose centroids sit one pitch apart, so a gradient becomes offset that no simulation shows.
      - Rule for the layout: the input pair, the folding sinks, the PMOS mirror and the second-stage mirror are common-centroid arrays with dummies, and the layout script checks that the centroids of each pair coincide.
-     - ``make gds`` prints the centroids of the five pairs (input pair, folding sinks, PMOS mirror, second-stage pair and mirror), all within 5 nm. tests/test_layout.py: an ABBA row passes and an ABAB row fails by one unit pitch. The fault pair_row_interdigitated in ``signoff/core.toml`` is caught.
+     - ``make gds`` prints the centroids of the five pairs (input pair, folding sinks, PMOS mirror, second-stage pair and mirror), all within 5 nm. tests/test_layout.py: an ABBA row passes and an ABAB row fails by one unit pitch. The fault pair_row_interdigitated in ``signoff/core.toml`` is caught (the script exits with "centroids differ").
    * - R4
      - medium
      - The top cell and core had no feedback wire that a bench could open, so the loop could not be measured on the extracted core.
@@ -77,12 +77,12 @@ Unless a row says otherwise, figures come from the whole run of ``make signoff``
      - high
      - The start-up figure measured the pin and each bias net against its own final value, so a buffer that powers up into a still but wrong state passed the 20 us row.
      - The pin must end within 2 mV of its input and each bias net within 0.3 mV (the tighter of 1% of its voltage and about 1% of its branch current) of a copy in the same deck that is powered from the start. Otherwise the figure is the whole run of 60 us.
-     - startup row: 1.11 us at worst, pin_error_mv 0.60 at worst (ss_hot). tests/test_startup.py with the stuck-pin and stuck-bias cases in tests/cases/.
+     - startup row: 3.14 us at worst (ss_cold, where the wake timer sets it), pin_error_mv 0.57 at worst (ss_hot). tests/test_startup.py with the stuck-pin and stuck-bias cases in tests/cases/.
    * - RV2
      - medium
      - The start-up bench held the 100 kOhm load at a fixed 0.9 V while vdd ramped, so the pin back-drove vdd through the PMOS clamp.
      - 200 kOhm to vdd and 200 kOhm to ground on each load copy.
-     - startup row at five corners, 1.06 us to 1.11 us.
+     - startup row at five corners, 1.06 us to 3.14 us.
    * - RV3
      - low
      - The folding sinks carry exactly the tail current, so a fully steered pair turns one NMOS cascode off, while the comment said the opposite.
@@ -92,12 +92,12 @@ Unless a row says otherwise, figures come from the whole run of ``make signoff``
      - medium
      - The rising edge into 150 pF overshoots by 42 mV to 89 mV, and no figure printed it.
      - The step bench prints the overshoot of each edge and load, the worst in mV and as a share of the edge. The retune for 3 MHz added a minimum-current hold on gm3 and a shorter, wider gmf (B3), and the project row overshoot now holds 80 mV at every corner.
-     - overshoot row: 37.2 mV (7.4%) at ss_cold to 72.8 mV (14.6%) at ff_hot, rising edge, 150 pF. tests/test_step.py.
+     - overshoot row: 37.0 mV (7.4%) at ss_cold to 74.4 mV (14.9%) at ff_hot, rising edge, 150 pF. tests/test_step.py.
    * - RV5
      - low
      - The tightest headroom, the Vsd of the PMOS cascode above n1, was not printed.
      - The idle bench prints pcas2_vsd_v (pm2 minus n1) and nd1_v at the three input levels.
-     - idle bench: pcas2_vsd_v 0.361 V to 0.368 V at tt and 0.163 V to 0.170 V at ff_hot (dev run ``signoff sim ... idle --corner ff_hot``), nd1_v 0.773 V to 0.794 V at tt and 1.080 V to 1.101 V at ff_hot.
+     - idle bench: pcas2_vsd_v 0.361 V to 0.368 V at tt and 0.161 V to 0.168 V at ff_hot, nd1_v 0.773 V to 0.794 V at tt and 1.086 V to 1.108 V at ff_hot. The ff_hot figures come from the dev run of DR3.
    * - RV6
      - low
      - loop_post.py printed its errors on stdout, and the pending list quoted a figure from another run than the README's.
@@ -107,12 +107,12 @@ Unless a row says otherwise, figures come from the whole run of ``make signoff``
      - high
      - The stretch row gbw_3m stood unmet at 1.68 MHz with no attempt recorded.
      - Retuned for 3 MHz in three recorded attempts, each with the model's pole table: second-stage tail at 40 uA, gm3 at 20/0.25, gmf at 220/0.35 and 55 uA, first-stage mirror at 5/4, Cm1 of 5.5 pF, and a minimum-current hold on gm3. A project row gbw_150p now holds 3 MHz as a guarantee.
-     - gbw_3m and gbw_150p rows: 3.18 MHz at ss_hot to 5.73 MHz at ff_cold, 150 pF. Design notes, section 8.
+     - gbw_3m and gbw_150p rows: 3.18 MHz at ss_hot to 5.75 MHz at ff_cold, 150 pF. Design notes, section 8.
    * - RV8
      - medium
      - The datasheet's pin leakage and supply rejection came from dev runs, and no row used the pin and psrr benches.
      - Project rows pin_leakage (85 C, magnitude over 0.15 V to 0.75 V, at most 0.5 nA), psrr_1k (at least 50 dB) and psrr_100k (at least 20 dB) at every corner. The datasheet quotes the whole run.
-     - pin_leakage 0.149 nA at worst (ff). psrr_1k 59.9 dB and psrr_100k 31.5 dB at worst (ss_hot).
+     - pin_leakage 0.242 nA at worst (ff), with the output switch closed. psrr_1k 59.6 dB and psrr_100k 31.5 dB at worst (ss_hot).
    * - RV9
      - low
      - model/nodal.py reached the loop-gain arithmetic of benches/ by inserting a path at import time.
@@ -127,24 +127,29 @@ Unless a row says otherwise, figures come from the whole run of ``make signoff``
      - low
      - The core's bounding box was about half empty, because every row was flush right against the channel.
      - Rows of one well stand side by side in tiers, the MIM array sits beside the channel in as many columns as keep the box smallest, and the script reads every size from the schematic. Cm1 is six units so that the array fills the core's height.
-     - core.area_um2: 19,882 um², from 34,780 um². tests/test_layout.py (box fill above 45%, a retuned schematic drawn with no edit).
+     - core.area_um2: 20,390 um² with the off-mode hold switches (19,882 um² before them), from 34,780 um². tests/test_layout.py (box fill above 45%, a retuned schematic drawn with no edit).
    * - RV12
      - medium
      - No figure gave the DC transfer error over the input range.
      - A transfer bench sweeps in from 0.15 V to 0.75 V with the pin loaded by 100 kOhm to vdd/2 and fits a least-squares line through pin minus in. Project rows transfer_offset, gain_error and inl at every corner.
-     - transfer_offset 0.336 mV to 0.605 mV, gain_error -928 ppm to -663 ppm, inl 13.2 uV at worst (ss_hot). tests/test_transfer.py with known answers and bad-data cases.
+     - transfer_offset 0.294 mV to 0.576 mV, gain_error -805 ppm to -578 ppm, inl 11.9 uV at worst (ss_hot). tests/test_transfer.py with known answers and bad-data cases.
+   * - B1
+     - high
+     - The off mode holds n1 at vdd, which charges Cm1 to vdd minus out, so at wake the inner loops drag out far below in. A pin joined to the core at once follows out down.
+     - An lvt output switch from out to x with a soft switch of one to a few kOhm ahead of it, so the pin is joined first through the soft switch and fully only once it is at the core's level. A wake timer from two MIM ramps charged from zero by bias-tree currents of about 0.3 uA, the soft one on half the capacitance, so the delays track I1/Cm1. Holds on n1, nd1, n2, ib_hold, ibias and the bias tree's PMOS feeder while off. A bypass switch from in to x, driven from the output switch's gate, so the handover is make-before-break. Rs shortened to 70 Ohm to keep Rs plus the closed switch within 55 Ohm to 110 Ohm. Design notes, section 9.
+     - wake bench at every corner: wake 6.81 us at worst (ss_cold), wake_excursion 6.00 mV, sleep_excursion 22.9 mV and handover_excursion 21.1 mV at worst (ff_hot), core_margin 1.75 us at least (ff_hot). off rows: off_iq 2.92 nA at tt and 0.601 uA at ff_hot, off_leakage 0.081 nA at tt and 1.80 nA at ff_hot. bypass rows: bypass_resistance 0.524 kOhm (ss_hot), input_current 0.0051 nA (ff_hot). Faults output_switch_pmos_gate (caught by wake_excursion, 373.5 mV at ff_hot) and bypass_on_oswb (caught by input_current, 2478 nA at ff_hot). tests/test_wake.py.
    * - B2
      - high
      - Moving both TCFC poles 1.8 times needs gm2 gm3/C2 3.2 times higher, more than current alone gives.
-     - C2 cut with gm3 at L = 0.25 um, a narrower second-stage pair and n2 on met4 (14.4 fF of wiring). Cm1 chosen from the model for 55 deg or more at the fast corners. The product reached 3.6 times at ff_hot.
-     - gbw, gbw_3m and phase_margin rows: 3.18 MHz at ss_hot, 58.4 deg at ff_hot and 60.9 deg at ff_cold into 150 pF. The model's pole table at every corner (``make poles``).
+     - C2 cut with gm3 at L = 0.25 um, a narrower second-stage pair and n2 on met4 (14.4 fF of wiring, 14.9 fF with the off-mode hold switch). Cm1 chosen from the model for 55 deg or more at the fast corners. The product reached 3.6 times at ff_hot.
+     - gbw, gbw_3m and phase_margin rows: 3.18 MHz at ss_hot, 57.95 deg at ff_hot and 60.3 deg at ff_cold into 150 pF. The model's pole table at every corner (``make poles``).
    * - B3
      - medium
      - Halving Cm1 doubles the slew, and the rising-edge overshoot was expected to grow.
      - A minimum-current hold on gm3 (an lvt follower into n2, biased by a replica stack at 2.5 uA) and gmf at 220/0.35, so n1 moves less. Each attempt's overshoot is recorded in the design notes, section 8.
-     - overshoot row: below the figure of the run before the retune at every corner (tt 51.9 mV against 65.1 mV, ss_cold 37.2 against 40.6, ss_hot 55.4 against 67.8, ff_cold 46.9 against 59.3, ff_hot 72.8 against 88.7).
+     - overshoot row: below the figure of the run before the retune at every corner (tt 52.9 mV against 65.1 mV, ss_cold 37.0 against 40.6, ss_hot 54.8 against 67.8, ff_cold 47.8 against 59.3, ff_hot 74.4 against 88.7).
    * - B4
      - medium
      - The noise budget was already spent, and a shorter mirror L at its width raises its noise.
      - Budget of 27.5 nV/rtHz. Mirror W and L scaled down together to 5/4 a side.
-     - noise_100k row: 26.5 nV/rtHz at worst (ss, 85 C). offset_sigma row: 0.991 mV at tt.
+     - noise_100k row: 26.5 nV/rtHz at worst (ss, 85 C). offset_sigma row: 1.009 mV at tt.

@@ -1,52 +1,63 @@
 # scopebuffer
 
-scopebuffer is a low-noise unity-gain output buffer and pad driver for a SKY130 microcontroller. It copies an on-chip DAC or reference voltage of 0.15 V to 0.75 V through an ESD-protected analog pin onto up to 150 pF of board capacitance and 100 kOhm to mid-supply. The amplifier has three gain stages stabilised by Transconductance with Capacitances Feedback Compensation (TCFC) and runs from 1.62 V to 1.98 V on the 1.8 V devices, from -40 C to 85 C, with no trim.
+scopebuffer is a low-noise unity-gain output buffer and pad driver for a SKY130 microcontroller. It copies an on-chip DAC or reference voltage of 0.15 V to 0.75 V through an ESD-protected analog pin onto up to 150 pF of board capacitance and 100 kOhm to mid-supply. The amplifier has three gain stages stabilised by Transconductance with Capacitances Feedback Compensation (TCFC) and runs from 1.62 V to 1.98 V on the 1.8 V devices, from -40 C to 85 C, with no trim. Two logic inputs select the buffered mode, an off mode with the pin at high impedance, and an unbuffered mode in which the input is switched straight through to the pin.
 
 ```
-              ibias (10 uA in)
-                  |
-            +-----------+   one bias current for each bias point of the core
-            | bias_tree |-------------------------------------------------+
-            +-----------+                                                 |
-                               Cm1 5.5 pF (n1 -- out)                     |
-                 +---------------------||-----------------------+         |
-                 |                Cm2 1.2 pF (nt -- out)        |         |
-                 |            +--------||-------------------+   |         |
-  in ---+ +------+------+     |   second_stage              |   |         |
-        | | first_stage |-n1->|   lvt PMOS pair n1 / vref2, |   |         |
-  fb ---+ |  PMOS input |     |   NMOS mirror into n2,      |   |         |
-  (= out) |  folded     |     |   gmt: common gate nt -> n2 |   |         |
-          |  cascode    |     |   with its own sink at nt   |   |         |
-          +------+------+     +-------------n2--------------+   |         |
-                 | n1                        |                  |         |
-                 |                    +------+-------+          |         |
-                 +------------------->| output_stage |---out----+--[Rs 80]--+-- pad
-                                      | NMOS gm3 (n2)|                       |
-                                      | PMOS gmf (n1)|          gate-off clamps
-                                      | gm3 hold     |          (pad_network)
-                                      +--------------+
+             ibias (10 uA in)                                       en   byp
+                 |                                                   |    |
+           +-----------+   ib_soft, ib_timer (about 0.3 uA each)  +-----------+
+           | bias_tree |----------------------------------------->| mode_ctrl |
+           +-----------+<----------------------------+            +-----------+
+                 |                                   |  run, stop     |      |
+                 |  one bias current for each        +----------------+      |
+                 |  bias point of the core           |  to the holds         |  osw_soft, osw,
+                 v                                   v                       |  oswb, bsw
+                               Cm1 5.5 pF (n1 -- out)                        |
+                 +---------------------||-----------------------+            |
+                 |                Cm2 1.2 pF (nt -- out)        |            |
+                 |            +--------||-------------------+   |            |
+  in ---+ +------+------+     |   second_stage              |   |            |
+        | | first_stage |-n1->|   lvt PMOS pair n1 / vref2, |   |            |
+  fb ---+ |  PMOS input |     |   NMOS mirror into n2,      |   |            |
+  (= out) |  folded     |     |   gmt: common gate nt -> n2 |   |            |
+          |  cascode    |     |   with its own sink at nt   |   |            |
+          +------+------+     +-------------n2--------------+   |            |
+                 | n1                        |                  |            |
+                 |                    +------+-------+          |            |
+                 +------------------->| output_stage |---out----+            |
+                                      | NMOS gm3 (n2)|          |            |
+                                      | PMOS gmf (n1)|          |            v
+                                      | gm3 hold     |          |   pad_network switches
+                                      +--------------+          |
+                                                                +--[output switch]--+
+                                                                |                   |
+                                                                +--[soft switch]----+--- x ---[Rs 70]---+--- pad
+                                                                                    |    |              |
+  in ---------------------------------------------------------------[bypass switch]-+    |       primary clamps
+                                                                                         |
+                                                                                secondary clamps
 ```
 
-The datasheet, `doc/datasheet.rst`, gives the electrical characteristics with minimum, typical and maximum over the corners, the typical curves, the error budget, the pad network, the area and the supply current by block.
+The datasheet, `doc/datasheet.rst`, gives the electrical characteristics with minimum, typical and maximum over the corners, the typical curves, the error budget, the pad network, the modes, the area and the supply current by block.
 
 ## 1. Results
 
-The figures below come from one whole run of `make signoff` (both configurations in `signoff/`) on 2026-12-25, on the design of the commit "Layout: a gate bar over one short gate is widened to enclose its poly contact (licon.8 at gm3's replica, L = 0.25 um)". The core was drawn by `layout/core.py`, passed DRC in KLayout and Magic and LVS in netgen, and every bench simulated its Magic extraction (capacitance only). The bias tree and the pad network are still schematic, with junction areas. Each figure is the worst over the five corners of the specification, the input levels and the loads that the row covers. Both configurations ended in SIGNOFF PASS, in 1 min 54 s on 8 cores.
+The figures below come from one whole run of `make signoff` (both configurations in `signoff/`) on 2026-12-25, on the design of the commit "Bypass bench: the switch states are judged by the rows, not by a mode check that left both rows unmeasured under a decoder fault; an open bypass switch reads as 1e15 Ohm; design notes section 9 on the modes". The only later change is the wording of the bypass_resistance row's description. The core was drawn by `layout/core.py`, passed DRC in KLayout and Magic and LVS in netgen, and every bench simulated its Magic extraction (capacitance only). The bias tree, mode_ctrl and the pad network are still schematic, with junction areas. Each figure is the worst over the five corners of the specification, the input levels and the loads that the row covers. Both configurations ended in SIGNOFF PASS, in 7 min 2 s on 8 cores.
 
 | row | limit | worst figure | margin | where | source |
 |---|---|---|---|---|---|
-| settle_tt, 0.2 V to 0.7 V step to 0.1% | at most 4 us | 0.497 us | 3.50 us | tt, 150 pF | extracted core |
-| settle, every corner, 20 pF and 150 pF | at most 4 us | 0.595 us | 3.41 us | ss_hot, 150 pF | extracted core |
-| phase_margin | at least 50 deg | 58.4 deg | 8.4 deg | ff_hot, 150 pF | extracted core |
-| gain_margin | at least 10 dB | 21.7 dB | 11.7 dB | ff_hot, 20 pF | extracted core |
-| startup, 10 us supply ramp | at most 20 us | 1.11 us | 18.9 us | ff_hot | extracted core |
+| settle_tt, 0.2 V to 0.7 V step to 0.1% | at most 4 us | 0.494 us | 3.51 us | tt, 150 pF | extracted core |
+| settle, every corner, 20 pF and 150 pF | at most 4 us | 0.594 us | 3.41 us | ss_hot, 150 pF | extracted core |
+| phase_margin | at least 50 deg | 57.95 deg | 7.95 deg | ff_hot, 150 pF | extracted core |
+| gain_margin | at least 10 dB | 21.4 dB | 11.4 dB | ff_hot, 20 pF | extracted core |
+| startup, 10 us supply ramp | at most 20 us | 3.14 us | 16.9 us | ss_cold | extracted core |
 | noise_100k at 85 C | at most 30 nV/rtHz | 26.5 nV/rtHz | 3.5 nV/rtHz | ss, 1.62 V, 85 C | extracted core |
-| dc_gain | at least 90 dB | 98.4 dB | 8.4 dB | ff_hot | extracted core |
-| offset_sigma, 30 seeds | at most 2 mV | 0.991 mV | 1.01 mV | tt | extracted core |
+| dc_gain | at least 90 dB | 95.2 dB | 5.2 dB | ff_hot, in = 0.15 V | extracted core |
+| offset_sigma, 30 seeds | at most 2 mV | 1.009 mV | 0.99 mV | tt | extracted core |
 | gbw into 150 pF | at least 1.5 MHz | 3.18 MHz | 1.68 MHz | ss_hot | extracted core |
 | iq | at most 220 uA | 194.7 uA | 25.3 uA | tt | extracted core |
-| core_phase_margin, core alone | at least 50 deg | 58.7 deg | 8.7 deg | ff_hot, 150 pF | extracted core |
-| model_pm | at most 5 deg | 0.742 deg | 4.26 deg | ff_hot | model against extracted core |
+| core_phase_margin, core alone | at least 50 deg | 58.6 deg | 8.6 deg | ff_hot, 150 pF | extracted core |
+| model_pm | at most 5 deg | 0.741 deg | 4.26 deg | ff_hot | model against extracted core |
 | noise_1k (stretch) | at most 150 nV/rtHz | 101.4 nV/rtHz | 48.6 nV/rtHz | ss_cold | extracted core |
 | gbw_3m (stretch) | at least 3 MHz | 3.18 MHz | 0.18 MHz | ss_hot | extracted core |
 
@@ -55,29 +66,49 @@ The project's own rows in `signoff/scopebuffer.toml` hold what the datasheet gua
 | project row | limit | worst figure | where |
 |---|---|---|---|
 | gbw_150p, unity-gain frequency into 150 pF | at least 3 MHz | 3.18 MHz | ss_hot |
-| overshoot, largest step edge | at most 80 mV | 72.8 mV | ff_hot, rising into 150 pF |
-| pin_leakage at 85 C | at most 0.5 nA | 0.149 nA | ff |
-| psrr_1k | at least 50 dB | 59.9 dB | ss_hot |
+| overshoot, largest step edge | at most 80 mV | 74.4 mV | ff_hot, rising into 150 pF |
+| pin_leakage at 85 C | at most 0.5 nA | 0.242 nA | ff |
+| psrr_1k | at least 50 dB | 59.6 dB | ss_hot |
 | psrr_100k | at least 20 dB | 31.5 dB | ss_hot |
-| transfer_offset at 0.45 V, no mismatch | -0.5 mV to 1.5 mV | 0.336 mV to 0.605 mV | ff_cold, ss_hot |
-| gain_error | -1500 ppm to 0 | -928 ppm to -663 ppm | ss_hot, ff_cold |
-| inl | at most 50 uV | 13.2 uV | ss_hot |
+| transfer_offset at 0.45 V, no mismatch | -0.5 mV to 1.5 mV | 0.294 mV to 0.576 mV | ff_cold, ss_hot |
+| gain_error | -1500 ppm to 0 | -805 ppm to -578 ppm | ss_hot, ff_cold |
+| inl | at most 50 uV | 11.9 uV | ss_hot |
+| off_iq_tt, supply current in off mode | at most 100 nA at tt | 2.92 nA | tt |
+| off_iq | at most 2 uA | 0.601 uA | ff_hot |
+| off_leakage_tt, pin current in off mode, 0 V to vdd | at most 1 nA at tt | 0.081 nA | tt |
+| off_leakage | at most 20 nA | 1.80 nA | ff_hot |
+| bypass_resistance, in to x | at most 1 kOhm | 0.524 kOhm | ss_hot, in = 0.75 V |
+| input_current while buffered | at most 0.1 nA | 0.0051 nA | ff_hot |
+| wake, en rising to the pin within 0.1% | at most 20 us | 6.81 us | ss_cold |
+| wake_excursion | at most 50 mV | 6.00 mV | ff_hot, 20 pF |
+| sleep_excursion | at most 50 mV | 22.9 mV | ff_hot, 20 pF |
+| handover_excursion | at most 50 mV | 21.1 mV | ff_hot, 20 pF |
+| core_margin | at least 0.5 us | 1.75 us | ff_hot |
 
-Every row of both configurations is met. `signoff/pending` lists only the parts of the modes and of the drawn macro that are planned and not built yet. The two layout faults of `signoff/core.toml` and the two circuit faults of `signoff/scopebuffer.toml` (a dropped tail bias unit, and Cm1 drawn from two of its six units, which moves the model's Cm1) are each caught.
+Every row of both configurations is met. `signoff/pending` lists only the parts of the drawn macro that are planned and not built yet (the layouts of bias_tree, mode_ctrl and pad_network, and the top cell). Six faults are injected, and each is caught. The next table gives each with the figure that caught it in the same run.
+
+| fault | configuration | slip | caught by |
+|---|---|---|---|
+| cascode_on_wrong_fold | core | the n1-side NMOS cascode drawn with its source on f1 | LVS, unmatched nets f1 and f2 |
+| pair_row_interdigitated | core | an input-pair row drawn interdigitated, not common-centroid | the layout script, "centroids differ" |
+| tail_unit_dropped | scopebuffer | one unit of the first-stage tail bias left out | noise_100k, 52.7 nV/rtHz at ss, 85 C (15 of 15 values outside) |
+| cm1_two_units | scopebuffer | Cm1 drawn from two of its six units | phase_margin, 31.9 deg at ff_hot, 150 pF (23 of 30 outside) |
+| output_switch_pmos_gate | scopebuffer | the output switch's PMOS half gated from osw, not oswb | wake_excursion, 373.5 mV at ff_hot (5 of 5 outside) |
+| bypass_on_oswb | scopebuffer | the bypass decoder driven from oswb, not osw | input_current, 2478 nA at ff_hot (5 of 5 outside) |
 
 The next table gives the worst figure of each loop and step row at each corner from the same run. The noise row runs each corner's process and supply at 85 C. The overshoot is that of the rising edge into 150 pF, past its final value.
 
 | corner | settle (us) | overshoot (mV) | PM (deg) | GM (dB) | GBW (MHz) | DC gain (dB) | noise at 100 kHz, 85 C (nV/rtHz) | model PM error (deg) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 0.497 | 51.9 | 62.5 | 23.3 | 3.90 | 108.2 | 25.1 | 0.56 |
-| ss_cold, 1.62 V, -40 C | 0.551 | 37.2 | 66.3 | 25.1 | 3.36 | 107.6 | 26.5 | 0.41 |
-| ss_hot, 1.62 V, 85 C | 0.595 | 55.4 | 63.5 | 23.6 | 3.18 | 101.8 | 26.5 | 0.48 |
-| ff_cold, 1.98 V, -40 C | 0.400 | 46.9 | 60.9 | 23.1 | 5.07 | 111.9 | 23.9 | 0.68 |
-| ff_hot, 1.98 V, 85 C | 0.447 | 72.8 | 58.4 | 21.7 | 4.43 | 98.4 | 23.9 | 0.74 |
+| tt, 1.80 V, 27 C | 0.494 | 52.9 | 62.0 | 23.0 | 3.91 | 108.1 | 25.1 | 0.56 |
+| ss_cold, 1.62 V, -40 C | 0.550 | 37.0 | 65.9 | 24.7 | 3.35 | 107.6 | 26.5 | 0.41 |
+| ss_hot, 1.62 V, 85 C | 0.594 | 54.8 | 63.0 | 23.4 | 3.18 | 101.8 | 26.5 | 0.48 |
+| ff_cold, 1.98 V, -40 C | 0.396 | 47.8 | 60.3 | 22.8 | 5.09 | 111.8 | 24.1 | 0.68 |
+| ff_hot, 1.98 V, 85 C | 0.445 | 74.4 | 57.95 | 21.4 | 4.44 | 95.2 | 24.1 | 0.74 |
 
-The core was retuned for 3 MHz into 150 pF in three recorded attempts (design notes, section 8). Against the run before it (1.68 MHz at ss_hot, 60.0 deg at ff_hot), the unity-gain frequency rose 1.9 times at ss_hot, the supply current rose from 164 uA to 195 uA, the noise fell from 27.1 nV/rtHz to 26.5 nV/rtHz, and the rising-edge overshoot fell at every corner (ff_hot from 88.7 mV to 72.8 mV). The offset sigma rose from 0.776 mV to 0.991 mV, because the first-stage mirror is a quarter of its former area.
+Against the whole run before the modes were added (commit "Layout: a gate bar over one short gate is widened to enclose its poly contact (licon.8 at gm3's replica, L = 0.25 um)"), the phase margins fell by 0.4 deg to 0.6 deg and the gain margins by 0.2 dB to 0.4 dB at each corner, the unity-gain frequency and the noise moved by 0.02 MHz and 0.2 nV/rtHz or less, and the supply current is unchanged at 194.7 uA. The DC gain at ff_hot fell from 98.4 dB to 95.2 dB, and the rising-edge overshoot at ff_hot rose from 72.8 mV to 74.4 mV. The start-up time rose from 1.11 us to 3.14 us, because en is tied to vdd in the start-up bench and the pin now waits for the wake timer (datasheet, section 5). The pin leakage and capacitance now include the output switch, and the worst transfer offset and gain error fell from 0.605 mV to 0.576 mV and from -928 ppm to -805 ppm.
 
-The step and loop gain at tt, on the extracted core, are plotted below. `make plots` (which needs matplotlib) makes them, with the noise and supply-rejection curves of the datasheet, by running the benches at tt through `signoff sim`.
+The step and loop gain at tt, on the extracted core, are plotted below. `make plots` (which needs matplotlib) makes them, with the noise and supply-rejection curves of the datasheet, by running the benches at tt through `signoff sim`. The plots in `doc/plots/` were made that way at the commit after the whole run, whose circuit is the same, and their figures agree with the whole run at tt.
 
 ![step response at tt](doc/plots/step_tt.png)
 
@@ -92,24 +123,29 @@ The top cell `scopebuffer` in `spice/scopebuffer.spice` has the ports below. `sc
 | vdd | supply | 1.62 V to 1.98 V | analog supply |
 | vss | ground | 0 V | ground and substrate |
 | in | input | 0.15 V to 0.75 V | DAC or reference voltage |
-| ibias | input | 10 uA into the pin | bias current from the chip's bias generator |
+| ibias | input | 10 uA into the pin | bias current from the chip's bias generator, held near vss when stopped |
+| en | logic input | vss or vdd | high: buffered; low: off or unbuffered, as byp selects |
+| byp | logic input | vss or vdd | with en low, high joins in to the pin through the bypass switch and low leaves the pin at high impedance |
 | pad | output | 0.15 V to 0.75 V | the analog pin, 20 pF to 150 pF and 100 kOhm to vdd/2 |
 
 ## 3. Blocks
 
-Each block is one hand-written SPICE subcircuit under `spice/`. The core (`core.spice`) holds the three stages with Cm1 and Cm2 and has separate `fb` and `out` pins, so that the loop can be opened at the sense point ahead of Rs in the schematic and, later, in the extracted layout.
+Each block is one hand-written SPICE subcircuit under `spice/`. The core (`core.spice`) holds the three stages with Cm1 and Cm2 and has separate `fb` and `out` pins, so that the loop can be opened at the sense point ahead of the output switch and Rs, in the schematic and in the extracted layout.
 
 | block | file | function | current at tt |
 |---|---|---|---|
-| bias_tree | bias_tree.spice | NMOS reference at ibias and one current per bias point, built from identical 2 um units | 10 uA reference, 35 uA of branches |
-| first_stage | first_stage.spice | pfet_01v8_lvt pair, four 90/1 units a side, well on vdd; NMOS folding sinks; wide-swing PMOS cascode mirror (5/4 a side) to n1 | 46 uA |
-| second_stage | second_stage.spice | lvt PMOS pair with n1 against vref2 at a 40 uA tail; NMOS mirror into n2; gmt as a common-gate NMOS from nt into n2 with a constant sink, Cm2 on nt | 60 uA |
+| bias_tree | bias_tree.spice | NMOS reference at ibias and one current per bias point, built from identical 2 um units; two long units feed the wake timer; holds on ibias, the PMOS feeder and ib_hold | 10 uA reference, 35 uA of branches |
+| first_stage | first_stage.spice | pfet_01v8_lvt pair, four 90/1 units a side, well on vdd; NMOS folding sinks; wide-swing PMOS cascode mirror (5/4 a side) to n1; holds on n1 and nd1 | 46 uA |
+| second_stage | second_stage.spice | lvt PMOS pair with n1 against vref2 at a 40 uA tail; NMOS mirror into n2; gmt as a common-gate NMOS from nt into n2 with a constant sink, Cm2 on nt; hold on n2 | 60 uA |
 | output_stage | output_stage.spice | NMOS gm3 (20/0.25) driven from n2 and pfet_01v8 gmf (220/0.35) driven from n1, push-pull; a minimum-current hold on gm3 from its own replica bias (ib_hold) | 55 uA and 2.5 uA of hold bias |
-| pad_network | pad_network.spice | Rs of 80 Ohm res_generic_po from out to pad, gate-off clamps at pad and out | leakage |
+| mode_ctrl | mode_ctrl.spice | static CMOS decoder of en and byp with no clock; wake timer from two MIM ramps (25 um and 35 um square) charged from zero while en is high; drivers of the soft, output and bypass switches; run and stop for the holds | leakage only |
+| pad_network | pad_network.spice | lvt output switch (NMOS 280/0.15, PMOS 20/0.35) and soft switch (lvt NMOS 2/0.5) from out to x; lvt NMOS bypass switch (10/0.15) from in to x; Rs of 70 Ohm res_generic_po (w = 4 um, l = 5.75 um) from x to pad; secondary clamps at x and primary clamps at pad, gates held off | leakage |
+
+In the off mode the holds put n1 and nd1 at vdd, n2 and ib_hold at vss, ibias near vss and the bias tree's PMOS feeder at vdd, so every current source of the core is off. The soft switch joins the pin at wake through one to a few kOhm, and the output switch closes only once the pin has reached the core's level (design notes, section 9). Rs plus the closed output switch is 59.5 Ohm to 104.2 Ohm over the corners and 0.15 V to 0.75 V (dev runs of the pad network's sizing), inside the 55 Ohm to 110 Ohm that the loop is designed for.
 
 ## 4. Use
 
-The project needs `signoff`, the sign-off tool installed on the design machines, together with ngspice, Magic, netgen, KLayout, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy, scipy, control (python-control), pytest and the klayout module, and make. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
+The project needs `signoff`, the sign-off tool installed on the design machines, together with ngspice, Magic, netgen, KLayout, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy, scipy, control (python-control), pytest and the klayout module, and make. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
 A fresh machine is set up and runs the main job (the layout, then the whole sign-off of every configuration in `signoff/`) with
 
@@ -123,11 +159,11 @@ and passes the tests (the pending list, the measurement and layout tests, then t
 make deps test
 ```
 
-`.ci/run` runs the second command and prints its wall time; the whole of it took 141 s on 8 cores here. `make gds` writes `build/gds/core.gds` and checks the centroids of the matched pairs. One bench at one corner runs with `make sim BENCH=step CORNER=tt`.
+`.ci/run` runs the second command and prints its wall time. It took 141 s on 8 cores before the modes were added and has not been timed since. The whole sign-off of section 1 alone now takes 7 min 2 s. `make gds` writes `build/gds/core.gds` and checks the centroids of the matched pairs. One bench at one corner runs with `make sim BENCH=step CORNER=tt`.
 
 ## 5. Benches
 
-Every bench is a plain ngspice deck under `benches/` that includes `spice/scopebuffer.spice`, drives `in` through 1 kOhm with 10 ns edges, feeds ibias from a 10 uA source and loads the pin with the board capacitance and 100 kOhm to vdd/2. Settling, start-up, loop and transfer figures are computed by the Python scripts beside the decks, whose known-answer tests are under `tests/`. Inner nets of the core are probed by their flat names in the extraction (x1_stail, not x1.stail).
+Every bench is a plain ngspice deck under `benches/` that includes `spice/scopebuffer.spice`, drives `in` through 1 kOhm with 10 ns edges, feeds ibias from a 10 uA source and loads the pin with the board capacitance and 100 kOhm to vdd/2. Outside the mode benches (off, bypass and wake) en is tied to vdd and byp to vss. Settling, start-up, loop, transfer and wake figures are computed by the Python scripts beside the decks, whose known-answer tests are under `tests/`. Inner nets of the core are probed by their flat names in the extraction (x1_stail, not x1.stail).
 
 | bench | analysis | figures |
 |---|---|---|
@@ -137,15 +173,43 @@ Every bench is a plain ngspice deck under `benches/` that includes `spice/scopeb
 | offset | op and transient under the kit's mismatch models | vos_mv |
 | idle | settled transient at three input levels | iq_ua, headroom voltages of the tails, pair, folding nodes, n1, n2, nt, the n1-side PMOS cascode (pcas2_vsd_v) and nd1 |
 | startup | supply ramp 0 to vdd in 10 us, 20 pF and 150 pF copies, load split 200 kOhm to vdd and 200 kOhm to ground | time_us, settling time of each bias net, pin_error_mv against v(in), bias_error_mv against a copy on a fixed supply |
-| core_loop | the core alone in `signoff/core.toml`: bias from bench currents, Tian probe at fb, res_generic_po Rs to the load | pm_deg and the other loop figures |
+| core_loop | the core alone in `signoff/core.toml`: bias from bench currents, Tian probe at fb, res_generic_po Rs (w = 4 um, l = 6.73 um) to the load | pm_deg and the other loop figures |
 | model | command bench, `python3 -m model.bench` (section 7) | pm_error_deg, the model's and the transistors' margins, stage parameters, noise and offset terms, error budget, supply current by block |
-| pin | the pad network alone, pin swept 0.15 V to 0.75 V, AC at 0.45 V | leak_na, the largest magnitude over the sweep (row pin_leakage, run at 85 C), the leakage at three levels, pin_cap_pf |
+| pin | the pad network alone with the output switch closed and the bypass switch open, pin swept 0.15 V to 0.75 V, AC at 0.45 V | leak_na, the largest magnitude over the sweep (row pin_leakage, run at 85 C), the leakage at three levels, pin_cap_pf |
 | psrr | AC on vdd, follower into 150 pF, the load's mid-supply held fixed | psrr_1k_db (row psrr_1k), psrr_100k_db (row psrr_100k), psrr_1m_db |
 | transfer | .dc sweep of in from 0.15 V to 0.75 V in 20 mV steps, 150 pF and 100 kOhm to vdd/2 | offset_mv at 0.45 V (row transfer_offset), gain_error_ppm (row gain_error) and inl_uv (row inl), from a least-squares line through pin minus in |
+| off | op with en and byp low, one copy with the bias generator's 10 uA present and one with it at 0, each pin on 150 pF and 100 kOhm; .dc sweep of a third copy's pin from 0 V to vdd in 13 points | off_iq_na, the larger vdd current of the two copies (rows off_iq_tt and off_iq); off_leak_na, the largest pin current magnitude over the sweep (rows off_leakage_tt and off_leakage); n1, n2 and ibias in the off state |
+| bypass | op at seven levels from 0.15 V to 0.75 V, three copies: unbuffered, buffered with byp high and buffered with byp low, each pin on 150 pF and 100 kOhm | bypass_level_ohm, the drop from in to x over the current through the 1 kOhm source, at each level; bypass_kohm, the largest (row bypass_resistance); in_leak_na, the largest input current of the buffered copies (row input_current) |
+| wake | transient of 27 us, en high from 1 us to 22 us with 10 ns edges, eight copies: byp low and high, in = 0.15 V and 0.75 V, 20 pF and 150 pF | wake_us (row wake), wake_excursion_mv, sleep_excursion_mv, handover_excursion_mv and core_margin_us (rows of the same names), and for each copy its wake, core settling, soft-switch closing time and both excursions |
 
 The start-up figure is the whole run (60 us, so the row fails) unless each pin ends within 2 mV of its input and each bias net within 0.3 mV of the copy that was powered from the start.
 
-The rows of the pin, psrr and transfer benches are the project's own, in `signoff/scopebuffer.toml`, and hold at every corner like those of the specification. They cover figures that the datasheet guarantees. The transfer bench has no mismatch, so its offset is the systematic part plus the Rs drop of the load current, and the gain error is mostly Rs against the 100 kOhm load. Note that under the sign-off's HSPICE-compatible ngspice behaviour every point of a .dc sweep is solved from scratch, which is why the sweep takes 20 mV steps. pin_cap_pf and psrr_1m_db feed no row.
+The off bench prints no current unless an operating-point witness shows a true DC solution and both copies hold the off state (output and bypass switches open, n1 at vdd, n2 and ibias at vss). The bypass bench prints bypass_kohm and in_leak_na only if every level has a true DC solution with both buffered pins within 5 mV of in. A bypass switch that stays open reads as 1e15 Ohm, and one that closes while buffered shows as input current.
+
+The wake figures are defined as follows. Every time is counted from en rising through vdd/2. The pin's start, final and end values are its means over the 0.5 us before en rises, the 1 us before en falls and the last 0.5 us of the run, and its band is 0.1% of in over that same 1 us.
+
+| figure | definition |
+|---|---|
+| wake_us | the pin's last entry into its band around the final value, slowest copy; a pin still outside as en falls counts as the whole 21 us |
+| wake_excursion_mv | byp low, en rising: the pin beyond the span from its start to its final value |
+| sleep_excursion_mv | byp low, en falling: the pin beyond the span from its final value to vdd/2 |
+| handover_excursion_mv | byp high, both edges: the pin beyond the span from its start to its final value, and from its final to its end value |
+| core_margin_us | the soft switch's closing (its gate through vdd/2) less the isolated core's last entry into the band, smallest over the copies; the core is judged up to the last sample 10 ns before the gate passes 10% of vdd |
+| switch_close_*_us | the soft switch's closing time of each copy |
+
+The deck steps at 20 ns or less and tightens reltol to 1e-4, because the band is only 0.15 mV at 0.15 V.
+
+The rows of the pin, psrr, transfer, off, bypass and wake benches are the project's own, in `signoff/scopebuffer.toml`, and hold at every corner like those of the specification. They cover figures that the datasheet guarantees. The transfer bench has no mismatch, so its offset is the systematic part plus the drop of the load current across Rs and the output switch, and the gain error is mostly that resistance against the 100 kOhm load. Note that under the sign-off's HSPICE-compatible ngspice behaviour every point of a .dc sweep is solved from scratch, which is why the sweep takes 20 mV steps. pin_cap_pf and psrr_1m_db feed no row.
+
+The figures of the mode benches in the same run are given below. The off current and leakage are for en and byp low, and the wake figures take the worst copy.
+
+| corner | off_iq (nA) | off_leakage (nA) | bypass_resistance (kOhm) | input_current (nA) | wake (us) | wake_excursion (mV) | sleep_excursion (mV) | handover_excursion (mV) | core_margin (us) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.92 | 0.081 | 0.172 | 0.00076 | 6.36 | 4.04 | 18.3 | 16.8 | 2.00 |
+| ss_cold | 0.150 | 0.0088 | 0.510 | 0.00075 | 6.81 | 2.13 | 14.0 | 13.5 | 2.45 |
+| ss_hot | 8.32 | 0.235 | 0.524 | 0.0051 | 6.63 | 3.11 | 15.3 | 14.1 | 2.19 |
+| ff_cold | 0.746 | 0.074 | 0.083 | 0.00075 | 5.98 | 4.55 | 21.4 | 19.6 | 1.80 |
+| ff_hot | 601 | 1.80 | 0.131 | 0.0051 | 5.98 | 6.00 | 22.9 | 21.1 | 1.75 |
 
 ## 6. Layout
 
@@ -175,7 +239,7 @@ The script computes the centroid of each device of every pair from the gates tha
 
 ## 7. Model
 
-`model/` is the TCFC error and noise model, on numpy, scipy and python-control. The command bench `python3 -m model.bench` (the bench model of `signoff/scopebuffer.toml`) simulates the follower's operating point and the transistor loop at the corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so the extracted core and its wiring enter the model. It solves the loop nodally from every device's small-signal parameters, the MIMs, the bias tree, the pad network and the loads, and prints pm_error_deg, the worse of 20 pF and 150 pF at the three input levels, with the paper's equation 33 beside it. It also prints the named stage parameters (gm1, gm2, gmt, gm3, gmf, kt, the output resistances and node capacitances), the input-referred noise of each device group, the offset of each matched pair from the kit's mismatch constants, the error budget of a 0.5 V step into 150 pF, and the supply current of each block. At in = 0.45 V into 150 pF it lists every pole and zero of the loop gain that takes phase at the crossover, each with the net that it lives on and the degrees that it takes there, and prints the paper's closed-form pole, zero and phase margin beside them (design notes, section 7). `make poles CORNER=ff_hot` runs the bench at one corner and prints the table from its log.
+`model/` is the TCFC error and noise model, on numpy, scipy and python-control. The command bench `python3 -m model.bench` (the bench model of `signoff/scopebuffer.toml`) simulates the follower's operating point and the transistor loop at the corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so the extracted core and its wiring enter the model. It solves the loop nodally from every device's small-signal parameters, the MIMs, the bias tree, the pad network with its closed output switch and the loads, with the mode lines held at AC ground, and prints pm_error_deg, the worse of 20 pF and 150 pF at the three input levels, with the paper's equation 33 beside it. It also prints the named stage parameters (gm1, gm2, gmt, gm3, gmf, kt, the output resistances and node capacitances, and Rs with the output switch), the input-referred noise of each device group, the offset of each matched pair from the kit's mismatch constants, the error budget of a 0.5 V step into 150 pF, and the supply current of each block. At in = 0.45 V into 150 pF it lists every pole and zero of the loop gain that takes phase at the crossover, each with the net that it lives on and the degrees that it takes there, and prints the paper's closed-form pole, zero and phase margin beside them (design notes, section 7). `make poles CORNER=ff_hot` runs the bench at one corner and prints the table from its log.
 
 ## 8. Documents
 
