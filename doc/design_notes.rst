@@ -134,7 +134,7 @@ Magic counts met4 over the MIM as met4 to met3 capacitance on top of the MIM dev
 5.5 Packing the rows
 --------------------
 
-With every row flush right against the channel the bounding box was 161.5 um by 215.4 um (34,780 um²), about half of it empty. Rows of one well now share a tier where their widths allow, up to the width of the widest row (the folding sinks today), and the MIM array takes the number of unit columns that keeps the box smallest. The script reads the sizes from the schematic, so the packing follows a retune. On the circuit before the retune of section 8 the core came to 161.5 um by 138.0 um (22,288 um², the area figure of ``signoff run signoff/core.toml``), and on the retuned one to 162.5 um by 122.4 um (19,882 um², whole run of the README). The script now also tries tier widths of one to two times the widest row and keeps the smallest box, which is still the widest row today. Adjacent rings in a tier first sat 0.6 um apart, which left their tap implants 0.35 um apart against 0.38 um (nsdm.1 and psdm.1, 16 errors in KLayout), and they now sit 0.7 um apart.
+With every row flush right against the channel the bounding box was 161.5 um by 215.4 um (34,780 um²), about half of it empty. Rows of one well now share a tier where their widths allow, up to the width of the widest row (the folding sinks today), and the MIM array takes the number of unit columns that keeps the box smallest. The script reads the sizes from the schematic, so the packing follows a retune. On the circuit before the retune of section 8 the core came to 161.5 um by 138.0 um (22,288 um², the area figure of ``signoff run signoff/core.toml``), and on the retuned one to 162.5 um by 122.4 um (19,882 um², the whole run at commit 282a1a1). With the off-mode holds of section 9 it is 164.5 um by 124.0 um (20,390 um², whole run of the README). The script now also tries tier widths of one to two times the widest row and keeps the smallest box, which is still the widest row today. Adjacent rings in a tier first sat 0.6 um apart, which left their tap implants 0.35 um apart against 0.38 um (nsdm.1 and psdm.1, 16 errors in KLayout), and they now sit 0.7 um apart.
 
 The first packed layout gave n2 30.5 fF of wiring, because its PMOS and NMOS rows had landed two tiers apart. The steps below brought it to 16.9 fF, each measured with ``signoff extract signoff/core.toml core``.
 
@@ -402,7 +402,7 @@ pole pair  124 MHz    0.50  3.1    ib_ref2
 pole pair  156 MHz    0.50  2.4    ib_hold
 =========  =========  ====  =====  ========
 
-The whole run of the README, section 1, met every row of both configurations. The loop reached 3.18 MHz at ss_hot into 150 pF and 3.36 MHz at ss_cold, with 58.4 deg and 23.7 dB at ff_hot into 150 pF (60.9 deg at ff_cold) and 21.7 dB at ff_hot into 20 pF. The supply current was 194.7 uA at tt, the noise 26.5 nV/rtHz at 100 kHz and 85 C (ss), and the offset sigma 0.99 mV. The rising-edge overshoot into 150 pF was 51.9 mV at tt, 37.2 mV at ss_cold, 55.4 mV at ss_hot, 46.9 mV at ff_cold and 72.8 mV at ff_hot, below the figures of before at every corner, and settling took 0.60 us at worst. The stretch row gbw_3m is met at every corner, and a project row (gbw_150p) now holds 3 MHz as a guarantee.
+The whole run at commit 282a1a1 ("Layout: a gate bar over one short gate is widened to enclose its poly contact"), the last before the modes of section 9, met every row of both configurations. The loop reached 3.18 MHz at ss_hot into 150 pF and 3.36 MHz at ss_cold, with 58.4 deg and 23.7 dB at ff_hot into 150 pF (60.9 deg at ff_cold) and 21.7 dB at ff_hot into 20 pF. The supply current was 194.7 uA at tt, the noise 26.5 nV/rtHz at 100 kHz and 85 C (ss), and the offset sigma 0.99 mV. The rising-edge overshoot into 150 pF was 51.9 mV at tt, 37.2 mV at ss_cold, 55.4 mV at ss_hot, 46.9 mV at ff_cold and 72.8 mV at ff_hot, below the figures of before at every corner, and settling took 0.60 us at worst. The stretch row gbw_3m is met at every corner, and a project row (gbw_150p) now holds 3 MHz as a guarantee.
 
 The TCFC pole at n2 (7.7 MHz at ff_hot) and the pole pair that gmt's gate net ib_gmt shares with n2 are now the largest non-dominant roots, and the zero pair on ib_gmt and the zero of Rs with the pin load give most of their phase back. The mirror doublet sits near 21 MHz, above the 20 MHz budget at the fast corners (17 MHz to 18 MHz in the model's own single-pole figure). ib_gmt appears because gmt's gate is fed by a long, weak diode and is not an AC ground; a capacitor to vss on ib_gmt merged its roots into one n2 pole near 9 MHz in a dev run of the model, with the margin unchanged, so none was added.
 
@@ -509,3 +509,8 @@ The wake, off and bypass benches were run once at four crossings that the config
 ---------------------
 
 At wake the isolated core's out is dragged towards 0 V through Cm1 (9.1), the input pair's common source follows fb down, and its gate capacitance pulls in down through the 1 kOhm source for about 10 ns. In the wake.dat of the whole run the dip is 36 mV at tt and 72 mV at ff_hot with byp low, and 6 mV to 29 mV with byp high, where the pin loads in through the bypass switch. in then sits up to 7 mV low until out has recovered, about 1 us after en rises. A hold of the pair's common source at vdd in off mode left the dip at 77 mV at ff_hot (dev run of the wake bench on the schematic core), so it was not kept. The pin does not see the dip with byp low, because both switches are open, and with byp high it is part of the handover excursion (21 mV at worst). A DAC that shares its output with other loads sees the dip, and the datasheet states it.
+
+9.9 DC gain lost to the n1 hold
+-------------------------------
+
+The whole run at commit fb7ad8c gave 95.2 dB of DC gain at ff_hot into 150 pF, against 98.4 dB before the modes. The hold on n1, an lvt PMOS at L = 0.35 um that is off while buffered, leaks through its channel in proportion to its drain voltage and so loads n1, the first stage's high-impedance output. With that hold removed a dev run of the loop bench on the schematic core at ff_hot gave 100.5 dB against 96.2 dB. At L = 1 um it gave 100.5 dB, and 98.7 dB on the extracted core, so both holds on n1 and nd1 are now 0.42/1.

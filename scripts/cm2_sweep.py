@@ -2,7 +2,8 @@
 # cm2_sweep.py   Loop margins against Cm2, with and without Rs
 # ==============================================================================
 # Each variant is a copy of the project under build/cm2_sweep with XCM2 resized
-# (and, for the no-Rs cases, Rs cut to a 0.2-square sliver) and its core redrawn
+# (and, for the no-Rs cases, Rs cut to a 0.2-square sliver, which leaves the
+# output switch's 2 Ohm to 18 Ohm in place) and its core redrawn
 # from the resized schematic; the loop bench then runs on its extraction at one
 # corner through signoff sim.
 
@@ -37,7 +38,7 @@ def variant(name, side, keep_rs):
            r"^(XCM2\s+nt out sky130_fd_pr__cap_mim_m3_1) w=\S+ l=\S+", rf"\1 w={side} l={side}")
     if not keep_rs:
         resize(os.path.join(folder, "spice", "pad_network.spice"),
-               r"^(XRS\s+out pad sky130_fd_pr__res_generic_po) w=\S+ l=\S+", r"\1 w=40 l=0.2")
+               r"^(XRS\s+x\s+pad\s+sky130_fd_pr__res_generic_po) w=\S+ l=\S+", r"\1 w=40 l=0.2")
     return folder
 
 

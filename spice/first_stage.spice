@@ -52,8 +52,9 @@ XMPC2  n1  ib_pcas pm2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 
 
 * off-mode holds
 * n1 at vdd turns gmf off. nd1 sits between two cascodes that are both off and
-* would float.
-XMHN1  n1  run vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMHND  nd1 run vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* would float. L = 1 um: at 0.35 um the off hold's leakage conductance on n1
+* cost 4 dB of DC gain at ff_hot.
+XMHN1  n1  run vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHND  nd1 run vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends first_stage
