@@ -7,7 +7,7 @@ scopebuffer analog output buffer
 
 scopebuffer is a low-noise unity-gain buffer and pad driver for a SKY130 microcontroller. It copies an on-chip DAC or reference voltage of 0.15 V to 0.75 V through an ESD-protected analog pin onto 20 pF to 150 pF of board capacitance with 100 kOhm to mid-supply. The amplifier has three gain stages stabilised by Transconductance with Capacitances Feedback Compensation (TCFC), runs from 1.62 V to 1.98 V on the 1.8 V devices from -40 C to 85 C, and needs no trim. Its unity-gain frequency into 150 pF is 3.18 MHz or more, its input noise 26.5 nV/rtHz or less at 100 kHz and 85 C, and it settles a 0.5 V step into 150 pF to 0.1% in 0.59 us at worst. Two logic inputs select the buffered mode, an off mode with the pin at high impedance that draws 2.9 nA at tt, and an unbuffered mode that joins the input to the pin through a switch of 0.52 kOhm or less.
 
-Unless a table says otherwise, every figure comes from the whole run of ``make signoff`` (both configurations in ``signoff/``) made on 2026-12-25 on the design of the commit "Bypass bench: the switch states are judged by the rows, not by a mode check that left both rows unmeasured under a decoder fault; an open bypass switch reads as 1e15 Ohm; design notes section 9 on the modes". Only the wording of one row's description has changed since. In that run every bench simulated the Magic extraction of the drawn core (capacitance only) with the bias tree, mode_ctrl and the pad network as schematics, and both configurations ended in SIGNOFF PASS. Figures from single dev runs name their command, and figures read from a waveform file of the whole run are marked as dev analyses of that file.
+Unless a table says otherwise, every figure comes from the whole run of ``make signoff`` (both configurations in ``signoff/``) made on 2026-12-25 on the design of commit 14d7f8a ("First stage: the n1 and nd1 holds at L = 1 um, since at 0.35 um the off hold's leakage conductance on n1 cost 4 dB of DC gain at ff_hot (98.7 dB now, 95.2 dB before); design notes name the runs of sections 5 and 8 by commit and record the fix; cm2 sweep follows Rs to x"). Only the documents have changed since. In that run every bench simulated the Magic extraction of the drawn core (capacitance only) with the bias tree, mode_ctrl and the pad network as schematics, and both configurations ended in SIGNOFF PASS. Figures from single dev runs name their command, and figures read from a waveform file of the whole run are marked as dev analyses of that file.
 
 2. Block diagram
 ================
@@ -120,7 +120,7 @@ The table gives every row of the specification and every row that the project ad
      - extracted
    * - phase margin, deg
      - follower, 20 pF and 150 pF
-     - 57.95
+     - 57.92
      - 62.0
      - 75.3
      - at least 50
@@ -148,22 +148,22 @@ The table gives every row of the specification and every row that the project ad
      - extracted
    * - noise at 100 kHz, nV/rtHz
      - 85 C, 150 pF, source noiseless
-     - 22.6
+     - 22.5
      - 25.1
      - 26.5
      - at most 30
      - extracted
    * - open-loop DC gain, dB
      - 150 pF and 100 kOhm
-     - 95.2
-     - 108.1
+     - 98.7
+     - 108.2
      - 116.5
      - at least 90
      - extracted
    * - offset sigma, mV
      - 30 fixed seeds at tt, in = 0.45 V
      -
-     - 1.009
+     - 0.893
      -
      - at most 2
      - extracted
@@ -185,7 +185,7 @@ The table gives every row of the specification and every row that the project ad
      - worse of 20 pF and 150 pF, three levels
      - 0.412
      - 0.560
-     - 0.741
+     - 0.744
      - at most 5
      - model against extracted
    * - noise at 1 kHz, nV/rtHz (stretch)
@@ -239,29 +239,29 @@ The table gives every row of the specification and every row that the project ad
      - project row
    * - DC offset at 0.45 V, mV
      - least-squares line over 0.15 V to 0.75 V, 100 kOhm to vdd/2, no mismatch
-     - 0.294
-     - 0.398
-     - 0.576
+     - 0.295
+     - 0.397
+     - 0.574
      - -0.5 to 1.5
      - project row
    * - gain error, ppm
      - slope of that line less one
-     - -805
-     - -682
-     - -578
+     - -806
+     - -683
+     - -579
      - -1500 to 0
      - project row
    * - integral nonlinearity, uV
      - largest distance from that line
      - 0.24
-     - 0.78
+     - 0.77
      - 11.9
      - at most 50
      - project row
 
 The DC offset, gain error and nonlinearity come from the transfer bench, which sweeps in from 0.15 V to 0.75 V with the pin loaded by 150 pF and 100 kOhm to vdd/2. It has no mismatch, so its offset is the systematic part plus the drop of the load current across Rs and the output switch, and the mismatch adds the offset sigma above. The gain error is mostly that resistance against the 100 kOhm load.
 
-The rising edge into 150 pF overshoots its final value, as the next table gives from the step bench of the same run. The other edges overshoot by 5.9 mV or less, except the rising edge into 20 pF at ff_hot (9.3 mV).
+The rising edge into 150 pF overshoots its final value, as the next table gives from the step bench of the same run. The other edges overshoot by 5.9 mV or less, except the rising edge into 20 pF at ff_hot (9.0 mV).
 
 .. list-table::
    :header-rows: 1
@@ -276,7 +276,7 @@ The rising edge into 150 pF overshoots its final value, as the next table gives 
      - 52.9
      - 37.0
      - 54.8
-     - 47.8
+     - 47.7
      - 74.4
    * - as a share of the 0.5 V step, %
      - 10.6
@@ -288,8 +288,8 @@ The rising edge into 150 pF overshoots its final value, as the next table gives 
      - 2.67
      - 2.16
      - 2.26
-     - 3.18
-     - 3.04
+     - 3.17
+     - 3.06
 
 During the rise n1 falls so that gmf can source the charge of 150 pF, and the second-stage pair steers fully and pulls n2 down. A minimum-current hold keeps n2 at the level where gm3 carries about 5 uA, so gm3 takes over within tens of nanoseconds once the first stage brings n1 back at I1/Cm1.
 
@@ -321,7 +321,7 @@ Supply rejection comes from ``benches/psrr.sp`` in the same run (150 pF, in = 0.
      - 35.7
      - 15.7
    * - ff_hot
-     - 73.8
+     - 74.0
      - 34.4
      - 14.3
 
@@ -330,7 +330,7 @@ The rejection follows the loop gain, because gmf couples vdd straight into out. 
 6. Typical curves
 =================
 
-The curves are at tt and were made by ``make plots`` (``scripts/plots.py``), which runs each bench through ``signoff sim`` on the extracted core. They were made at the commit after the whole run, whose circuit is the same, and their figures agree with the whole run at tt. The step into 20 pF and 150 pF shows both edges with their overshoot.
+The curves are at tt and were made by ``make plots`` (``scripts/plots.py``), which runs each bench through ``signoff sim`` on the extracted core. They were made on the circuit of commit fb7ad8c, before the holds on n1 and nd1 went to L = 1 um. At tt that change raised the DC gain by 0.12 dB and moved the other figures of these benches by no more than 0.1 nV/rtHz, 0.01 deg and 0.01 dB, so the curves still agree with the whole run at tt. The step into 20 pF and 150 pF shows both edges with their overshoot.
 
 .. image:: plots/step_tt.png
 
@@ -365,7 +365,7 @@ The TCFC model (``model/``, run by the model bench at each corner) gives the bud
      - 3.74
      - 3.34
      - 3.32
-     - 3.12
+     - 3.13
    * - noise, uV rms
      - 106
      - 80
@@ -377,13 +377,13 @@ The TCFC model (``model/``, run by the model bench at each corner) gives the bud
      - 5.11
      - 4.83
      - 7.99
-     - 7.09
+     - 7.10
    * - gain error, ppm
      - 3.9
      - 4.2
-     - 8.2
+     - 8.1
      - 2.6
-     - 17.3
+     - 11.6
    * - Rs drop at 0.15 V, mV
      - 0.55
      - 0.53
@@ -409,7 +409,7 @@ The TCFC model (``model/``, run by the model bench at each corner) gives the bud
      - 0.26
      - 0.34
 
-The offset dominates the static error, and the Rs drop adds at most 0.61 mV at the bottom of the range. The model's settling is 0.1 us to 0.2 us shorter than the step bench's (section 5), because it leaves out the rising edge's overshoot and the recovery of the cascode that a steered pair turns off, and its slew rate of I1/Cm1 is higher than the step bench's, which includes the load current and the time that gmf takes to source it. The transistors' offset over 30 seeds is 1.009 mV against the model's 1.119 mV at tt, and a 30-sample sigma carries about 13% of error. The PMOS mirror's term rose from 0.38 mV to 0.73 mV when its W and L were scaled down together to 5/4.
+The offset dominates the static error, and the Rs drop adds at most 0.61 mV at the bottom of the range. The model's settling is 0.1 us to 0.2 us shorter than the step bench's (section 5), because it leaves out the rising edge's overshoot and the recovery of the cascode that a steered pair turns off, and its slew rate of I1/Cm1 is higher than the step bench's, which includes the load current and the time that gmf takes to source it. The transistors' offset over 30 seeds is 0.893 mV against the model's 1.119 mV at tt, and a 30-sample sigma carries about 13% of error. The whole run at commit fb7ad8c, with the holds on n1 and nd1 at L = 0.35 um, gave 1.009 mV. Every one of the 30 samples moved between the two runs, while the model's sum stayed at 1.119 mV. The PMOS mirror's term rose from 0.38 mV to 0.73 mV when its W and L were scaled down together to 5/4.
 
 The model's noise terms at tt, 27 C and in = 0.45 V, referred to the input, are listed below. The folding sinks give two thirds of the noise power at 100 kHz.
 
@@ -444,8 +444,8 @@ The model's noise terms at tt, 27 C and in = 0.45 V, referred to the input, are 
      - 1.1
      - 1.1
    * - first-stage tail, output stage and the rest
-     - 0.4
      - 0.2
+     - 0.1
    * - total
      - 86.4
      - 22.5
@@ -516,7 +516,7 @@ en and byp select one of three modes, decoded by mode_ctrl in static CMOS with n
 
 In the off and unbuffered modes the holds put n1 and nd1 at vdd, n2 and ib_hold at vss, ibias near vss and the bias tree's PMOS feeder at vdd, so every current source of the core is off. A bias generator left running is sunk to vss at ibias, which then sits at 7 mV to 16 mV, and adds at most 0.24 nA to the current from vdd (off bench). byp acts only while the output switch is open, so it has no effect in the buffered mode once the wake is complete.
 
-When en rises, stop falls and run rises within a few gate delays, and the core and bias tree start while both switches to the pin are still open. Two currents of about 0.3 uA from the bias tree charge two MIMs from zero, 25 um by 25 um for the soft switch and 35 um by 35 um for the output switch, and each ramp is squared by a long inverter of the same size. The soft switch therefore closes first, 3.07 us to 3.52 us after en rises, and brings the pin to the core's level through one to a few kOhm. The output switch closes about as long again after it, 5.83 us to 6.64 us after en rises (dev analysis of the run's wake.dat), and the pin is within 0.1% of in 6.81 us after en rises at worst (row wake). The timer currents and the core's slew I1/Cm1 are both a bias current into a capacitor, so the delays track the core's recovery over the corners. When the soft switch closes, the isolated core has been within 0.1% of in for at least 1.75 us (row core_margin).
+When en rises, stop falls and run rises within a few gate delays, and the core and bias tree start while both switches to the pin are still open. Two currents of about 0.3 uA from the bias tree charge two MIMs from zero, 25 um by 25 um for the soft switch and 35 um by 35 um for the output switch, and each ramp is squared by a long inverter of the same size. The soft switch therefore closes first, 3.07 us to 3.52 us after en rises, and brings the pin to the core's level through one to a few kOhm. The output switch closes about as long again after it, 5.82 us to 6.64 us after en rises (dev analysis of the run's wake.dat, where the pin steps as it closes), and the pin is within 0.1% of in 6.81 us after en rises at worst (row wake). The timer currents and the core's slew I1/Cm1 are both a bias current into a capacitor, so the delays track the core's recovery over the corners. When the soft switch closes, the isolated core has been within 0.1% of in for at least 1.73 us (row core_margin).
 
 With byp high the bypass switch is closed until the output switch closes, and it is driven from the output switch's own gate signal. The soft switch and the bypass switch therefore overlap during the wake, and the handover to the core is make-before-break.
 
@@ -571,11 +571,11 @@ The mode rows are project rows in ``signoff/scopebuffer.toml`` and are guarantee
      - 5.98
    * - wake_excursion, byp low, mV
      - at most 50
-     - 4.04
-     - 2.13
-     - 3.11
-     - 4.55
-     - 6.00
+     - 3.96
+     - 1.92
+     - 3.27
+     - 4.33
+     - 5.70
    * - sleep_excursion, byp low, mV
      - at most 50
      - 18.3
@@ -593,10 +593,10 @@ The mode rows are project rows in ``signoff/scopebuffer.toml`` and are guarantee
    * - core_margin, us
      - at least 0.5
      - 2.00
-     - 2.45
+     - 2.44
      - 2.19
-     - 1.80
-     - 1.75
+     - 1.79
+     - 1.73
    * - soft switch closing after en rises, us
      -
      - 3.26
@@ -637,7 +637,7 @@ In the unbuffered mode the DAC drives the pin and its load itself, so the load c
 
 Rs (70 Ohm at tt) adds about as much again, and a source of 1 kOhm as in the benches adds 7.5 mV at 0.15 V and tt. The DAC carries up to 8.4 uA of load current, which it sinks at 0.15 V and 1.98 V.
 
-At wake the input is disturbed for a moment. in, the DAC node behind 1 kOhm, dips for about 10 ns as the isolated core's out is dragged to 0 V through Cm1 and the input pair's common source follows it. With byp low the dip is 36 mV at tt, 38 mV at ss_cold, 35 mV at ss_hot, 45 mV at ff_cold and 72 mV at ff_hot, and with byp high it is 6 mV to 29 mV, since the pin's capacitance then loads in through the bypass switch. in then sits up to 7 mV low until the core's out has recovered, about 1 us after en rises. These figures are dev analyses of the run's wake.dat. The pin itself is not joined to the core until the soft switch closes, and with byp low it moves by 6.00 mV at most at wake (row wake_excursion).
+At wake the input is disturbed for a moment. in, the DAC node behind 1 kOhm, dips for about 10 ns as the isolated core's out is dragged to 0 V through Cm1 and the input pair's common source follows it. With byp low the dip is 36 mV at tt, 38 mV at ss_cold, 35 mV at ss_hot, 45 mV at ff_cold and 73 mV at ff_hot, and with byp high it is 6 mV to 29 mV, since the pin's capacitance then loads in through the bypass switch. in then sits up to 12 mV low (ff_cold, byp low, in = 0.15 V) until the core's out has recovered, about 1 us after en rises. These figures are dev analyses of the run's wake.dat. The pin itself is not joined to the core until the soft switch closes, and with byp low it moves by 5.70 mV at most at wake (row wake_excursion).
 
 At sleep the output switch's channel charge kicks the pin by up to 22.9 mV into 20 pF (row sleep_excursion, ff_hot) and by 1.95 mV (ss_cold) to 3.24 mV (ff_hot) into 150 pF, 2.57 mV at tt (the wake bench's excursion figure of each copy).
 
@@ -772,4 +772,4 @@ The model solves the follower's loop nodally from every device's operating point
      - 83.2
      - 82.6
 
-Equation 33 lies about 20 degrees high, because it keeps only the first non-dominant pole and its zero. The model bench also lists every pole and zero that takes phase at the crossover (``make poles CORNER=ff_hot``). At ff_hot the crossover is at 4.62 MHz. The TCFC pole at n2 (8.0 MHz) takes 30 deg, the pole pair that gmt's gate net shares with n2 (12.8 MHz) 39 deg, and the zero pair on that net (13.8 MHz) gives 37 deg back. The roots from 16.9 MHz to 47 MHz, on the first stage's cascode bias, nd1 and the first-stage tail bias, give 10 deg back in all, and those above 90 MHz take 9 deg. At tt the zero of Rs with the pin load is listed on its own at 14.5 MHz and returns 16 deg. The design notes, section 8, give the table of the retune.
+Equation 33 lies about 20 degrees high, because it keeps only the first non-dominant pole and its zero. The model bench also lists every pole and zero that takes phase at the crossover (``make poles CORNER=ff_hot``). At ff_hot the crossover is at 4.63 MHz. The TCFC pole at n2 (8.0 MHz) takes 30 deg, the pole pair that gmt's gate net shares with n2 (12.8 MHz) 39 deg, and the zero pair on that net (13.8 MHz) gives 37 deg back. The roots from 16.9 MHz to 47 MHz, on the first stage's cascode bias, nd1 and the first-stage tail bias, give 10 deg back in all, and those above 90 MHz take 9 deg. At tt the zero of Rs with the pin load is listed on its own at 14.5 MHz and returns 16 deg. The design notes, section 8, give the table of the retune.

@@ -104,7 +104,7 @@ The rising edge into 150 pF still overshoots by 37.0 mV to 74.4 mV (2.7 and 8.3)
 
 During the supply ramp of the startup bench the pin rises to about 0.489 V into 150 pF and 0.471 V into 20 pF, some 39 mV above its final 0.45 V, and settles within 3.14 us of vdd reaching 90% at every corner (dev run of the startup bench at tt before the retune of section 8 for the peak, the whole run of the README for the time). The time now holds the wake timer, which starts as en rises with the supply, and is longest at ss_cold, where the bias tree comes up late in the ramp. The load is now split to vdd and ground, so it ramps with the supply as on a board; the earlier bench held it at a fixed vdd/2 and showed a 12 mV excursion.
 
-The offset row gives 1.01 mV on the extracted core (0.776 mV before the retune of section 8, whose first-stage mirror is a quarter of the area). The extraction holds each finger as its own device with its own mismatch draw, so the 30 fixed seeds give a different set of samples; a 30-sample sigma carries about 13% of error besides.
+The offset row gives 0.893 mV on the extracted core in the whole run of the README, 1.01 mV in the whole run at commit fb7ad8c and 0.776 mV before the retune of section 8, whose first-stage mirror is a quarter of the area. The extraction holds each finger as its own device with its own mismatch draw, so the 30 fixed seeds give a different set of samples; a 30-sample sigma carries about 13% of error besides. The circuits of these two latest whole runs differ only in the length of the off-mode holds of 9.9, and between them every one of the 30 samples moved while the model's sum stayed at 1.12 mV.
 
 5. Drawing the core
 ===================
@@ -355,7 +355,7 @@ The loop reached 3.29 MHz at ss_hot, with 58.9 deg and 21.6 dB at ff_hot and 61.
 The rising edge at ss_cold was then probed on the extraction (a dev deck that writes n1, n2 and nt from the step bench's run). n1 fell by 0.12 V so that gmf could source about 290 uA into 150 pF, the second-stage pair steered fully, and n2 fell from 0.77 V to 45 mV. gm3 stayed off for about 250 ns, until n2 had climbed back, while out ran on. Two cures were tried at ss_cold. In the probe deck, an NMOS follower that holds n2 up from a fixed gate voltage took the overshoot from 48.9 mV to between 44.5 mV (n2 held at 0.29 V) and 41.7 mV (0.62 V). A wider or shorter gmf moves n1 less. In dev runs of the step bench on the schematic core, where the overshoot was 49.4 mV, gmf of 240/0.5 at the same 60 uA gave 45.5 mV and 240/0.35 gave 42.0 mV, and 240/0.35 with the follower at a fixed 1.4 V gave 37.2 mV.
 
 8.3 Third attempt: gmf at L 0.35 um and a hold on gm3
-----------------------------------------------------
+-----------------------------------------------------
 
 gmf became 220/0.35 at eleven times its replica (20/0.35 at 5 uA, the third bias unit of 8.1 removed), so the output stage runs at 55 uA and n1 moves less for the slewing current. The fixed-voltage follower of 8.2 became a minimum-current hold that tracks the process (``spice/output_stage.spice``). XMH, an nfet_01v8_lvt follower from vdd, sources current into n2 once n2 falls to the level at which gm3 would carry about 5 uA. Its gate comes from a stack at 2.5 uA from a new bias unit (ib_hold): a copy of XMH over XM3R, a half-width copy of gm3. In operation n2 sits 0.12 V to 0.16 V above that level, so XMH carries 59 nA to 71 nA, and the stack's top is 1.11 V to 1.39 V, 0.23 V below vdd at ss_cold, where the low-threshold devices are needed (dev operating points of the extraction at tt, ss_cold and ff_hot, in = 0.15 V). The dc gain at ff_hot fell from 105.0 dB in the first attempt to 98.1 dB, against its 90 dB limit. Cm1 became six 21.5 um units (the same 5.5 pF as five 23.5 um units), so that the MIM array of the packed layout (section 5.5) fills the core's height. The first cut ran the output stage at 60 uA (gmf at twelve times its replica) and drew 199.9 uA at tt, with no margin left in the 200 uA budget, so gmf went to eleven times.
 
@@ -454,7 +454,7 @@ The first bypass switch was a transmission gate. Its lvt PMOS added nothing belo
 9.7 The mode benches at the crossings
 -------------------------------------
 
-The wake, off and bypass benches were run once at four crossings that the configurations never run, with the design of the whole run of the README, through ``signoff sim`` on a scratch configuration that held only these corners. Every mode row held its limit at each of them, as the table gives. sf and fs are the kit's skewed process corners, with the passives typical.
+The wake, off and bypass benches were run once at four crossings that the configurations never run, with the design of the whole run at commit fb7ad8c (holds on n1 and nd1 at L = 0.35 um), through ``signoff sim`` on a scratch configuration that held only these corners. Every mode row held its limit at each of them, as the table gives. sf and fs are the kit's skewed process corners, with the passives typical.
 
 .. list-table::
    :header-rows: 1
@@ -508,9 +508,9 @@ The wake, off and bypass benches were run once at four crossings that the config
 9.8 The input at wake
 ---------------------
 
-At wake the isolated core's out is dragged towards 0 V through Cm1 (9.1), the input pair's common source follows fb down, and its gate capacitance pulls in down through the 1 kOhm source for about 10 ns. In the wake.dat of the whole run the dip is 36 mV at tt and 72 mV at ff_hot with byp low, and 6 mV to 29 mV with byp high, where the pin loads in through the bypass switch. in then sits up to 7 mV low until out has recovered, about 1 us after en rises. A hold of the pair's common source at vdd in off mode left the dip at 77 mV at ff_hot (dev run of the wake bench on the schematic core), so it was not kept. The pin does not see the dip with byp low, because both switches are open, and with byp high it is part of the handover excursion (21 mV at worst). A DAC that shares its output with other loads sees the dip, and the datasheet states it.
+At wake the isolated core's out is dragged towards 0 V through Cm1 (9.1), the input pair's common source follows fb down, and its gate capacitance pulls in down through the 1 kOhm source for about 10 ns. In the wake.dat of the whole run of the README the dip is 36 mV at tt and 73 mV at ff_hot with byp low, and 6 mV to 29 mV with byp high, where the pin loads in through the bypass switch. in then sits up to 12 mV low (ff_cold, byp low, in = 0.15 V) until out has recovered, about 1 us after en rises. A hold of the pair's common source at vdd in off mode left the dip at 77 mV at ff_hot (dev run of the wake bench on the schematic core), so it was not kept. The pin does not see the dip with byp low, because both switches are open, and with byp high it is part of the handover excursion (21 mV at worst). A DAC that shares its output with other loads sees the dip, and the datasheet states it.
 
 9.9 DC gain lost to the n1 hold
 -------------------------------
 
-The whole run at commit fb7ad8c gave 95.2 dB of DC gain at ff_hot into 150 pF, against 98.4 dB before the modes. The hold on n1, an lvt PMOS at L = 0.35 um that is off while buffered, leaks through its channel in proportion to its drain voltage and so loads n1, the first stage's high-impedance output. With that hold removed a dev run of the loop bench on the schematic core at ff_hot gave 100.5 dB against 96.2 dB. At L = 1 um it gave 100.5 dB, and 98.7 dB on the extracted core, so both holds on n1 and nd1 are now 0.42/1.
+The whole run at commit fb7ad8c gave 95.2 dB of DC gain at ff_hot into 150 pF, against 98.4 dB before the modes. The hold on n1, an lvt PMOS at L = 0.35 um that is off while buffered, leaks through its channel in proportion to its drain voltage and so loads n1, the first stage's high-impedance output. With that hold removed a dev run of the loop bench on the schematic core at ff_hot gave 100.5 dB against 96.2 dB. At L = 1 um it gave 100.5 dB, and 98.7 dB on the extracted core, so both holds on n1 and nd1 are now 0.42/1. The whole run of the README, with the holds at L = 1 um, gives 98.7 dB at ff_hot as well, and the model bench puts r1, the resistance at n1, at 3.3 MOhm there at in = 0.15 V against 2.2 MOhm at commit fb7ad8c.

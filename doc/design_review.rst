@@ -22,17 +22,17 @@ Unless a row says otherwise, figures come from the whole run of ``make signoff``
      - high
      - An NMOS second-stage pair between n1 = vref2 and n2 = Vgs(gm3) cannot be biased: its source falls below 0 V at ss_cold, and at ff_hot gm3 is overdriven and the pair steers fully.
      - lvt PMOS pair with its tail at vdd, n1 against vref2 from a pfet_01v8 replica of gmf, NMOS mirror into n2. gmt is a separate common-gate device (R1).
-     - idle bench at tt: second-stage tail 0.384 V to 0.385 V; n1 within 1.5 mV of vref2. phase_margin row: 57.95 deg at ff_hot, 150 pF.
+     - idle bench at tt: second-stage tail 0.384 V to 0.385 V; n1 within 1.5 mV of vref2. phase_margin row: 57.92 deg at ff_hot, 150 pF.
    * - DR2
      - high
      - An 80 um² lvt pair alone gives 1.72 mV of offset sigma, and one 30-seed run in five would fail 2 mV.
      - Pair of four 90/1 units a side (360 um²), folding sinks of 144 um², PMOS mirror of 80 um², all drawn in common centroid (R3).
-     - offset_sigma row, 30 seeds at tt: 1.009 mV on the extraction. The model's table of offset terms at tt: pair 0.81 mV, PMOS mirror 0.73 mV (5/4 a side since B4), folding sinks 0.24 mV, the rest under 0.08 mV, 1.12 mV in all (1.04 mV to 1.25 mV over the corners).
+     - offset_sigma row, 30 seeds at tt: 0.893 mV on the extraction (1.009 mV in the whole run at commit fb7ad8c, with every sample different). The model's table of offset terms at tt: pair 0.81 mV, PMOS mirror 0.73 mV (5/4 a side since B4), folding sinks 0.24 mV, the rest under 0.08 mV, 1.12 mV in all (1.04 mV to 1.25 mV over the corners).
    * - DR3
      - high
      - At in = 0.75 V and ss_cold the first-stage tail is left 0.13 V to 0.18 V. At in = 0.15 V and ff_hot the folding nodes must stay below 0.33 V while low-noise sinks need more.
      - Pair well on vdd, tail at Vdsat 0.11 V, cascode bias set so the folding nodes sit one sink Vdsat plus 0.07 V up. Loop and noise benches run at 0.15 V, 0.45 V and 0.75 V.
-     - idle bench at three levels: first-stage tail 0.545 V at tt, in = 0.75 V (0.222 V at ss_cold), pair 0.381 V at tt, in = 0.15 V (0.193 V at ff_hot), folding node 0.374 V to 0.378 V at tt. The ss_cold and ff_hot figures come from the dev run ``signoff sim signoff/scopebuffer.toml idle --corner ss_cold,ff_hot`` on the design of the whole run.
+     - idle bench at three levels: first-stage tail 0.545 V at tt, in = 0.75 V (0.222 V at ss_cold), pair 0.381 V at tt, in = 0.15 V (0.193 V at ff_hot), folding node 0.374 V to 0.378 V at tt. The ss_cold and ff_hot figures come from the dev run ``signoff sim signoff/scopebuffer.toml idle --corner ss_cold,ff_hot`` on the design of commit fb7ad8c, with the holds on n1 and nd1 at L = 0.35 um.
    * - DR4
      - medium
      - The gain margin rests on the Rs·CL zero. With CL straight on out the plan expected only 4 dB to 8 dB.
@@ -42,7 +42,7 @@ Unless a row says otherwise, figures come from the whole run of ``make signoff``
      - high
      - The paper's equation 33 puts the phase margin 5 to 9 degrees high, so a model built on it misses the model row.
      - The model's margin is to come from a nodal small-signal solve, with equation 33 printed beside it.
-     - model_pm row: 0.41 deg to 0.74 deg at the five corners, worst at ff_hot (model 58.88 deg, transistors 58.14 deg, in = 0.15 V, 150 pF). Equation 33, printed beside it, gives 82.4 deg to 84.3 deg over the corners and levels. tests/test_model.py solves a two-pole loop whose margin has a closed form to within 0.05 deg.
+     - model_pm row: 0.41 deg to 0.74 deg at the five corners, worst at ff_hot (model 58.86 deg, transistors 58.11 deg, in = 0.15 V, 150 pF). Equation 33, printed beside it, gives 82.4 deg to 84.3 deg over the corners and levels. tests/test_model.py solves a two-pole loop whose margin has a closed form to within 0.05 deg.
    * - DR6
      - medium
      - gm1 = 150 uS does not come from an 80/1 pair at 7.5 uA, and gm2 = 250 uS at 10 uA is beyond weak inversion at 85 C.
@@ -52,7 +52,7 @@ Unless a row says otherwise, figures come from the whole run of ``make signoff``
      - medium
      - A 100 Ohm Rs of res_generic_po reaches 122 Ohm at res high and 85 C, and the 8.4 uA load drops 1.02 mV.
      - Rs of 80 Ohm nominal (w = 4 um, l = 6.73 um), shortened to 70 Ohm (l = 5.75 um) when the output switch was added in series (B1).
-     - transfer_offset row, no mismatch: 0.398 mV at tt and in = 0.45 V, of which the drop of the 4.5 uA load across the model's 73.4 Ohm of Rs and switch is 0.33 mV, and 0.294 mV to 0.576 mV over the corners. The model gives Rs with the output switch of 59.0 Ohm (ff_cold, 0.15 V) to 103.7 Ohm (ss_hot, 0.75 V) and an Rs drop at 0.15 V of 0.50 mV to 0.61 mV.
+     - transfer_offset row, no mismatch: 0.397 mV at tt and in = 0.45 V, of which the drop of the 4.5 uA load across the model's 73.4 Ohm of Rs and switch is 0.33 mV, and 0.295 mV to 0.574 mV over the corners. The model gives Rs with the output switch of 59.0 Ohm (ff_cold, 0.15 V) to 103.7 Ohm (ss_hot, 0.75 V) and an Rs drop at 0.15 V of 0.50 mV to 0.61 mV.
    * - R1
      - high
      - With gmt as the mirror's output cascode and kt = 2, Cm2 was to carry no current and give the inner loop no damping.
@@ -132,24 +132,24 @@ Unless a row says otherwise, figures come from the whole run of ``make signoff``
      - medium
      - No figure gave the DC transfer error over the input range.
      - A transfer bench sweeps in from 0.15 V to 0.75 V with the pin loaded by 100 kOhm to vdd/2 and fits a least-squares line through pin minus in. Project rows transfer_offset, gain_error and inl at every corner.
-     - transfer_offset 0.294 mV to 0.576 mV, gain_error -805 ppm to -578 ppm, inl 11.9 uV at worst (ss_hot). tests/test_transfer.py with known answers and bad-data cases.
+     - transfer_offset 0.295 mV to 0.574 mV, gain_error -806 ppm to -579 ppm, inl 11.9 uV at worst (ss_hot). tests/test_transfer.py with known answers and bad-data cases.
    * - B1
      - high
      - The off mode holds n1 at vdd, which charges Cm1 to vdd minus out, so at wake the inner loops drag out far below in. A pin joined to the core at once follows out down.
      - An lvt output switch from out to x with a soft switch of one to a few kOhm ahead of it, so the pin is joined first through the soft switch and fully only once it is at the core's level. A wake timer from two MIM ramps charged from zero by bias-tree currents of about 0.3 uA, the soft one on half the capacitance, so the delays track I1/Cm1. Holds on n1, nd1, n2, ib_hold, ibias and the bias tree's PMOS feeder while off. A bypass switch from in to x, driven from the output switch's gate, so the handover is make-before-break. Rs shortened to 70 Ohm to keep Rs plus the closed switch within 55 Ohm to 110 Ohm. Design notes, section 9.
-     - wake bench at every corner: wake 6.81 us at worst (ss_cold), wake_excursion 6.00 mV, sleep_excursion 22.9 mV and handover_excursion 21.1 mV at worst (ff_hot), core_margin 1.75 us at least (ff_hot). off rows: off_iq 2.92 nA at tt and 0.601 uA at ff_hot, off_leakage 0.081 nA at tt and 1.80 nA at ff_hot. bypass rows: bypass_resistance 0.524 kOhm (ss_hot), input_current 0.0051 nA (ff_hot). Faults output_switch_pmos_gate (caught by wake_excursion, 373.5 mV at ff_hot) and bypass_on_oswb (caught by input_current, 2478 nA at ff_hot). tests/test_wake.py.
+     - wake bench at every corner: wake 6.81 us at worst (ss_cold), wake_excursion 5.70 mV, sleep_excursion 22.9 mV and handover_excursion 21.1 mV at worst (ff_hot), core_margin 1.73 us at least (ff_hot). off rows: off_iq 2.92 nA at tt and 0.601 uA at ff_hot, off_leakage 0.081 nA at tt and 1.80 nA at ff_hot. bypass rows: bypass_resistance 0.524 kOhm (ss_hot), input_current 0.0051 nA (ff_hot). Faults output_switch_pmos_gate (caught by wake_excursion, 372.2 mV at ff_hot) and bypass_on_oswb (caught by input_current, 2130 nA at ss_hot). tests/test_wake.py.
    * - B2
      - high
      - Moving both TCFC poles 1.8 times needs gm2 gm3/C2 3.2 times higher, more than current alone gives.
      - C2 cut with gm3 at L = 0.25 um, a narrower second-stage pair and n2 on met4 (14.4 fF of wiring, 14.9 fF with the off-mode hold switch). Cm1 chosen from the model for 55 deg or more at the fast corners. The product reached 3.6 times at ff_hot.
-     - gbw, gbw_3m and phase_margin rows: 3.18 MHz at ss_hot, 57.95 deg at ff_hot and 60.3 deg at ff_cold into 150 pF. The model's pole table at every corner (``make poles``).
+     - gbw, gbw_3m and phase_margin rows: 3.18 MHz at ss_hot, 57.92 deg at ff_hot and 60.3 deg at ff_cold into 150 pF. The model's pole table at every corner (``make poles``).
    * - B3
      - medium
      - Halving Cm1 doubles the slew, and the rising-edge overshoot was expected to grow.
      - A minimum-current hold on gm3 (an lvt follower into n2, biased by a replica stack at 2.5 uA) and gmf at 220/0.35, so n1 moves less. Each attempt's overshoot is recorded in the design notes, section 8.
-     - overshoot row: below the figure of the run before the retune at every corner (tt 52.9 mV against 65.1 mV, ss_cold 37.0 against 40.6, ss_hot 54.8 against 67.8, ff_cold 47.8 against 59.3, ff_hot 74.4 against 88.7).
+     - overshoot row: below the figure of the run before the retune at every corner (tt 52.9 mV against 65.1 mV, ss_cold 37.0 against 40.6, ss_hot 54.8 against 67.8, ff_cold 47.7 against 59.3, ff_hot 74.4 against 88.7).
    * - B4
      - medium
      - The noise budget was already spent, and a shorter mirror L at its width raises its noise.
      - Budget of 27.5 nV/rtHz. Mirror W and L scaled down together to 5/4 a side.
-     - noise_100k row: 26.5 nV/rtHz at worst (ss, 85 C). offset_sigma row: 1.009 mV at tt.
+     - noise_100k row: 26.5 nV/rtHz at worst (ss, 85 C). offset_sigma row: 0.893 mV at tt.

@@ -42,22 +42,22 @@ The datasheet, `doc/datasheet.rst`, gives the electrical characteristics with mi
 
 ## 1. Results
 
-The figures below come from one whole run of `make signoff` (both configurations in `signoff/`) on 2026-12-25, on the design of the commit "Bypass bench: the switch states are judged by the rows, not by a mode check that left both rows unmeasured under a decoder fault; an open bypass switch reads as 1e15 Ohm; design notes section 9 on the modes". The only later change is the wording of the bypass_resistance row's description. The core was drawn by `layout/core.py`, passed DRC in KLayout and Magic and LVS in netgen, and every bench simulated its Magic extraction (capacitance only). The bias tree, mode_ctrl and the pad network are still schematic, with junction areas. Each figure is the worst over the five corners of the specification, the input levels and the loads that the row covers. Both configurations ended in SIGNOFF PASS, in 7 min 2 s on 8 cores.
+The figures below come from one whole run of `make signoff` (both configurations in `signoff/`) on 2026-12-25, on the design of commit 14d7f8a ("First stage: the n1 and nd1 holds at L = 1 um, since at 0.35 um the off hold's leakage conductance on n1 cost 4 dB of DC gain at ff_hot (98.7 dB now, 95.2 dB before); design notes name the runs of sections 5 and 8 by commit and record the fix; cm2 sweep follows Rs to x"). Only the documents have changed since. The core was drawn by `layout/core.py`, passed DRC in KLayout and Magic and LVS in netgen, and every bench simulated its Magic extraction (capacitance only). The bias tree, mode_ctrl and the pad network are still schematic, with junction areas. Each figure is the worst over the five corners of the specification, the input levels and the loads that the row covers. Both configurations ended in SIGNOFF PASS, in 6 min 40 s on 8 cores.
 
 | row | limit | worst figure | margin | where | source |
 |---|---|---|---|---|---|
 | settle_tt, 0.2 V to 0.7 V step to 0.1% | at most 4 us | 0.494 us | 3.51 us | tt, 150 pF | extracted core |
 | settle, every corner, 20 pF and 150 pF | at most 4 us | 0.594 us | 3.41 us | ss_hot, 150 pF | extracted core |
-| phase_margin | at least 50 deg | 57.95 deg | 7.95 deg | ff_hot, 150 pF | extracted core |
+| phase_margin | at least 50 deg | 57.92 deg | 7.92 deg | ff_hot, 150 pF | extracted core |
 | gain_margin | at least 10 dB | 21.4 dB | 11.4 dB | ff_hot, 20 pF | extracted core |
 | startup, 10 us supply ramp | at most 20 us | 3.14 us | 16.9 us | ss_cold | extracted core |
 | noise_100k at 85 C | at most 30 nV/rtHz | 26.5 nV/rtHz | 3.5 nV/rtHz | ss, 1.62 V, 85 C | extracted core |
-| dc_gain | at least 90 dB | 95.2 dB | 5.2 dB | ff_hot, in = 0.15 V | extracted core |
-| offset_sigma, 30 seeds | at most 2 mV | 1.009 mV | 0.99 mV | tt | extracted core |
+| dc_gain | at least 90 dB | 98.7 dB | 8.7 dB | ff_hot, in = 0.15 V | extracted core |
+| offset_sigma, 30 seeds | at most 2 mV | 0.893 mV | 1.11 mV | tt | extracted core |
 | gbw into 150 pF | at least 1.5 MHz | 3.18 MHz | 1.68 MHz | ss_hot | extracted core |
 | iq | at most 220 uA | 194.7 uA | 25.3 uA | tt | extracted core |
 | core_phase_margin, core alone | at least 50 deg | 58.6 deg | 8.6 deg | ff_hot, 150 pF | extracted core |
-| model_pm | at most 5 deg | 0.741 deg | 4.26 deg | ff_hot | model against extracted core |
+| model_pm | at most 5 deg | 0.744 deg | 4.26 deg | ff_hot | model against extracted core |
 | noise_1k (stretch) | at most 150 nV/rtHz | 101.4 nV/rtHz | 48.6 nV/rtHz | ss_cold | extracted core |
 | gbw_3m (stretch) | at least 3 MHz | 3.18 MHz | 0.18 MHz | ss_hot | extracted core |
 
@@ -70,8 +70,8 @@ The project's own rows in `signoff/scopebuffer.toml` hold what the datasheet gua
 | pin_leakage at 85 C | at most 0.5 nA | 0.242 nA | ff |
 | psrr_1k | at least 50 dB | 59.6 dB | ss_hot |
 | psrr_100k | at least 20 dB | 31.5 dB | ss_hot |
-| transfer_offset at 0.45 V, no mismatch | -0.5 mV to 1.5 mV | 0.294 mV to 0.576 mV | ff_cold, ss_hot |
-| gain_error | -1500 ppm to 0 | -805 ppm to -578 ppm | ss_hot, ff_cold |
+| transfer_offset at 0.45 V, no mismatch | -0.5 mV to 1.5 mV | 0.295 mV to 0.574 mV | ff_cold, ss_hot |
+| gain_error | -1500 ppm to 0 | -806 ppm to -579 ppm | ss_hot, ff_cold |
 | inl | at most 50 uV | 11.9 uV | ss_hot |
 | off_iq_tt, supply current in off mode | at most 100 nA at tt | 2.92 nA | tt |
 | off_iq | at most 2 uA | 0.601 uA | ff_hot |
@@ -80,10 +80,10 @@ The project's own rows in `signoff/scopebuffer.toml` hold what the datasheet gua
 | bypass_resistance, in to x | at most 1 kOhm | 0.524 kOhm | ss_hot, in = 0.75 V |
 | input_current while buffered | at most 0.1 nA | 0.0051 nA | ff_hot |
 | wake, en rising to the pin within 0.1% | at most 20 us | 6.81 us | ss_cold |
-| wake_excursion | at most 50 mV | 6.00 mV | ff_hot, 20 pF |
+| wake_excursion | at most 50 mV | 5.70 mV | ff_hot, 20 pF |
 | sleep_excursion | at most 50 mV | 22.9 mV | ff_hot, 20 pF |
 | handover_excursion | at most 50 mV | 21.1 mV | ff_hot, 20 pF |
-| core_margin | at least 0.5 us | 1.75 us | ff_hot |
+| core_margin | at least 0.5 us | 1.73 us | ff_hot |
 
 Every row of both configurations is met. `signoff/pending` lists only the parts of the drawn macro that are planned and not built yet (the layouts of bias_tree, mode_ctrl and pad_network, and the top cell). Six faults are injected, and each is caught. The next table gives each with the figure that caught it in the same run.
 
@@ -93,22 +93,22 @@ Every row of both configurations is met. `signoff/pending` lists only the parts 
 | pair_row_interdigitated | core | an input-pair row drawn interdigitated, not common-centroid | the layout script, "centroids differ" |
 | tail_unit_dropped | scopebuffer | one unit of the first-stage tail bias left out | noise_100k, 52.7 nV/rtHz at ss, 85 C (15 of 15 values outside) |
 | cm1_two_units | scopebuffer | Cm1 drawn from two of its six units | phase_margin, 31.9 deg at ff_hot, 150 pF (23 of 30 outside) |
-| output_switch_pmos_gate | scopebuffer | the output switch's PMOS half gated from osw, not oswb | wake_excursion, 373.5 mV at ff_hot (5 of 5 outside) |
-| bypass_on_oswb | scopebuffer | the bypass decoder driven from oswb, not osw | input_current, 2478 nA at ff_hot (5 of 5 outside) |
+| output_switch_pmos_gate | scopebuffer | the output switch's PMOS half gated from osw, not oswb | wake_excursion, 372.2 mV at ff_hot (5 of 5 outside) |
+| bypass_on_oswb | scopebuffer | the bypass decoder driven from oswb, not osw | input_current, 2130 nA at ss_hot (5 of 5 outside) |
 
 The next table gives the worst figure of each loop and step row at each corner from the same run. The noise row runs each corner's process and supply at 85 C. The overshoot is that of the rising edge into 150 pF, past its final value.
 
 | corner | settle (us) | overshoot (mV) | PM (deg) | GM (dB) | GBW (MHz) | DC gain (dB) | noise at 100 kHz, 85 C (nV/rtHz) | model PM error (deg) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 0.494 | 52.9 | 62.0 | 23.0 | 3.91 | 108.1 | 25.1 | 0.56 |
+| tt, 1.80 V, 27 C | 0.494 | 52.9 | 62.0 | 23.0 | 3.91 | 108.2 | 25.1 | 0.56 |
 | ss_cold, 1.62 V, -40 C | 0.550 | 37.0 | 65.9 | 24.7 | 3.35 | 107.6 | 26.5 | 0.41 |
 | ss_hot, 1.62 V, 85 C | 0.594 | 54.8 | 63.0 | 23.4 | 3.18 | 101.8 | 26.5 | 0.48 |
-| ff_cold, 1.98 V, -40 C | 0.396 | 47.8 | 60.3 | 22.8 | 5.09 | 111.8 | 24.1 | 0.68 |
-| ff_hot, 1.98 V, 85 C | 0.445 | 74.4 | 57.95 | 21.4 | 4.44 | 95.2 | 24.1 | 0.74 |
+| ff_cold, 1.98 V, -40 C | 0.396 | 47.7 | 60.3 | 22.8 | 5.09 | 111.9 | 23.9 | 0.68 |
+| ff_hot, 1.98 V, 85 C | 0.444 | 74.4 | 57.92 | 21.4 | 4.45 | 98.7 | 23.9 | 0.74 |
 
-Against the whole run before the modes were added (commit "Layout: a gate bar over one short gate is widened to enclose its poly contact (licon.8 at gm3's replica, L = 0.25 um)"), the phase margins fell by 0.4 deg to 0.6 deg and the gain margins by 0.2 dB to 0.4 dB at each corner, the unity-gain frequency and the noise moved by 0.02 MHz and 0.2 nV/rtHz or less, and the supply current is unchanged at 194.7 uA. The DC gain at ff_hot fell from 98.4 dB to 95.2 dB, and the rising-edge overshoot at ff_hot rose from 72.8 mV to 74.4 mV. The start-up time rose from 1.11 us to 3.14 us, because en is tied to vdd in the start-up bench and the pin now waits for the wake timer (datasheet, section 5). The pin leakage and capacitance now include the output switch, and the worst transfer offset and gain error fell from 0.605 mV to 0.576 mV and from -928 ppm to -805 ppm.
+Against the whole run before the modes were added (commit "Layout: a gate bar over one short gate is widened to enclose its poly contact (licon.8 at gm3's replica, L = 0.25 um)"), the phase margins fell by 0.4 deg to 0.6 deg and the gain margins by 0.2 dB to 0.4 dB at each corner, the unity-gain frequency and the noise moved by 0.02 MHz and 0.2 nV/rtHz or less, and the supply current is unchanged at 194.7 uA. The DC gain at ff_hot is 98.7 dB against 98.4 dB, after it had fallen to 95.2 dB with the holds on n1 and nd1 at L = 0.35 um (design notes, section 9.9), and the rising-edge overshoot at ff_hot rose from 72.8 mV to 74.4 mV. The start-up time rose from 1.11 us to 3.14 us, because en is tied to vdd in the start-up bench and the pin now waits for the wake timer (datasheet, section 5). The pin leakage and capacitance now include the output switch, and the worst transfer offset and gain error fell from 0.605 mV to 0.574 mV and from -928 ppm to -806 ppm.
 
-The step and loop gain at tt, on the extracted core, are plotted below. `make plots` (which needs matplotlib) makes them, with the noise and supply-rejection curves of the datasheet, by running the benches at tt through `signoff sim`. The plots in `doc/plots/` were made that way at the commit after the whole run, whose circuit is the same, and their figures agree with the whole run at tt.
+The step and loop gain at tt, on the extracted core, are plotted below. `make plots` (which needs matplotlib) makes them, with the noise and supply-rejection curves of the datasheet, by running the benches at tt through `signoff sim`. The plots in `doc/plots/` were made that way on the circuit of commit fb7ad8c, before the holds on n1 and nd1 went to L = 1 um. At tt that change raised the DC gain by 0.12 dB and moved the other figures of the plotted benches by no more than 0.1 nV/rtHz, 0.01 deg and 0.01 dB, so the plots still agree with the whole run at tt.
 
 ![step response at tt](doc/plots/step_tt.png)
 
@@ -159,7 +159,7 @@ and passes the tests (the pending list, the measurement and layout tests, then t
 make deps test
 ```
 
-`.ci/run` runs the second command and prints its wall time. It took 141 s on 8 cores before the modes were added and has not been timed since. The whole sign-off of section 1 alone now takes 7 min 2 s. `make gds` writes `build/gds/core.gds` and checks the centroids of the matched pairs. One bench at one corner runs with `make sim BENCH=step CORNER=tt`.
+`.ci/run` runs the second command and prints its wall time. It took 141 s on 8 cores before the modes were added and has not been timed since. The whole sign-off of section 1 alone now takes 6 min 40 s. `make gds` writes `build/gds/core.gds` and checks the centroids of the matched pairs. One bench at one corner runs with `make sim BENCH=step CORNER=tt`.
 
 ## 5. Benches
 
@@ -205,11 +205,11 @@ The figures of the mode benches in the same run are given below. The off current
 
 | corner | off_iq (nA) | off_leakage (nA) | bypass_resistance (kOhm) | input_current (nA) | wake (us) | wake_excursion (mV) | sleep_excursion (mV) | handover_excursion (mV) | core_margin (us) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2.92 | 0.081 | 0.172 | 0.00076 | 6.36 | 4.04 | 18.3 | 16.8 | 2.00 |
-| ss_cold | 0.150 | 0.0088 | 0.510 | 0.00075 | 6.81 | 2.13 | 14.0 | 13.5 | 2.45 |
-| ss_hot | 8.32 | 0.235 | 0.524 | 0.0051 | 6.63 | 3.11 | 15.3 | 14.1 | 2.19 |
-| ff_cold | 0.746 | 0.074 | 0.083 | 0.00075 | 5.98 | 4.55 | 21.4 | 19.6 | 1.80 |
-| ff_hot | 601 | 1.80 | 0.131 | 0.0051 | 5.98 | 6.00 | 22.9 | 21.1 | 1.75 |
+| tt | 2.92 | 0.081 | 0.172 | 0.00076 | 6.36 | 3.96 | 18.3 | 16.8 | 2.00 |
+| ss_cold | 0.150 | 0.0088 | 0.510 | 0.00075 | 6.81 | 1.92 | 14.0 | 13.5 | 2.44 |
+| ss_hot | 8.32 | 0.235 | 0.524 | 0.0051 | 6.63 | 3.27 | 15.3 | 14.1 | 2.19 |
+| ff_cold | 0.746 | 0.074 | 0.083 | 0.00075 | 5.98 | 4.33 | 21.4 | 19.6 | 1.79 |
+| ff_hot | 601 | 1.80 | 0.131 | 0.0051 | 5.98 | 5.70 | 22.9 | 21.1 | 1.73 |
 
 ## 6. Layout
 
@@ -219,7 +219,7 @@ Each stage's devices sit in rows of MOS segments inside their own tap ring. The 
 
 n2 is wired apart from the other nets, because the gain margin rests on its capacitance. Each n2 contact carries a via stack to a met4 line, which runs to a met4 column at the channel's near edge, a blank column from the next. The rows on n2 sit nearest the channel in their tiers, and the NMOS tier on n2 lies directly above the PMOS tier on n2. Its wiring is 14.9 fF in the extraction of `signoff run signoff/core.toml`, summed over the capacitors on n2.
 
-The off-mode switches are placed beside the nets that they hold. XMHN2 (n2 to vss, gate stop) ends the NMOS row on n2 at the channel, right of gmt, and its n2 contact joins gmt's met4 line. XMHN1 and XMHND (n1 and nd1 to vdd, gate run) share one diffusion at the end of the PMOS cascode row, which already carries the n1 and nd1 tracks, with their source column on vdd between them. run and stop have channel columns and labels like the other ports. The switches add 0.6 fF of wiring to n2, 2.3 fF to n1 and 2.0 fF to nd1.
+The off-mode switches are placed beside the nets that they hold. XMHN2 (n2 to vss, gate stop) ends the NMOS row on n2 at the channel, right of gmt, and its n2 contact joins gmt's met4 line. XMHN1 and XMHND (n1 and nd1 to vdd, gate run) share one diffusion at the end of the PMOS cascode row, which already carries the n1 and nd1 tracks, with their source column on vdd between them. run and stop have channel columns and labels like the other ports. Drawn at L = 0.35 um, the switches added 0.6 fF of wiring to n2, 2.3 fF to n1 and 2.0 fF to nd1. At L = 1 um the extraction of the whole run has 0.04 fF more on n1 and 0.09 fF more on nd1 than that of commit fb7ad8c.
 
 The matched pairs are drawn as follows.
 
