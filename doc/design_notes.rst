@@ -30,12 +30,12 @@ Section 3 gives the runs. With gmt as the mirror cascode, a larger Cm2 lowered t
 2.4 Input noise above 30 nV/rtHz at 85 C
 ----------------------------------------
 
-With folding sinks of 15/6 at gm/Id 8.4, the noise bench gave 32.5 nV/rtHz to 35.5 nV/rtHz at 100 kHz and 85 C (dev runs of ``signoff sim ... noise`` at tt and ss_hot). The sinks gave 19 nV/rtHz each (14 nV/rtHz thermal, 13 nV/rtHz flicker), about 70% of the noise power, and the kit's model gives them about three times the channel noise of the textbook 2/3 gm. The pair itself gave 10.4 nV/rtHz. The sinks were made longer and narrower (gm/Id near 6 and a larger area, 144 um²), which lowers both their thermal and their flicker noise referred to the input. The NMOS cascode bias diode was lengthened from 8 um to 12 um to lift the folding nodes by the added sink Vdsat. Then the first-stage tail and sinks were raised from 16 uA to 18 uA and Cm1 from 10 pF to 11.25 pF, which keeps the bandwidth and lowers every input-referred term by about 9%. The whole run gives 26.7 nV/rtHz at worst (ss, 1.62 V, 85 C).
+With folding sinks of 15/6 at gm/Id 8.4, the noise bench gave 32.5 nV/rtHz to 35.5 nV/rtHz at 100 kHz and 85 C (dev runs of ``signoff sim ... noise`` at tt and ss_hot). The sinks gave 19 nV/rtHz each (14 nV/rtHz thermal, 13 nV/rtHz flicker), about 70% of the noise power, and the kit's model gives them about three times the channel noise of the textbook 2/3 gm. The pair itself gave 10.4 nV/rtHz. The sinks were made longer and narrower (gm/Id near 6 and a larger area, 144 um²), which lowers both their thermal and their flicker noise referred to the input. The NMOS cascode bias diode was lengthened from 8 um to 12 um to lift the folding nodes by the added sink Vdsat. Then the first-stage tail and sinks were raised from 16 uA to 18 uA and Cm1 from 10 pF to 11.25 pF, which keeps the bandwidth and lowers every input-referred term by about 9%. The whole run of that first cut, on the schematic core, gave 26.7 nV/rtHz at worst (ss, 1.62 V, 85 C).
 
 2.5 Gain-bandwidth close to its limit at ss_hot
 -----------------------------------------------
 
-With the first bias tree the loop bench gave 1.57 MHz at ss_hot against 1.5 MHz, because the first-stage tail ran short (2.2). After the bias fix and the noise change of 2.4 the whole run gives 1.76 MHz at ss_hot.
+With the first bias tree the loop bench gave 1.57 MHz at ss_hot against 1.5 MHz, because the first-stage tail ran short (2.2). After the bias fix and the noise change of 2.4 the whole run of that first cut gave 1.76 MHz at ss_hot.
 
 2.6 Loop measurement
 --------------------
@@ -295,7 +295,7 @@ From the same stage parameters the paper's closed form puts its first non-domina
 8. Retuning for 3 MHz into 150 pF
 =================================
 
-The stretch row gbw_3m asks for 3 MHz at every corner into 150 pF, against 1.68 MHz at ss_hot in the design of sections 5 to 7. The budgets were 200 uA or less at tt, 27.5 nV/rtHz or less at 100 kHz and 85 C, a rising-edge overshoot into 150 pF no worse than before at any corner (tt 65.1 mV, ss_cold 40.6 mV, ss_hot 67.8 mV, ff_cold 59.3 mV, ff_hot 88.7 mV, from the whole run of the README before this change), and 55 deg of phase margin at the fast corners. Each attempt below was drawn with ``layout/core.py`` and run on its extraction. The loop, step, noise and idle figures come from ``signoff sim signoff/scopebuffer.toml BENCH --corner X`` at the corners named, and each pole table from ``make poles CORNER=ff_hot`` on the attempt's own circuit, at in = 0.45 V into 150 pF, with the roots that take 2 deg or more at the crossover. Nets are those of the core (x1 is the first stage).
+The stretch row gbw_3m asks for 3 MHz at every corner into 150 pF, against 1.68 MHz at ss_hot in the design of sections 5 to 7. The budgets were 200 uA or less at tt, 27.5 nV/rtHz or less at 100 kHz and 85 C, a rising-edge overshoot into 150 pF no worse than before at any corner (tt 65.1 mV, ss_cold 40.6 mV, ss_hot 67.8 mV, ff_cold 59.3 mV, ff_hot 88.7 mV, from the whole run before this change, with the core drawn as in section 5), and 55 deg of phase margin at the fast corners. Each attempt below was drawn with ``layout/core.py`` and run on its extraction. The loop, step, noise and idle figures come from ``signoff sim signoff/scopebuffer.toml BENCH --corner X`` at the corners named, and each pole table from ``make poles CORNER=ff_hot`` on the attempt's own circuit, at in = 0.45 V into 150 pF, with the roots that take 2 deg or more at the crossover. Nets are those of the core (x1 is the first stage).
 
 The table of section 7 shows where the phase went before the change. The mirror pole at nd1 (6.3 MHz) and the TCFC poles near 7 MHz and 11 MHz sit close to a 2.4 MHz crossover, so Cm1 could not be made smaller on its own. The plan therefore raised gm2 gm3/C2 and moved the mirror doublet up before Cm1 came down.
 
