@@ -159,7 +159,7 @@ and passes the tests (the pending list, the measurement and layout tests, then t
 make deps test
 ```
 
-`.ci/run` runs the second command and prints its wall time. It took 141 s on 8 cores before the modes were added and has not been timed since. The whole sign-off of section 1 alone now takes 6 min 40 s. `make gds` writes `build/gds/core.gds` and checks the centroids of the matched pairs. One bench at one corner runs with `make sim BENCH=step CORNER=tt`.
+`.ci/run` runs the second command and prints its wall time. On a clean clone with an empty HOME it took 458 s on 8 cores at commit "Design notes: the older whole runs of sections 2 and 8 are named as such" (310 tests, both configurations SIGNOFF PASS). The whole sign-off of section 1 alone takes 6 min 40 s. `make gds` writes `build/gds/core.gds` and checks the centroids of the matched pairs. One bench at one corner runs with `make sim BENCH=step CORNER=tt`.
 
 ## 5. Benches
 
