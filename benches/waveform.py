@@ -238,26 +238,24 @@ def settle_relative(time, signal, start, end, fraction, final_span, still_span):
     return settle(time, signal, start, end, fraction * abs(final), final_span, still_span)
 
 
-def smallest(values):
-    """Name and value of the smallest entry."""
+def _extreme(values, pick):
     if not values:
         raise WaveformError("nothing to compare")
     for name, value in values.items():
         if not math.isfinite(value):
             raise WaveformError(f"{name} is not finite")
-    name = min(values, key=lambda key: values[key])
+    name = pick(values, key=lambda key: values[key])
     return name, values[name]
+
+
+def smallest(values):
+    """Name and value of the smallest entry."""
+    return _extreme(values, min)
 
 
 def slowest(times):
     """Name and value of the largest entry."""
-    if not times:
-        raise WaveformError("nothing to compare")
-    for name, value in times.items():
-        if not math.isfinite(value):
-            raise WaveformError(f"{name} is not finite")
-    name = max(times, key=lambda key: times[key])
-    return name, times[name]
+    return _extreme(times, max)
 
 
 # ------------------------------------------------------------------------------
