@@ -9,11 +9,12 @@
 VDD    vdd    0       {vdd}
 VMID   mid    0       {vdd/2}
 
-* unbuffered, en low and byp high
+* unbuffered, en low and byp high, on its own supply
+VDDU   vddu   0       {vdd}
 IBU    0      ibu     10u
 VSU    srcu   0       0.45
 RSU    srcu   inu     1k
-XU     vdd    0       inu ibu padu 0 vdd scopebuffer
+XU     vddu   0       inu ibu padu 0 vddu scopebuffer
 CLU    padu   0       150p
 RLU    padu   mid     100k
 
@@ -55,6 +56,7 @@ set num_threads=1
 * Maxima are carried in variables, since each analysis opens a new plot.
 set bypass_max = 0
 set leak_max   = 0
+set iq_max     = 0
 set failed     = 0
 foreach level 0.15 0.25 0.35 0.45 0.55 0.65 0.75
   alter vsu dc = $level
@@ -85,6 +87,12 @@ foreach level 0.15 0.25 0.35 0.45 0.55 0.65 0.75
     let ohm_new    = max($bypass_max, switch_ohm)
     set bypass_max = "$&ohm_new"
     echo "bypass_level_ohm = $&switch_ohm"
+
+    * supply current of the unbuffered copy
+    let iq_u   = -i(vddu) * 1e9
+    let iq_new = max($iq_max, iq_u)
+    set iq_max = "$&iq_new"
+    echo "bypass_level_iq_na = $&iq_u"
   else
     echo "error: at in = $level V the operating point is no true DC solution, or a buffered pin is more than 5 mV from in"
     set failed = 1
@@ -95,6 +103,7 @@ if $failed = 0
   let bypass_kohm = $bypass_max / 1k
   echo "bypass_kohm = $&bypass_kohm"
   echo "in_leak_na = $leak_max"
+  echo "bypass_iq_na = $iq_max"
 end
 .endc
 

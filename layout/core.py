@@ -59,6 +59,19 @@ RING_SPACE   = 700    # between rings in a tier, over the implant spacing
 FINGER       = 10000  # widest finger where the schematic gives no nf
 MIM_GAP      = 2000   # between MIM units, room for the met4 straps
 MIM_MARGIN   = 2500   # bottom plate past the outer units
+VIA1_PITCH   = 320    # via1 arrays, 0.17 um spacing
+VIA23_PITCH  = 400    # via2 arrays, 0.2 um spacing
+MCON_PITCH   = 360
+
+# ------------------------------------------------------------------------------
+# Pin path, drawn for the short-circuit limit
+# ------------------------------------------------------------------------------
+# DC densities of the kit's standard-cell technology LEF, 90 C junction, in mA
+# per um of width or per cut. li1 and licon have none, so li1 runs stay short
+# under an mcon at every licon row.
+SHORT_MA     = 15.0
+DENSITY      = {"met1": 2.8, "met2": 2.8, "met3": 6.8, "met4": 6.8}
+PER_CUT      = {"mcon": 0.36, "via1": 0.29, "via2": 0.48, "via3": 0.48}
 
 
 def snap(value):
@@ -195,11 +208,34 @@ class Finger:
 
 @dataclass
 class Segment:
-    """One diffusion strip: columns[0] finger[0] columns[1] ... columns[n]."""
+    """One diffusion strip: columns[0] finger[0] columns[1] ... columns[n].
+
+    widths and strips give a column's diffusion and met1 widths where they
+    differ from COLUMN and STRIP, and currents the mA that it carries in a
+    short, for the columns of the pin path.
+    """
     width: int
     length: int
     columns: list
     fingers: list
+    widths: list = None
+    strips: list = None
+    currents: list = None
+
+    def column_width(self, index):
+        return self.widths[index] if self.widths else COLUMN
+
+    def strip(self, index):
+        return self.strips[index] if self.strips else STRIP
+
+    def current(self, index):
+        return self.currents[index] if self.currents else 0.0
+
+    def column_left(self, x, index):
+        return x + sum(self.column_width(other) for other in range(index)) + index * self.length
+
+    def drawn_width(self):
+        return self.column_left(0, len(self.columns))  - self.length
 
 
 @dataclass
@@ -211,6 +247,24 @@ class Row:
     terminals: list = field(default_factory=list)    # (net, x, y of the mcon, "up" or "down")
     gates: dict = field(default_factory=dict)        # device: gate boxes
     ring: db.Box = None
+    straps: dict = field(default_factory=dict)       # (net, x): (met1 width, mA) of a pin-path column
+
+    def heavy(self):
+        """mA of each net on the pin path in this row, its largest column."""
+        found = {}
+        for segment in self.segments:
+            for index, net in enumerate(segment.columns):
+                if segment.current(index):
+                    found[net] = max(found.get(net, 0.0), segment.current(index))
+        return found
+
+    def carried(self):
+        """mA that each net of the pin path carries to its track, summed over the row's columns."""
+        found = {}
+        for segment in self.segments:
+            for index, net in enumerate(segment.columns):
+                found[net] = found.get(net, 0.0) + segment.current(index)
+        return {net: current for net, current in found.items() if current}
 
     @property
     def nmos(self):
@@ -232,8 +286,7 @@ def bars_by_gate(fingers):
 
 
 def row_width(row):
-    drawn = sum(COLUMN * (len(segment.fingers) + 1) + segment.length * len(segment.fingers)
-                for segment in row.segments)
+    drawn = sum(segment.drawn_width() for segment in row.segments)
     return drawn + SEGMENT_GAP * (len(row.segments) - 1)
 
 
@@ -257,34 +310,42 @@ def draw_row(canvas, row, y_top, right_edge):
         width, length = segment.width, segment.length
         count = len(segment.fingers)
         assert len(segment.columns) == count + 1, row.name
-        end = x + COLUMN * (count + 1) + length * count
+        end = x + segment.drawn_width()
         diff_boxes.append(canvas.box("diff", x, y_top - width, end, y_top))
 
         # source and drain columns
         for index, net in enumerate(segment.columns):
-            left = x + index * (COLUMN + length)
-            centre = left + COLUMN / 2
+            left = segment.column_left(x, index)
+            column = segment.column_width(index)
+            centre = left + column / 2
+            across = cut_positions(left + 100, left + column - 100, CUT, 340) if column > COLUMN else [centre]
             licons = cut_positions(y_top - width + 60, y_top - 60, CUT, 340)
-            for y in licons:
-                canvas.square("licon", centre, y, CUT)
+            for cx in across:
+                for y in licons:
+                    canvas.square("licon", cx, y, CUT)
             li_bottom, li_top = licons[0] - CUT / 2 - 80, licons[-1] + CUT / 2 + 80
-            canvas.box("li", centre - CUT / 2, li_bottom, centre + CUT / 2, li_top)
-            mcons = cut_positions(li_bottom, li_top, CUT, 360)
+            canvas.box("li", across[0] - CUT / 2, li_bottom, across[-1] + CUT / 2, li_top)
+            mcons = cut_positions(li_bottom, li_top, CUT, MCON_PITCH)
 
             # one mcon under the via stack of a short net, so that no met1 runs
             # beside the neighbouring columns; its currents are small
             if net in NEAR:
                 mcons = mcons[-1:]
-            for y in mcons:
-                canvas.square("mcon", centre, y, CUT)
-            canvas.box("met1", centre - STRIP / 2, mcons[0] - CUT / 2 - 60, centre + STRIP / 2,
+            mcon_across = cut_positions(across[0] - CUT / 2, across[-1] + CUT / 2, CUT, MCON_PITCH)
+            for cx in mcon_across:
+                for y in mcons:
+                    canvas.square("mcon", cx, y, CUT)
+            strip = segment.strip(index)
+            canvas.box("met1", centre - strip / 2, mcons[0] - CUT / 2 - 60, centre + strip / 2,
                        mcons[-1] + CUT / 2 + 60)
             row.terminals.append((net, centre, mcons[-1], "up"))
+            if segment.current(index):
+                row.straps[net, snap(centre)] = (strip, segment.current(index), len(mcon_across) * len(mcons))
 
         # gates and their bars
         bar_top = y_top - width - BAR_GAP
         bar_bottom = min(bar_bottom, bar_top - BAR)
-        gate_left = [x + COLUMN + index * (COLUMN + length) for index in range(count)]
+        gate_left = [segment.column_left(x, index) + segment.column_width(index) for index in range(count)]
         for index, finger in enumerate(segment.fingers):
             left = gate_left[index]
             canvas.box("poly", left, bar_top, left + length, y_top + POLY_CAP)
@@ -374,6 +435,12 @@ class Tier:
     above: dict                # net: track y
     below: dict
     bottom: int
+    widths: dict = field(default_factory=dict)       # net: track width, where wider than TRACK
+
+
+def needed(current, layer):
+    """Width in nm of a wire on layer that carries current in mA, on the 10 nm grid."""
+    return int(math.ceil(current / DENSITY[layer] * 100)) * 10
 
 
 def group_tiers(rows, capacity):
@@ -398,29 +465,56 @@ def band(rows, nets_of):
     return [net for net in dict.fromkeys(net for row in rows for net in nets_of(row)) if net not in NEAR]
 
 
+def stack(nets, start, sign, widths):
+    """Centre of each track from start outward, and the band's far edge."""
+    centres, edge = {}, start
+    for net in nets:
+        width = widths.get(net, TRACK)
+        centres[net] = edge + sign * (TRACK_GAP + width / 2)
+        edge += sign * (TRACK_GAP + width)
+    return centres, edge + sign * TRACK_GAP
+
+
 def draw_tier(canvas, rows, top, right):
     """Rows from right leftward, diffusion tops level, tracks above and below the rings."""
     above, below = band(rows, up_nets), band(rows, down_nets)
-    ring_top = top - TRACK_GAP - len(above) * TRACK_PITCH
+    carried = {}
+    for row in rows:
+        for net, current in row.carried().items():
+            carried[net] = carried.get(net, 0.0) + current
+    widths = {net: max(TRACK, needed(current, "met2")) for net, current in carried.items()}
+    _, far = stack(above, 0, 1, widths)
+    ring_top = top - far
     edge = right
     for row in rows:
         draw_row(canvas, row, ring_top - RING - RING_GAP - POLY_CAP, edge - RING - RING_GAP)
         edge = row.ring.left - RING_SPACE
     ring_bottom = min(row.ring.bottom for row in rows)
-    return Tier(
-        rows,
-        {net: ring_top + TRACK_GAP + TRACK / 2 + index * TRACK_PITCH for index, net in enumerate(above)},
-        {net: ring_bottom - TRACK_GAP - TRACK / 2 - index * TRACK_PITCH for index, net in enumerate(below)},
-        ring_bottom - TRACK_GAP - len(below) * TRACK_PITCH)
+    tracks_above, _ = stack(above, ring_top, 1, widths)
+    tracks_below, bottom = stack(below, ring_bottom, -1, {})
+    return Tier(rows, tracks_above, tracks_below, bottom, widths)
 
 
-def wire_tier(canvas, tier, channel):
+def via_array(canvas, layer, size, pitch, box, margin):
+    """Cuts of one size filling a box less margin; their count."""
+    xs = cut_positions(box.left + margin, box.right - margin, size, pitch)
+    ys = cut_positions(box.bottom + margin, box.top - margin, size, pitch)
+    for x in xs:
+        for y in ys:
+            canvas.square(layer, x, y, size)
+    return len(xs) * len(ys)
+
+
+def wire_tier(canvas, tier, channel, ledger=None):
     """Met1 from each terminal to its track, and each track to its channel column.
 
     The short nets take no track. A via stack on each of their mcons meets a
     met4 line at the mcon's height, which runs to the net's met4 column, well
-    above the met1 and met2 of the other nets.
+    above the met1 and met2 of the other nets. A column of the pin path takes
+    its own strip width up to a wide track and a via1 array across it, and the
+    track a via2 array into its column; ledger collects what each carries.
     """
+    straps = {key: value for row in tier.rows for key, value in row.straps.items()}
     spans, lines = {}, {}
     for net, x, y, direction in (terminal for row in tier.rows for terminal in row.terminals):
         if net in NEAR:
@@ -434,15 +528,46 @@ def wire_tier(canvas, tier, channel):
             continue
         track = (tier.above if direction == "up" else tier.below)[net]
         sign = 1 if direction == "up" else -1
-        canvas.box("met1", x - STRIP / 2, y - sign * (CUT / 2 + 60), x + STRIP / 2,
-                   track + sign * (VIA1 / 2 + 100))
-        canvas.square("via1", x, track, VIA1)
-        spans.setdefault((net, track), []).append(x)
-    for (net, track), xs in spans.items():
+        if direction == "up" and (net, snap(x)) in straps:
+            strip, current, mcons = straps[net, snap(x)]
+            half = tier.widths.get(net, TRACK) / 2
+            canvas.box("met1", x - strip / 2, y - CUT / 2 - 60, x + strip / 2, track + half)
+            cuts = via_array(canvas, "via1", VIA1, VIA1_PITCH,
+                             db.Box(snap(x - strip / 2), snap(track - half), snap(x + strip / 2), snap(track + half)),
+                             100)
+            if ledger is not None:
+                ledger.append((net, "met1 strip", strip, current))
+                ledger.append((net, "mcon", mcons, current))
+                ledger.append((net, "via1", cuts, current))
+            spans.setdefault((net, track, direction), []).extend([x - strip / 2 + VIA1 / 2 + 100, x + strip / 2])
+            continue
+        else:
+            canvas.box("met1", x - STRIP / 2, y - sign * (CUT / 2 + 60), x + STRIP / 2,
+                       track + sign * (VIA1 / 2 + 100))
+            canvas.square("via1", x, track, VIA1)
+        spans.setdefault((net, track, direction), []).append(x)
+    carried = {}
+    for row in tier.rows:
+        for net, current in row.carried().items():
+            carried[net] = carried.get(net, 0.0) + current
+    for (net, track, direction), xs in spans.items():
         column = channel.column(net, track)
-        canvas.box("met2", min(xs) - VIA1 / 2 - 100, track - TRACK / 2, column + VIA23 / 2 + 100,
-                   track + TRACK / 2)
-        canvas.square("via2", column, track, VIA23)
+        width = tier.widths.get(net, TRACK) if direction == "up" else TRACK
+        reach = channel.width(net) / 2
+        if width > TRACK or reach > COLUMN_M3 / 2:
+            channel.column(net, track - width / 2 + 400)
+            channel.column(net, track + width / 2 - 400)
+            canvas.box("met2", min(xs) - VIA1 / 2 - 100, track - width / 2, column + reach, track + width / 2)
+            cuts = via_array(canvas, "via2", VIA23, VIA23_PITCH,
+                             db.Box(snap(column - reach), snap(track - width / 2), snap(column + reach),
+                                    snap(track + width / 2)), 100)
+            if ledger is not None and net in carried and direction == "up":
+                ledger.append((net, "met2 track", width, carried[net]))
+                ledger.append((net, "via2", cuts, carried[net]))
+        else:
+            canvas.box("met2", min(xs) - VIA1 / 2 - 100, track - TRACK / 2, column + VIA23 / 2 + 100,
+                       track + TRACK / 2)
+            canvas.square("via2", column, track, VIA23)
     for (net, y), xs in lines.items():
         column = channel.column(net, y)
         canvas.box("met4", min(xs) - COLUMN_M3 / 2, y - COLUMN_M3 / 2, column, y + COLUMN_M3 / 2)
@@ -452,10 +577,21 @@ def wire_tier(canvas, tier, channel):
 # Channel of met3 columns
 # ------------------------------------------------------------------------------
 class Channel:
-    def __init__(self, order, left):
-        self.x = {net: left + CHANNEL / 2 + index * CHANNEL for index, net in enumerate(order) if net}
-        self.right = left + len(order) * CHANNEL
+    """Met3 columns, one a net, each as wide as its current needs and at least COLUMN_M3."""
+
+    def __init__(self, order, left, widths=None):
+        self.widths = widths or {}
+        self.x, cursor = {}, left
+        for net in order:
+            pitch = max(CHANNEL, self.width(net) + CHANNEL - COLUMN_M3)
+            if net:
+                self.x[net] = cursor + pitch / 2
+            cursor += pitch
+        self.right = cursor
         self.reach = {}
+
+    def width(self, net):
+        return self.widths.get(net, COLUMN_M3)
 
     def column(self, net, y):
         low, high = self.reach.get(net, (y, y))
@@ -464,9 +600,9 @@ class Channel:
 
     def draw(self, canvas, ports):
         for net, (low, high) in self.reach.items():
-            x = self.x[net]
+            x, half = self.x[net], self.width(net) / 2
             layer = "met4" if net in NEAR else "met3"
-            canvas.box(layer, x - COLUMN_M3 / 2, low - 400, x + COLUMN_M3 / 2, high + 400)
+            canvas.box(layer, x - half, low - 400, x + half, high + 400)
             if net in ports:
                 canvas.label(net, x, (low + high) / 2, COLUMN_M3, COLUMN_M3)
 
@@ -633,6 +769,31 @@ def switch_pair(source, gate, first, second):
                     [Finger(a.name, gate), Finger(b.name, gate)])]
 
 
+def pin_path(segments, device, total=SHORT_MA):
+    """Mark the columns of device's fingers with the short-circuit current that they carry.
+
+    Each finger carries total over the device's finger count from its source
+    column to its drain column. A column takes a met1 strip for its current,
+    and a wider diffusion where that strip would crowd its neighbours.
+    """
+    fingers = sum(finger.device == device for segment in segments for finger in segment.fingers)
+    if not fingers:
+        raise ValueError(f"{device} has no finger here")
+    for segment in segments:
+        currents = list(segment.currents or [0.0] * len(segment.columns))
+        for index, finger in enumerate(segment.fingers):
+            if finger.device == device:
+                currents[index] += total / fingers
+                currents[index + 1] += total / fingers
+        if not any(currents):
+            continue
+        strips = [max(STRIP, needed(current, "met1")) if current else STRIP for current in currents]
+        crowded = [strip > COLUMN + segment.length - 140 for strip in strips]
+        segment.currents, segment.strips = currents, strips
+        segment.widths = [strip + 100 if wide else COLUMN for strip, wide in zip(strips, crowded)]
+    return segments
+
+
 # ------------------------------------------------------------------------------
 # The core
 # ------------------------------------------------------------------------------
@@ -664,7 +825,7 @@ def core_rows(part):
             + single(part["X2.XMSK"], "vss", "ib_nt", "nt")
             + abba("vss", "d21", (part["X2.XM24"], "d21"), (part["X2.XM25"], "n2"))
             + single(part["X3.XM3R"], "vss", "hr", "hr")
-            + single(part["X3.XM3"], "vss", "n2", "out")
+            + pin_path(single(part["X3.XM3"], "vss", "n2", "out"), "X3.XM3")
             + single(part["X2.XM26"], "nt", "ib_gmt", "n2")
             + single(part["X2.XMHN2"], "vss", "stop", "n2"), "vss"),
 
@@ -677,7 +838,8 @@ def core_rows(part):
             + single(part["X2.XMTS"], "vdd", "ib_tail2", "n2"), "vdd"),
         # gmf and its vref2 replica on one diffusion, fingers alike
         Row("feedforward", "pmos",
-            common_source("vdd", [(part["X2.XMR"], "ib_ref2", "ib_ref2"), (part["X3.XMF"], "n1", "out")]),
+            pin_path(common_source("vdd", [(part["X2.XMR"], "ib_ref2", "ib_ref2"), (part["X3.XMF"], "n1", "out")]),
+                     "X3.XMF"),
             "vdd"),
         # PMOS cascodes, then the off-mode switches of nd1 and n1 on one diffusion
         Row("pcascodes", "pmos_lvt",
@@ -749,7 +911,12 @@ def draw(name, schematic, tier_width):
         run = []
 
     # channel, then the MIM plate in as many unit columns as keep the box smallest
-    channel = Channel(channel_order(rows), right + 1000)
+    heavy = {}
+    for row in rows:
+        for net, current in row.carried().items():
+            heavy[net] = max(heavy.get(net, 0.0), min(current, SHORT_MA))
+    widths = {net: max(COLUMN_M3, needed(current, "met3")) for net, current in heavy.items()}
+    channel = Channel(channel_order(rows), right + 1000, widths)
     units = []
     for name, net in MIMS:
         mim = part[name]
@@ -764,13 +931,30 @@ def draw(name, schematic, tier_width):
     plate = draw_mims(canvas, channel, channel.right + BOTTOM_GAP, 0, units, columns)
 
     # out's column lies on the plate's edge and runs on to the out tracks
-    channel.x["out"] = plate.left + COLUMN_M3 / 2
+    channel.x["out"] = plate.left + channel.width("out") / 2
     channel.column("out", plate.bottom + 400)
     channel.column("out", plate.top - 400)
+    canvas.ledger = [(net, "met3 column", channel.width(net), current) for net, current in heavy.items()]
     for tier in tiers:
-        wire_tier(canvas, tier, channel)
+        wire_tier(canvas, tier, channel, canvas.ledger)
     channel.draw(canvas, PORTS)
     return canvas, gates
+
+
+def check_pin_path(ledger):
+    """Print the narrowest wire and fewest cuts of each kind on the pin path; return those under their current."""
+    failed, worst = [], {}
+    for net, kind, size, current in ledger:
+        layer = kind.split()[0]
+        capacity = size / 1000 * DENSITY[layer] if layer in DENSITY else size * PER_CUT[layer]
+        if capacity < current - 1e-9:
+            failed.append(f"{net} {kind}")
+        if kind not in worst or capacity / current < worst[kind][2] / worst[kind][3]:
+            worst[kind] = (net, size, capacity, current)
+    for kind, (net, size, capacity, current) in sorted(worst.items()):
+        amount = f"{size / 1000:.2f} um" if kind.split()[0] in DENSITY else f"{size} cuts"
+        print(f"pin path {kind:12s} {net:4s} {amount:>9s}  carries {capacity:6.2f} mA  against {current:6.2f} mA")
+    return failed
 
 
 def main():
@@ -780,9 +964,14 @@ def main():
 
     canvas, gates = build()
     failed = check_centroids(canvas, gates, MATCHED)
+    failed_path = check_pin_path(canvas.ledger)
     box = canvas.top.bbox()
     print(f"core {box.width() / 1000:.2f} um by {box.height() / 1000:.2f} um, "
           f"{box.width() * box.height() / 1e6:.0f} um2")
+    if failed_path:
+        print("error: the pin path carries less than its short-circuit current at " + ", ".join(failed_path),
+              file=sys.stderr)
+        return 1
     if failed:
         print("error: centroids differ for " + ", ".join(f"{a}/{b}" for a, b in failed), file=sys.stderr)
         return 1

@@ -170,10 +170,12 @@ def core_box():
 
 
 def test_core_box_is_well_filled():
+    # the pin path's met2 tracks, over 2 um wide, are drawn content like the rings
     canvas, _ = core.build()
     rings = sum(polygon.bbox().area() for polygon in canvas.region("tap").merged().each())
     mims = canvas.region("capm").bbox().area()
-    assert (rings + mims) / canvas.top.bbox().area() > 0.45
+    tracks = canvas.region("met2").sized(-1000).sized(1000).area()
+    assert (rings + mims + tracks) / canvas.top.bbox().area() > 0.45
 
 
 def test_core_follows_a_retuned_schematic(tmp_path):
@@ -192,3 +194,62 @@ def test_core_follows_a_retuned_schematic(tmp_path):
     assert sum(box.height() for box in gates["X1.XMM1"]) == 5000
     assert {box.width() for box in gates["X1.XMM1"]} == {4000}
     assert canvas.top.bbox().area() < core_box().area()
+
+
+# ------------------------------------------------------------------------------
+# Pin path
+# ------------------------------------------------------------------------------
+
+def test_width_for_a_current_rounds_up():
+    assert core.needed(15.0, "met2") == 5360
+    assert core.needed(15.0, "met3") == 2210
+    assert core.needed(2.8, "met1") == 1000
+
+
+def test_two_finger_device_sends_both_fingers_through_its_drain():
+    part = core.Part("XM3", 20000, 250, 1)
+    segment, = core.pin_path(core.single(part, "vss", "n2", "out"), "XM3", total=15.0)
+    assert segment.columns == ["vss", "out", "vss"]
+    assert segment.currents == pytest.approx([7.5, 15.0, 7.5])
+    assert segment.strips == [2680, 5360, 2680]
+    assert segment.widths == [2780, 5460, 2780]
+
+
+def test_wide_device_keeps_its_columns_and_widens_its_strips():
+    part = core.Part("XMF", 100000, 350, 1)
+    segment, = core.pin_path(core.single(part, "vdd", "n1", "out"), "XMF", total=6.0)
+    assert len(segment.fingers) == 10
+    assert segment.currents[0] == pytest.approx(0.6)
+    assert segment.currents[1:-1] == pytest.approx([1.2] * 9)
+    assert max(segment.strips) == core.needed(1.2, "met1") == 430
+    assert segment.widths == [core.COLUMN] * 11
+
+
+def test_pin_path_of_an_absent_device_fails():
+    part = core.Part("XM3", 20000, 250, 1)
+    with pytest.raises(ValueError, match="XMQ"):
+        core.pin_path(core.single(part, "vss", "n2", "out"), "XMQ")
+
+
+def test_via_array_fills_its_box():
+    canvas = core.Canvas("vias")
+    count = core.via_array(canvas, "via2", core.VIA23, core.VIA23_PITCH, db.Box(0, 0, 2200, 1000), 100)
+    assert count == 5 * 2
+    assert len(list(canvas.region("via2").each())) == 10
+
+
+def test_pin_path_under_its_current_fails(capsys):
+    ledger = [("out", "met1 strip", 5360, 15.0), ("out", "via1", 40, 15.0), ("vss", "met3 column", 2210, 15.0)]
+    assert core.check_pin_path(ledger) == ["out via1"]
+    assert "via1" in capsys.readouterr().out
+    ledger = [("out", "via1", 60, 15.0), ("vss", "met3 column", 2000, 15.0)]
+    assert core.check_pin_path(ledger) == ["vss met3 column"]
+
+
+def test_drawn_core_carries_the_short_circuit_limit():
+    canvas, _ = core.build()
+    assert core.check_pin_path(canvas.ledger) == []
+    kinds = {kind for _, kind, _, _ in canvas.ledger}
+    assert kinds == {"met1 strip", "mcon", "via1", "met2 track", "via2", "met3 column"}
+    assert {net for net, _, _, _ in canvas.ledger} == {"out", "vdd", "vss"}
+    assert max(current for _, _, _, current in canvas.ledger) == pytest.approx(core.SHORT_MA)
