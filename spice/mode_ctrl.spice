@@ -13,14 +13,19 @@ XMBYP  bypb  byp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.
 XMBYN  bypb  byp   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * wake timer
-* Bias-tree currents charge two MIMs from zero while en is high, so each delay
+* Bias-tree currents charge MIMs from zero while en is high, so each delay
 * scales with C/I like the core's own slew I1/Cm1 and tracks it over the
 * corners. The soft ramp has half the capacitance of the main one and its
 * detector is the same inverter, so the soft switch leads the output switch
 * by half the delay at every corner. Threshold skew alone gave no spacing at
 * ss_cold, where 1.62 V leaves both devices of an inverter barely on.
-XCS    ib_soft  vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCT    ib_timer vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* Both ramps are built from one 25 um square unit, one on the soft ramp and
+* two on the main one, so the ratio is set by count and not by the perimeters
+* of two different squares. The units stay separate instances so that each
+* is drawn and compared on its own.
+XCS1   ib_soft  vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCT1   ib_timer vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCT2   ib_timer vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XMRS   ib_soft  enb   vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRST  ib_timer enb   vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
