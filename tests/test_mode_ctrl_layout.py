@@ -41,6 +41,12 @@ def test_unequal_units_fail(tmp_path, capsys):
     assert not gds.exists()
 
 
+def test_missing_ramp_fails(tmp_path):
+    with pytest.raises(KeyError, match="XCT"):
+        mode_ctrl.main([str(tmp_path / "mode_ctrl.gds"), "--schematic",
+                        os.path.join(CASES, "mode_ctrl_no_timer.spice")])
+
+
 def test_missing_schematic_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         mode_ctrl.main([str(tmp_path / "mode_ctrl.gds"), "--schematic", str(tmp_path / "none.spice")])
