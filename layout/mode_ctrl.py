@@ -162,6 +162,11 @@ def build(name="mode_ctrl", schematic=SCHEMATIC):
     return min(drawings, key=lambda canvas: canvas.top.bbox().area())
 
 
+def drawn_units(canvas):
+    """Width and height of every drawn MIM top plate."""
+    return [(polygon.bbox().width(), polygon.bbox().height()) for polygon in canvas.region("capm").each()]
+
+
 def labelled_nets(canvas):
     index = canvas.index["met3_label"]
     return sorted(shape.text.string for shape in canvas.top.shapes(index).each() if shape.is_text())
@@ -187,9 +192,18 @@ def main(argv=None):
     box = canvas.top.bbox()
     print(f"mode_ctrl {box.width() / 1000:.2f} um by {box.height() / 1000:.2f} um, "
           f"{box.width() * box.height() / 1e6:.0f} um2")
+    plates = drawn_units(canvas)
+    print(f"drawn MIM units {len(plates)}, " + ", ".join(f"{width / 1000:.2f} um by {height / 1000:.2f} um"
+                                                        for width, height in sorted(set(plates))))
+    errors = []
+    if plates != [sizes[net] for _, net in RAMPS for _ in range(counts[net])]:
+        errors.append("the drawn MIM units are not the schematic's")
     missing = sorted(set(PORTS) - set(labelled_nets(canvas)))
     if missing:
-        print("error: ports not labelled: " + ", ".join(missing), file=sys.stderr)
+        errors.append("ports not labelled: " + ", ".join(missing))
+    for error in errors:
+        print(f"error: {error}", file=sys.stderr)
+    if errors:
         return 1
     canvas.layout.write(arguments.gds)
     return 0

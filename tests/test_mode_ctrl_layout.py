@@ -29,9 +29,7 @@ def test_ramps_count_units():
 
 
 def test_drawn_units_are_identical_squares(drawing):
-    plates = [box for box in drawing.region("capm").each()]
-    assert len(plates) == 3
-    assert {(plate.bbox().width(), plate.bbox().height()) for plate in plates} == {(25000, 25000)}
+    assert mode_ctrl.drawn_units(drawing) == [(25000, 25000)] * 3
 
 
 def test_unequal_units_fail(tmp_path, capsys):
