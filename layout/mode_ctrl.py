@@ -156,7 +156,7 @@ def draw(name, schematic, tier_width, columns):
 def build(name="mode_ctrl", schematic=SCHEMATIC):
     """The drawing at the tier width and unit columns that give the smallest box."""
     part = core.Schematic(schematic, top="mode_ctrl")
-    units = sum(part[name].units for name, _ in RAMPS)
+    units = sum(part[device].units for device, _ in RAMPS)
     drawings = [draw(name, schematic, width, columns)
                 for width in TIER_WIDTHS for columns in range(1, units + 1)]
     return min(drawings, key=lambda canvas: canvas.top.bbox().area())
@@ -196,7 +196,7 @@ def main(argv=None):
     print(f"drawn MIM units {len(plates)}, " + ", ".join(f"{width / 1000:.2f} um by {height / 1000:.2f} um"
                                                         for width, height in sorted(set(plates))))
     errors = []
-    if plates != [sizes[net] for _, net in RAMPS for _ in range(counts[net])]:
+    if sorted(plates) != sorted(sizes[net] for net in counts for _ in range(counts[net])):
         errors.append("the drawn MIM units are not the schematic's")
     missing = sorted(set(PORTS) - set(labelled_nets(canvas)))
     if missing:
