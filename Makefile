@@ -16,10 +16,15 @@ all: test
 deps:
 	bash .ci/install
 
-# drawn core, with its centroid check
+# drawn blocks, each with its own checks
+LAYOUTS := core mode_ctrl
+
 gds:
 	@mkdir -p build/gds
-	$(PYTHON) layout/core.py build/gds/core.gds
+	@set -e; for cell in $(LAYOUTS); do \
+	  echo "$(PYTHON) layout/$$cell.py build/gds/$$cell.gds"; \
+	  $(PYTHON) layout/$$cell.py build/gds/$$cell.gds; \
+	done
 
 # one bench at one corner
 sim: gds
