@@ -25,8 +25,14 @@ XMOP   out  oswb x    vdd  sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 a
 XMOS   out  osw_soft x   vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Rs, x to the pin
-* 70 Ohm at tt, 58 Ohm at res low and -40 C, 86 Ohm at res high and 85 C
-XRS    x    pad  sky130_fd_pr__res_generic_po w=4 l=5.75
+* 1.4 squares: body 68 Ohm at tt, 56 Ohm at res low and -40 C, 82 Ohm at res
+* high and 85 C. Each head holds rs_head_contacts contacts, two rows of 41 at
+* 14 um, so both heads add 1.5 Ohm to 5.2 Ohm from rcp1, and the body, heads
+* and switch stay about 4 Ohm inside 55 Ohm to 110 Ohm at both ends.
+* 14 um wide for the pin shorted while buffered: 15 mA puts about 19 mW in
+* the body, which over 274 um2 of poly on 0.4 um of field oxide is a rise of
+* about 20 K. At 4 um by 5.75 um, 12.3 mA put 10 mW on 23 um2, over 100 K.
+XRS    x    pad  sky130_fd_pr__res_generic_po w=14 l=19.6
 
 * bypass switch, in to x
 * It joins x and never the pad, so an ESD current at the pin reaches it only
