@@ -38,6 +38,7 @@ NWELL_RING   = 250      # n-well past the outer n+ ring, for the 0.84 um well wi
 GAP          = 1500     # between structures
 HEAD_ROWS    = 2        # contact rows in each head of Rs
 HEAD_GAP     = 200      # resistor marker to the first contact row
+HEAD_LANDING = 790      # li of a head past its first contact row's edge
 HEAD_METAL   = 3000     # head's metal past the poly, room for the via arrays
 RAIL         = 1500     # met4 supply rails
 RS_BOTTOM    = 4500     # clear of the lower band's guard rings
@@ -221,8 +222,8 @@ def draw_rs(canvas, part, left, bottom):
             for y in rows_y:
                 canvas.square("licon", x, y, core.CUT)
 
-        # li past the poly to fit two mcon columns, met1 to met3 past it for the via arrays
-        li_outer = outer + side * 200
+        # li fits two mcon columns whatever the contact rows, met1 to met3 run on for the via arrays
+        li_outer = edge + side * (HEAD_GAP + HEAD_LANDING)
         li_inner = xs[0] - side * core.CUT / 2
         li = db.Box(snap(min(li_inner, li_outer)), snap(rows_y[0] - core.CUT / 2 - 80),
                     snap(max(li_inner, li_outer)), snap(rows_y[-1] + core.CUT / 2 + 80))
@@ -231,8 +232,9 @@ def draw_rs(canvas, part, left, bottom):
                  for y in cuts(li.bottom, li.top, core.CUT, 360)]
         for x, y in mcons:
             canvas.square("mcon", x, y, core.CUT)
-        metal = db.Box(snap(min(li_inner - side * 60, outer + side * HEAD_METAL)), body.bottom,
-                       snap(max(li_inner - side * 60, outer + side * HEAD_METAL)), body.top)
+        metal_outer = li_outer + side * (HEAD_METAL - 200)
+        metal = db.Box(snap(min(li_inner - side * 60, metal_outer)), body.bottom,
+                       snap(max(li_inner - side * 60, metal_outer)), body.top)
         canvas.box("met1", metal.left, metal.bottom, metal.right, metal.top)
         canvas.box("met2", metal.left, metal.bottom, metal.right, metal.top)
         canvas.box("met3", metal.left, metal.bottom, metal.right, metal.top)
