@@ -26,6 +26,7 @@ SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, 
 # Rules and sizes, nm
 # ------------------------------------------------------------------------------
 SHORT_MA     = 15.0
+XMOP_MA      = 2.0      # output switch PMOS's part of it
 DENSITY      = {"met1": 2.8, "met2": 2.8, "met3": 6.8, "met4": 6.8}     # mA/um
 PER_CUT      = {"mcon": 0.36, "via1": 0.29, "via2": 0.48, "via3": 0.48}  # mA
 VIA1_PITCH   = 320
@@ -398,11 +399,21 @@ def pin_path(drawing):
         via2 = sum(entry[2] for entry in columns)
         lines.append((f"{net} columns, mcon each", f"{mcons}", per_column, mcons * PER_CUT["mcon"]))
         lines.append((f"{net} columns, via1 each", f"{via1}", per_column, via1 * PER_CUT["via1"]))
+        least = min(entry[2] for entry in columns)
+        lines.append((f"{net} columns, via2 each", f"{least}", per_column, least * PER_CUT["via2"]))
         lines.append((f"{net} columns, via2 in all", f"{via2}", SHORT_MA, via2 * PER_CUT["via2"]))
         # met2 over a column feeds its nearest strap: the longest stretch carries its share
         stretch = 10000 / (2 * BARS) / 10000
         lines.append((f"{net} columns, met2", f"{core.STRIP / 1000:.2f} um", per_column * stretch * 2,
                       core.STRIP / 1000 * DENSITY["met2"]))
+    # the PMOS half carries its share only: 1.1 mA of 9.5 mA with the pin shorted to vdd at ff_cold
+    for net in ("out", "x"):
+        columns = drawing["report"][("XMOP", net)]
+        carried = XMOP_MA / len(columns)
+        lines.append((f"PMOS {net} columns, via1 each", f"{min(entry[1] for entry in columns)}", carried,
+                      min(entry[1] for entry in columns) * PER_CUT["via1"]))
+        lines.append((f"PMOS {net} columns, via2 each", f"{min(entry[2] for entry in columns)}", carried,
+                      min(entry[2] for entry in columns) * PER_CUT["via2"]))
     for index, (metal, licons, mcons, via1, via2) in enumerate(drawing["heads"]):
         side = ("x", "pad")[index]
         lines.append((f"Rs head at {side}, mcon", f"{mcons}", SHORT_MA, mcons * PER_CUT["mcon"]))
@@ -434,8 +445,13 @@ def main():
         print(f"pin path  {item:34s} {size:>8s}  {carried:6.2f} mA of {capacity:6.2f} mA  {verdict}")
         if carried > capacity:
             failed.append(item)
-    worst = max(lines, key=lambda line: line[2] / line[3])
-    print(f"pin path  tightest: {worst[0]} ({worst[1]}), {worst[2]:.2f} mA of {worst[3]:.2f} mA at {SHORT_MA:.0f} mA")
+    wires = [line for line in lines if line[1].endswith(" um")]
+    vias = [line for line in lines if not line[1].endswith(" um")]
+    for title, line in (("narrowest wire", min(wires, key=lambda line: float(line[1].split()[0]))),
+                        ("fewest cuts", min(vias, key=lambda line: int(line[1]))),
+                        ("tightest", max(lines, key=lambda line: line[2] / line[3]))):
+        print(f"pin path  {title}: {line[0]} ({line[1]}), {line[2]:.2f} mA of {line[3]:.2f} mA "
+              f"at a {SHORT_MA:.0f} mA short")
     if failed:
         print("error: over the current density on " + ", ".join(failed), file=sys.stderr)
         return 1
