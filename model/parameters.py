@@ -30,8 +30,9 @@ class Stages:
     c_mirror: float
     cm1: float
     cm2: float
-    rs: float       # Rs with the closed output switch
+    rs: float       # Rs with both contact heads and the closed output switch
     c_pad: float    # pin capacitance of the clamps and wiring, less the load
+    rs_heads: float = 0.0
 
     @property
     def kt(self):
@@ -45,7 +46,7 @@ class Stages:
             "r3_kohm": self.r3 * 1e-3, "c1_ff": self.c1 * 1e15, "c2_ff": self.c2 * 1e15,
             "ct_ff": self.ct * 1e15, "c_out_ff": self.c_out * 1e15, "cm1_pf": self.cm1 * 1e12,
             "cm2_pf": self.cm2 * 1e12, "mirror_pole_mhz": self.gm_mirror / self.c_mirror / 6.2832e6,
-            "rs_ohm": self.rs, "c_pad_pf": self.c_pad * 1e12,
+            "rs_ohm": self.rs, "rs_heads_ohm": self.rs_heads, "c_pad_pf": self.c_pad * 1e12,
         }
 
 
@@ -103,8 +104,9 @@ def stages(blocks, point, circuit, cload):
         c_mirror=total_capacitance("nd1"),
         cm1=cm1,
         cm2=cm2,
-        rs=resistors[0] + 1 / switch,
+        rs=resistors[0] + point.heads + 1 / switch,
         c_pad=total_capacitance("pad") - cload,
+        rs_heads=point.heads,
     )
 
 

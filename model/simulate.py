@@ -182,6 +182,22 @@ class OperatingPoint:
     level: float
     devices: dict      # (block, device path): {quantity: value}
     parts: dict        # (block, part path): value
+    heads: float = 0.0  # both contact heads of Rs, which no extraction holds
+
+
+HEADS = ROOT / "spice" / "rs_heads.spice"
+
+
+def head_contacts(path=HEADS):
+    """The drawn contact count of each head of Rs, from the deck that the benches include."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ModelError(f"cannot read the head contact count from {path}: {error.strerror}") from None
+    found = re.findall(r"(?im)^\.param\s+rs_head_contacts\s*=\s*(\d+)\s*$", text)
+    if len(found) != 1 or int(found[0]) == 0:
+        raise ModelError(f"{path} gives no single non-zero rs_head_contacts")
+    return int(found[0])
 
 
 def blocks(netlist_path):
@@ -198,9 +214,14 @@ def operating_point(header, netlist_path, folder, level):
         top = BLOCKS[name]
         vectors += [device.vector(top, quantity) for device in block.devices for quantity in QUANTITIES]
         vectors += [vector for part in block.parts for vector in part.vectors(top).values()]
+    contacts = head_contacts()
+    vectors.append("@rcontact[resistance]")
     prints = "\n".join("print " + " ".join(vectors[start:start + 16]) for start in range(0, len(vectors), 16))
     deck = preamble(header, netlist_path, f"scopebuffer model: operating point at in = {level} V") \
         + follower(level) + f"""
+* the kit's resistance of one poly contact at this corner
+RCONTACT contact 0 {{rcp1}}
+
 .control
 set num_threads=1
 op
@@ -228,7 +249,8 @@ op
         for part in block.parts:
             parts[name, part.path] = part_value({quantity: values[vector.lower()]
                                                  for quantity, vector in part.vectors(top).items()})
-    return found, OperatingPoint(float(level), devices, parts)
+    heads = 2 * values["@rcontact[resistance]"] / contacts
+    return found, OperatingPoint(float(level), devices, parts, heads)
 
 
 def part_value(found, nominal_temperature=27.0):

@@ -179,3 +179,22 @@ def test_missing_value_names_its_device(inputs, monkeypatch):
     header, cells, folder = simulate.environment()
     with pytest.raises(ModelError, match=r"lacks the values of @m\.\S+, which the model needs"):
         simulate.operating_point(header, cells, folder, "0.45")
+
+
+# ------------------------------------------------------------------------------
+# Contact count of Rs's heads
+# ------------------------------------------------------------------------------
+
+def test_head_contacts_are_read():
+    assert simulate.head_contacts(CASES / "rs_heads_twelve.spice") == 12
+
+
+@pytest.mark.parametrize("name", ["rs_heads_twice.spice", "rs_heads_zero.spice", "model_empty.spice"])
+def test_head_contacts_that_are_not_one_count_fail(name):
+    with pytest.raises(ModelError, match="rs_head_contacts"):
+        simulate.head_contacts(CASES / name)
+
+
+def test_head_contacts_from_a_missing_file_fail(tmp_path):
+    with pytest.raises(ModelError, match="cannot read"):
+        simulate.head_contacts(tmp_path / "absent.spice")

@@ -1,0 +1,3 @@
+* head contact count given twice
+.param rs_head_contacts = 12
+.param rs_head_contacts = 24

@@ -1,0 +1,2 @@
+* head contact count of zero
+.param rs_head_contacts = 0
