@@ -11,7 +11,7 @@ VMID   mid   0    {vdd/2}
 IBIAS  0     ibias 10u
 
 * run and stop as mode_ctrl drives them, off until 1 us, with 10 ns edges
-* 2 kOhm is about the on-resistance of mode_ctrl's run and stop inverters.
+* 2 kOhm lies above the on-resistance of mode_ctrl's run and stop drivers.
 VRUN   runsrc  0  PWL(0 0 1u 0 1.01u {vdd})
 RRUN   runsrc  run  2k
 VSTOP  stopsrc 0  PWL(0 {vdd} 1u {vdd} 1.01u 0)
@@ -23,10 +23,9 @@ XDUT   ibias vdd 0 run stop ib_tail1 ib_tail2 ib_ref2 ib_pcas ib_sink ib_ncas ib
 * ------------------------------------------------------------------------------
 * Loads: the core's diode on each branch with the gates it drives
 * ------------------------------------------------------------------------------
-* Each branch current is read through a 0 V source. The mirror outputs of the
-* core keep their sizes, with drains at vdd/2 or at a source of their own at
-* vdd less 0.2 V or 0.2 V, so that the branch sees the core's gate
-* capacitance.
+* Each branch current is read through a 0 V source. The core's mirror outputs
+* are kept at their sizes, drains at vdd/2 and the cascodes' sources 0.2 V from
+* their rail, so that every branch charges the core's gate capacitance.
 
 * first-stage tail
 VM_tail1  lt1  ib_tail1 0
