@@ -157,6 +157,8 @@ def check_family(canvas, gates, family, reference, branches, slots):
     """Print every branch's centroid offset; return the branches beyond their bound."""
     pitch = unit_pitch(gates, slots)
     lone = snap(LONE_PITCHES[family] * pitch)
+    counts = ", ".join(f"{name} {slots.count(name)}" for name in [reference, *branches])
+    print(f"{family} family: {len(slots)} units ({counts}) between two dummies")
     print(f"{family} family: unit pitch {pitch / 1000:.3f} um, bound {EXACT} nm where the units "
           f"allow coincidence, {lone / 1000:.3f} um for a lone unit")
     failed = []
