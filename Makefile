@@ -17,7 +17,7 @@ deps:
 	bash .ci/install
 
 # drawn blocks, each with its own checks
-LAYOUTS := core mode_ctrl pad_network
+LAYOUTS := core bias_tree mode_ctrl pad_network
 
 gds:
 	@mkdir -p build/gds
