@@ -1,8 +1,8 @@
 # ==============================================================================
-# layout_png.py   Picture of the drawn core for the datasheet
+# layout_png.py   Pictures of the drawn blocks for the datasheet
 # ==============================================================================
-# Generates doc/plots/core_layout.png from build/gds/core.gds (make gds first)
-# with the kit's layer colours.
+# Generates doc/plots/CELL_layout.png from build/gds/CELL.gds for each drawn
+# block (make gds first) with the kit's layer colours.
 
 import os
 import sys
@@ -10,8 +10,7 @@ import sys
 import klayout.lay as lay
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-GDS = os.path.join(ROOT, "build", "gds", "core.gds")
-OUT = os.path.join(ROOT, "doc", "plots", "core_layout.png")
+CELLS = ["core", "bias_tree", "mode_ctrl", "pad_network"]
 PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout",
                           "tech", "sky130A.lyp")
 
@@ -19,11 +18,13 @@ PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "li
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44)}
 
 
-def main():
-    if not os.path.exists(GDS):
-        sys.exit(f"layout_png: {GDS} is missing; run make gds")
+def picture(cell):
+    gds = os.path.join(ROOT, "build", "gds", f"{cell}.gds")
+    out = os.path.join(ROOT, "doc", "plots", f"{cell}_layout.png")
+    if not os.path.exists(gds):
+        sys.exit(f"layout_png: {gds} is missing; run make gds")
     view = lay.LayoutView()
-    view.load_layout(GDS, True)
+    view.load_layout(gds, True)
     view.load_layer_props(PROPERTIES)
     view.max_hier()
     for layer in view.each_layer():
@@ -32,8 +33,13 @@ def main():
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.zoom_fit()
-    view.save_image(OUT, 900, 1100)
-    print(f"wrote {OUT}")
+    view.save_image(out, 900, 1100)
+    print(f"wrote {out}")
+
+
+def main():
+    for cell in sys.argv[1:] or CELLS:
+        picture(cell)
 
 
 if __name__ == "__main__":
