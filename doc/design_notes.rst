@@ -580,7 +580,7 @@ The table gives the core's tightest items, as ``python3 layout/core.py`` prints 
 
 li1 and licon have no entry in the technology LEF, and no limit was found for them. The li1 of every marked column lies under an mcon at every licon row, so no li1 run carries more than the current of one row of cuts.
 
-The core grew from 164.5 um by 124.0 um (20,390 um²) to 193.4 um by 126.8 um (24,517 um², ``signoff run signoff/core.toml``): the wide tracks take about 1,700 um², and the widened output row set a wider tier. n2's wiring rose from 14.9 fF to 21.4 fF, since the packing moved, and nd1's from 52.6 fF to 73.1 fF (``signoff extract signoff/core.toml core``). In dev runs of the loop bench the phase margin at ff_hot into 150 pF fell from 57.92 deg to 57.11 deg and the unity-gain frequency at ss_hot from 3.18 MHz to 3.177 MHz, against 3 MHz, and the rising-edge overshoot at ff_hot rose from 74.4 mV to 75.96 mV (step bench), against 80 mV. The test that holds the core's box above 45% filled now counts the pin path's wide met2 tracks as content beside the rings and MIMs, since they are drawn devices of the path and not empty space. Without them the fill is 38%.
+The core grew from 164.5 um by 124.0 um (20,390 um²) to 193.4 um by 126.8 um (24,517 um², ``signoff run signoff/core.toml``): the wide tracks take about 1,700 um², and the widened output row set a wider tier. n2's wiring rose from 14.9 fF to 20.8 fF, since the packing moved, and nd1's from 52.6 fF to 68.3 fF (``signoff extract signoff/core.toml core``). The first cut also gave the gate tracks below a tier the width of a pin-path net of the same name (the dummies' gates sit on vdd and vss), which took the core to 26,474 um² and n2 to 21.4 fF. On that first cut, dev runs of the loop bench gave 57.11 deg of phase margin at ff_hot into 150 pF, against 57.92 deg, and 3.177 MHz at ss_hot, against 3 MHz, and the step bench a rising-edge overshoot of 75.96 mV at ff_hot, against 74.4 mV and the row's 80 mV. The whole run of the README, on the final drawing with all four blocks extracted, gives 57.12 deg, 3.18 MHz and 76.1 mV. The test that holds the core's box above 45% filled now counts the pin path's wide met2 tracks as content beside the rings and MIMs, since they are drawn wiring of the path and not empty space. Without them the fill is 38%.
 
 10.3 Rs and its heads
 ---------------------

@@ -5,9 +5,9 @@ scopebuffer design review
 1. Findings
 ===========
 
-The plan was reviewed by reading only, against the specification, before any circuit was drawn. The findings DR1 to DR7 were fixed in the plan. A second reading of the plan later gave the cases R1 to R4, and each was checked by the shortest simulation that could show it. A review of the whole circuit at its first landing gave RV1 to RV6, and a review of the extracted design and of the plan beyond the specification gave RV7 to RV12 and B1 to B4. B1 concerns the off and unbuffered modes, which were built after the review and are covered by their own benches and rows. The table below gives each finding with its severity, the fix or the reason for none, and the bench, row or test that covers it.
+The plan was reviewed by reading only, against the specification, before any circuit was drawn. The findings DR1 to DR7 were fixed in the plan. A second reading of the plan later gave the cases R1 to R4, and each was checked by the shortest simulation that could show it. A review of the whole circuit at its first landing gave RV1 to RV6, and a review of the extracted design and of the plan beyond the specification gave RV7 to RV12 and B1 to B4. B1 concerns the off and unbuffered modes, which were built after the review and are covered by their own benches and rows. A review of the retuned design with its modes and of the plan for the drawn macro gave RV13 to RV15 and M1 to M5. M3 and M4 concern the top cell, which is not built yet, and stand open in signoff/pending with it. The table below gives each finding with its severity, the fix or the reason for none, and the bench, row or test that covers it.
 
-Unless a row says otherwise, figures come from the whole run of ``make signoff`` named in the README, section 1, in which every bench simulates the extracted core. "Dev run" marks a single ``signoff sim`` or ``make`` run outside CI, named where it is quoted.
+The entries DR1 to B4 quote the whole run at commit 14d7f8a, in which every bench simulated the extracted core with the bias tree, mode_ctrl and the pad network as schematics. The entries RV13 to M5 quote the whole run named in the README, section 1, in which every bench simulates all four drawn blocks from their extractions. "Dev run" marks a single ``signoff sim`` or ``make`` run outside CI, named where it is quoted.
 
 .. list-table::
    :header-rows: 1

@@ -31,7 +31,7 @@ scopebuffer is a low-noise unity-gain output buffer and pad driver for a SKY130 
                                       +--------------+          |
                                                                 +--[output switch]--+
                                                                 |                   |
-                                                                +--[soft switch]----+--- x ---[Rs 70]---+--- pad
+                                                                +--[soft switch]----+--- x ---[Rs 68]---+--- pad
                                                                                     |    |              |
   in ---------------------------------------------------------------[bypass switch]-+    |       primary clamps
                                                                                          |
@@ -42,73 +42,83 @@ The datasheet, `doc/datasheet.rst`, gives the electrical characteristics with mi
 
 ## 1. Results
 
-The figures below come from one whole run of `make signoff` (both configurations in `signoff/`) on 2026-12-25, on the design of commit 14d7f8a ("First stage: the n1 and nd1 holds at L = 1 um, since at 0.35 um the off hold's leakage conductance on n1 cost 4 dB of DC gain at ff_hot (98.7 dB now, 95.2 dB before); design notes name the runs of sections 5 and 8 by commit and record the fix; cm2 sweep follows Rs to x"). Only the documents have changed since. The core was drawn by `layout/core.py`, passed DRC in KLayout and Magic and LVS in netgen, and every bench simulated its Magic extraction (capacitance only). The bias tree, mode_ctrl and the pad network are still schematic, with junction areas. Each figure is the worst over the five corners of the specification, the input levels and the loads that the row covers. Both configurations ended in SIGNOFF PASS, in 6 min 40 s on 8 cores.
+The figures below come from one run of `.ci/run` on a clean clone, with an empty HOME, on 2026-12-25, on the design of commit d0db810 ("Layout pictures of all four drawn blocks; scripts/layout_png.py draws each cell it is given, or all four"). Only the documents have changed since. The core, the bias tree, mode_ctrl and the pad network are drawn by the scripts in `layout/`, each passed DRC in KLayout and Magic and LVS in netgen, and every bench simulated their Magic extractions (capacitance only). Each figure is the worst over the five corners of the specification, the input levels and the loads that the row covers. All five configurations ended in SIGNOFF PASS, and the whole CI run, with its 362 tests, took 712 s on 8 cores.
 
 | row | limit | worst figure | margin | where | source |
 |---|---|---|---|---|---|
-| settle_tt, 0.2 V to 0.7 V step to 0.1% | at most 4 us | 0.494 us | 3.51 us | tt, 150 pF | extracted core |
-| settle, every corner, 20 pF and 150 pF | at most 4 us | 0.594 us | 3.41 us | ss_hot, 150 pF | extracted core |
-| phase_margin | at least 50 deg | 57.92 deg | 7.92 deg | ff_hot, 150 pF | extracted core |
-| gain_margin | at least 10 dB | 21.4 dB | 11.4 dB | ff_hot, 20 pF | extracted core |
-| startup, 10 us supply ramp | at most 20 us | 3.14 us | 16.9 us | ss_cold | extracted core |
-| noise_100k at 85 C | at most 30 nV/rtHz | 26.5 nV/rtHz | 3.5 nV/rtHz | ss, 1.62 V, 85 C | extracted core |
-| dc_gain | at least 90 dB | 98.7 dB | 8.7 dB | ff_hot, in = 0.15 V | extracted core |
-| offset_sigma, 30 seeds | at most 2 mV | 0.893 mV | 1.11 mV | tt | extracted core |
-| gbw into 150 pF | at least 1.5 MHz | 3.18 MHz | 1.68 MHz | ss_hot | extracted core |
-| iq | at most 220 uA | 194.7 uA | 25.3 uA | tt | extracted core |
-| core_phase_margin, core alone | at least 50 deg | 58.6 deg | 8.6 deg | ff_hot, 150 pF | extracted core |
-| model_pm | at most 5 deg | 0.744 deg | 4.26 deg | ff_hot | model against extracted core |
-| noise_1k (stretch) | at most 150 nV/rtHz | 101.4 nV/rtHz | 48.6 nV/rtHz | ss_cold | extracted core |
-| gbw_3m (stretch) | at least 3 MHz | 3.18 MHz | 0.18 MHz | ss_hot | extracted core |
+| settle_tt, 0.2 V to 0.7 V step to 0.1% | at most 4 us | 0.494 us | 3.51 us | tt, 150 pF | extracted |
+| settle, every corner, 20 pF and 150 pF | at most 4 us | 0.593 us | 3.41 us | ss_hot, 150 pF | extracted |
+| phase_margin | at least 50 deg | 57.12 deg | 7.12 deg | ff_hot, 150 pF | extracted |
+| gain_margin | at least 10 dB | 21.15 dB | 11.15 dB | ff_hot, 20 pF | extracted |
+| startup, 10 us supply ramp | at most 20 us | 3.97 us | 16.0 us | ss_cold | extracted |
+| noise_100k at 85 C | at most 30 nV/rtHz | 26.5 nV/rtHz | 3.5 nV/rtHz | ss, 1.62 V, 85 C | extracted |
+| dc_gain | at least 90 dB | 98.7 dB | 8.7 dB | ff_hot | extracted |
+| offset_sigma, 30 seeds | at most 2 mV | 1.024 mV | 0.98 mV | tt | extracted |
+| gbw into 150 pF | at least 1.5 MHz | 3.18 MHz | 1.68 MHz | ss_hot | extracted |
+| iq | at most 220 uA | 194.7 uA | 25.3 uA | tt | extracted |
+| core_phase_margin, core alone | at least 50 deg | 57.94 deg | 7.94 deg | ff_hot, 150 pF | extracted core |
+| model_pm | at most 5 deg | 0.749 deg | 4.25 deg | ff_hot | model against extracted |
+| noise_1k (stretch) | at most 150 nV/rtHz | 101.4 nV/rtHz | 48.6 nV/rtHz | ss_cold | extracted |
+| gbw_3m (stretch) | at least 3 MHz | 3.18 MHz | 0.18 MHz | ss_hot | extracted |
 
-The project's own rows in `signoff/scopebuffer.toml` hold what the datasheet guarantees beyond the specification, at every corner of the same run.
+The project's own rows hold what the datasheet guarantees beyond the specification, at every corner of the same run. Those of `signoff/scopebuffer.toml` judge the whole buffer, and each drawn leaf has one row on the block alone in its own configuration.
 
 | project row | limit | worst figure | where |
 |---|---|---|---|
 | gbw_150p, unity-gain frequency into 150 pF | at least 3 MHz | 3.18 MHz | ss_hot |
-| overshoot, largest step edge | at most 80 mV | 74.4 mV | ff_hot, rising into 150 pF |
-| pin_leakage at 85 C | at most 0.5 nA | 0.242 nA | ff |
+| overshoot, largest step edge | at most 80 mV | 76.1 mV | ff_hot, rising into 150 pF |
+| pin_leakage at 85 C | at most 0.5 nA | 0.295 nA | ff |
 | psrr_1k | at least 50 dB | 59.6 dB | ss_hot |
 | psrr_100k | at least 20 dB | 31.5 dB | ss_hot |
-| transfer_offset at 0.45 V, no mismatch | -0.5 mV to 1.5 mV | 0.295 mV to 0.574 mV | ff_cold, ss_hot |
-| gain_error | -1500 ppm to 0 | -806 ppm to -579 ppm | ss_hot, ff_cold |
+| transfer_offset at 0.45 V, no mismatch | -0.5 mV to 1.5 mV | 0.285 mV to 0.562 mV | ff_cold, ss_hot |
+| gain_error | -1500 ppm to 0 | -772 ppm to -560 ppm | ss_hot, ff_cold |
 | inl | at most 50 uV | 11.9 uV | ss_hot |
-| off_iq_tt, supply current in off mode | at most 100 nA at tt | 2.92 nA | tt |
+| short_circuit, pin shorted to vss or vdd while buffered | at most 15 mA | 12.66 mA | ff_cold, pin to vss |
+| off_iq_tt, supply current in off mode | at most 100 nA at tt | 2.95 nA | tt |
 | off_iq | at most 2 uA | 0.601 uA | ff_hot |
-| off_leakage_tt, pin current in off mode, 0 V to vdd | at most 1 nA at tt | 0.081 nA | tt |
-| off_leakage | at most 20 nA | 1.80 nA | ff_hot |
-| bypass_resistance, in to x | at most 1 kOhm | 0.524 kOhm | ss_hot, in = 0.75 V |
-| input_current while buffered | at most 0.1 nA | 0.0051 nA | ff_hot |
-| wake, en rising to the pin within 0.1% | at most 20 us | 6.81 us | ss_cold |
-| wake_excursion | at most 50 mV | 5.70 mV | ff_hot, 20 pF |
-| sleep_excursion | at most 50 mV | 22.9 mV | ff_hot, 20 pF |
-| handover_excursion | at most 50 mV | 21.1 mV | ff_hot, 20 pF |
-| core_margin | at least 0.5 us | 1.73 us | ff_hot |
+| off_leakage_tt, pin current in off mode, 0 V to vdd | at most 1 nA at tt | 0.125 nA | tt |
+| off_leakage | at most 20 nA | 1.81 nA | ff_hot |
+| bypass_resistance, in to x | at most 1 kOhm | 0.524 kOhm | ss_hot |
+| input_current while buffered | at most 0.1 nA | 0.0057 nA | ff_hot |
+| bypass_iq_tt, supply current in the unbuffered mode | at most 100 nA at tt | 3.11 nA | tt |
+| bypass_iq | at most 2 uA | 0.613 uA | ff_hot |
+| wake, en rising to the pin within 0.1% | at most 20 us | 7.67 us | ss_cold |
+| wake_excursion | at most 50 mV | 6.61 mV | ff_hot |
+| sleep_excursion | at most 50 mV | 23.6 mV | ff_hot |
+| handover_excursion | at most 50 mV | 21.6 mV | ff_hot |
+| core_margin | at least 0.5 us | 1.99 us | ff_hot |
+| bias_start (bias_tree alone), run rising to every branch within 1% | at most 1 us | 0.289 us | ss_hot |
+| soft_close (mode_ctrl alone), en rising to the soft switch closing | 1.9 us to 7.5 us | 3.20 us to 3.63 us | ff_cold, ss_cold |
+| rs_min and rs_max (pad_network alone), Rs with both heads and the closed switch | 55 Ohm to 110 Ohm | 59.1 Ohm to 106.1 Ohm | ff_cold, ss_hot |
 
-Every row of both configurations is met. `signoff/pending` lists only the parts of the drawn macro that are planned and not built yet (the layouts of bias_tree, mode_ctrl and pad_network, and the top cell). Six faults are injected, and each is caught. The next table gives each with the figure that caught it in the same run.
+Every row of every configuration is met. `signoff/pending` lists only the top cell, which is planned and not built yet. Ten faults are injected, and each is caught. The next table gives each with the figure that caught it in the same run.
 
 | fault | configuration | slip | caught by |
 |---|---|---|---|
 | cascode_on_wrong_fold | core | the n1-side NMOS cascode drawn with its source on f1 | LVS, unmatched nets f1 and f2 |
 | pair_row_interdigitated | core | an input-pair row drawn interdigitated, not common-centroid | the layout script, "centroids differ" |
-| tail_unit_dropped | scopebuffer | one unit of the first-stage tail bias left out | noise_100k, 52.7 nV/rtHz at ss, 85 C (15 of 15 values outside) |
-| cm1_two_units | scopebuffer | Cm1 drawn from two of its six units | phase_margin, 31.9 deg at ff_hot, 150 pF (23 of 30 outside) |
-| output_switch_pmos_gate | scopebuffer | the output switch's PMOS half gated from osw, not oswb | wake_excursion, 372.2 mV at ff_hot (5 of 5 outside) |
+| reference_unit_at_end | bias_tree | a reference unit drawn in the array's end slot | the layout script, "centroids differ" |
+| timer_ramps_swapped | mode_ctrl | the single timer unit drawn on the main ramp and the pair on the soft ramp | LVS, the MIM areas differ |
+| rs_heads_one_row | pad_network | Rs's heads drawn with one row of contacts | rs_max, 111.3 Ohm at ss_hot |
+| tail_width_halved | scopebuffer | the first-stage tail typed at half its width | noise_100k, 53.2 nV/rtHz at ss, 85 C (15 of 15 values outside) |
+| cm1_two_units | scopebuffer | Cm1 drawn from two of its six units | phase_margin, 30.1 deg at ff_hot, 150 pF (25 of 30 outside) |
+| gm3_width_typo | scopebuffer | gm3 typed ten times too wide | short_circuit, 31.7 mA at ff_cold (5 of 5 outside) |
+| output_switch_pmos_gate | scopebuffer | the oswb inverter driven from osw0, so the switch's PMOS half is gated in phase with its NMOS | wake_excursion, 373 mV at ff_hot (5 of 5 outside) |
 | bypass_on_oswb | scopebuffer | the bypass decoder driven from oswb, not osw | input_current, 2130 nA at ss_hot (5 of 5 outside) |
 
 The next table gives the worst figure of each loop and step row at each corner from the same run. The noise row runs each corner's process and supply at 85 C. The overshoot is that of the rising edge into 150 pF, past its final value.
 
 | corner | settle (us) | overshoot (mV) | PM (deg) | GM (dB) | GBW (MHz) | DC gain (dB) | noise at 100 kHz, 85 C (nV/rtHz) | model PM error (deg) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 0.494 | 52.9 | 62.0 | 23.0 | 3.91 | 108.2 | 25.1 | 0.56 |
-| ss_cold, 1.62 V, -40 C | 0.550 | 37.0 | 65.9 | 24.7 | 3.35 | 107.6 | 26.5 | 0.41 |
-| ss_hot, 1.62 V, 85 C | 0.594 | 54.8 | 63.0 | 23.4 | 3.18 | 101.8 | 26.5 | 0.48 |
-| ff_cold, 1.98 V, -40 C | 0.396 | 47.7 | 60.3 | 22.8 | 5.09 | 111.9 | 23.9 | 0.68 |
-| ff_hot, 1.98 V, 85 C | 0.444 | 74.4 | 57.92 | 21.4 | 4.45 | 98.7 | 23.9 | 0.74 |
+| tt, 1.80 V, 27 C | 0.494 | 53.9 | 61.3 | 22.8 | 3.91 | 108.2 | 25.1 | 0.56 |
+| ss_cold, 1.62 V, -40 C | 0.551 | 37.8 | 65.3 | 24.4 | 3.35 | 107.6 | 26.5 | 0.41 |
+| ss_hot, 1.62 V, 85 C | 0.593 | 56.1 | 62.4 | 23.2 | 3.18 | 101.8 | 26.5 | 0.49 |
+| ff_cold, 1.98 V, -40 C | 0.396 | 49.1 | 59.5 | 22.5 | 5.09 | 111.8 | 23.9 | 0.68 |
+| ff_hot, 1.98 V, 85 C | 0.443 | 76.1 | 57.12 | 21.2 | 4.45 | 98.7 | 23.9 | 0.75 |
 
-Against the whole run before the modes were added (commit "Layout: a gate bar over one short gate is widened to enclose its poly contact (licon.8 at gm3's replica, L = 0.25 um)"), the phase margins fell by 0.4 deg to 0.6 deg and the gain margins by 0.2 dB to 0.4 dB at each corner, the unity-gain frequency and the noise moved by 0.02 MHz and 0.2 nV/rtHz or less, and the supply current is unchanged at 194.7 uA. The DC gain at ff_hot is 98.7 dB against 98.4 dB, after it had fallen to 95.2 dB with the holds on n1 and nd1 at L = 0.35 um (design notes, section 9.9), and the rising-edge overshoot at ff_hot rose from 72.8 mV to 74.4 mV. The start-up time rose from 1.11 us to 3.14 us, because en is tied to vdd in the start-up bench and the pin now waits for the wake timer (datasheet, section 5). The pin leakage and capacitance now include the output switch, and the worst transfer offset and gain error fell from 0.605 mV to 0.574 mV and from -928 ppm to -806 ppm.
+Against the whole run at commit 14d7f8a, with only the core drawn, the phase margins fell by 0.6 deg to 0.8 deg and the gain margins by up to 0.3 dB, and the rising-edge overshoot at ff_hot rose from 74.4 mV to 76.1 mV. Nearly all of it comes from the core's output wiring, now drawn for the short-circuit current, which moved the packing and raised n2's wiring from 14.9 fF to 20.8 fF: a dev run of the loop bench at ff_hot on a first cut of the redrawn core, with the other blocks still schematic, gave 57.11 deg (design notes, section 10.2). The unity-gain frequency, DC gain, noise and supply current moved by no more than 0.01 MHz, 0.1 dB, 0.1 nV/rtHz and 0.01 uA. The start-up time rose from 3.14 us to 3.97 us and the wake from 6.81 us to 7.67 us at ss_cold, because the main timer ramp grew from 1,225 um² to 1,250 um² and the drawn mode_ctrl adds wiring to the ramps and detectors. The offset sigma of 1.024 mV, against 0.893 mV, comes from a new set of extracted devices with their own mismatch draws, while the model's sum stayed at 1.12 mV.
 
-The step and loop gain at tt, on the extracted core, are plotted below. `make plots` (which needs matplotlib) makes them, with the noise and supply-rejection curves of the datasheet, by running the benches at tt through `signoff sim`. The plots in `doc/plots/` were made that way on the circuit of commit fb7ad8c, before the holds on n1 and nd1 went to L = 1 um. At tt that change raised the DC gain by 0.12 dB and moved the other figures of the plotted benches by no more than 0.1 nV/rtHz, 0.01 deg and 0.01 dB, so the plots still agree with the whole run at tt.
+The step and loop gain at tt are plotted below. `make plots` (which needs matplotlib) makes them, with the noise and supply-rejection curves of the datasheet, by running the benches at tt through `signoff sim`. The plots in `doc/plots/` were made that way on the design of the CI run above, with all four blocks extracted, and their margins and overshoots are those of the run at tt.
 
 ![step response at tt](doc/plots/step_tt.png)
 
@@ -138,10 +148,10 @@ Each block is one hand-written SPICE subcircuit under `spice/`. The core (`core.
 | first_stage | first_stage.spice | pfet_01v8_lvt pair, four 90/1 units a side, well on vdd; NMOS folding sinks; wide-swing PMOS cascode mirror (5/4 a side) to n1; holds on n1 and nd1 | 46 uA |
 | second_stage | second_stage.spice | lvt PMOS pair with n1 against vref2 at a 40 uA tail; NMOS mirror into n2; gmt as a common-gate NMOS from nt into n2 with a constant sink, Cm2 on nt; hold on n2 | 60 uA |
 | output_stage | output_stage.spice | NMOS gm3 (20/0.25) driven from n2 and pfet_01v8 gmf (220/0.35) driven from n1, push-pull; a minimum-current hold on gm3 from its own replica bias (ib_hold) | 55 uA and 2.5 uA of hold bias |
-| mode_ctrl | mode_ctrl.spice | static CMOS decoder of en and byp with no clock; wake timer from two MIM ramps (25 um and 35 um square) charged from zero while en is high; drivers of the soft, output and bypass switches; run and stop for the holds | leakage only |
-| pad_network | pad_network.spice | lvt output switch (NMOS 280/0.15, PMOS 20/0.35) and soft switch (lvt NMOS 2/0.5) from out to x; lvt NMOS bypass switch (10/0.15) from in to x; Rs of 70 Ohm res_generic_po (w = 4 um, l = 5.75 um) from x to pad; secondary clamps at x and primary clamps at pad, gates held off | leakage |
+| mode_ctrl | mode_ctrl.spice | static CMOS decoder of en and byp with no clock; wake timer from two ramps of identical 25 um MIM units (one for the soft switch, two for the output switch) charged from zero while en is high; drivers of the soft, output and bypass switches; run and stop for the holds | leakage only |
+| pad_network | pad_network.spice | lvt output switch (NMOS 280/0.15, PMOS 20/0.35) and soft switch (lvt NMOS 2/0.5) from out to x; lvt NMOS bypass switch (10/0.15) from in to x; Rs of 68 Ohm res_generic_po (w = 14 um, l = 19.6 um, two rows of 41 contacts a head) from x to pad; secondary clamps at x and primary clamps at pad, gates held off | leakage |
 
-In the off mode the holds put n1 and nd1 at vdd, n2 and ib_hold at vss, ibias near vss and the bias tree's PMOS feeder at vdd, so every current source of the core is off. The soft switch joins the pin at wake through one to a few kOhm, and the output switch closes only once the pin has reached the core's level (design notes, section 9). Rs plus the closed output switch is 59.5 Ohm to 104.2 Ohm over the corners and 0.15 V to 0.75 V (dev runs of the pad network's sizing), inside the 55 Ohm to 110 Ohm that the loop is designed for.
+In the off mode the holds put n1 and nd1 at vdd, n2 and ib_hold at vss, ibias near vss and the bias tree's PMOS feeder at vdd, so every current source of the core is off. The soft switch joins the pin at wake through one to a few kOhm, and the output switch closes only once the pin has reached the core's level (design notes, section 9). Rs with both contact heads plus the closed switches is 59.1 Ohm to 106.1 Ohm over the corners and 0.15 V to 0.75 V (rows rs_min and rs_max of `signoff/pad_network.toml` in the CI run of section 1), inside the 55 Ohm to 110 Ohm that the loop is designed for. No extraction holds the heads, so the pad network's bench and the model add them from the kit's per-contact resistance and the drawn count in `spice/rs_heads.spice`.
 
 ## 4. Use
 
@@ -159,7 +169,7 @@ and passes the tests (the pending list, the measurement and layout tests, then t
 make deps test
 ```
 
-`.ci/run` runs the second command and prints its wall time. On a clean clone with an empty HOME it took 458 s on 8 cores at commit "Design notes: the older whole runs of sections 2 and 8 are named as such" (310 tests, both configurations SIGNOFF PASS). The whole sign-off of section 1 alone takes 6 min 40 s. `make gds` writes `build/gds/core.gds` and checks the centroids of the matched pairs. One bench at one corner runs with `make sim BENCH=step CORNER=tt`.
+`.ci/run` runs the second command and prints its wall time: 712 s on 8 cores for the run of section 1 (362 tests, five configurations SIGNOFF PASS). `make gds` draws `build/gds/core.gds`, `bias_tree.gds`, `mode_ctrl.gds` and `pad_network.gds`, and each script prints its matching and current-density checks and exits non-zero where one fails. One bench at one corner runs with `make sim BENCH=step CORNER=tt`, and `python3 scripts/layout_png.py` draws the layout pictures from the built GDS.
 
 ## 5. Benches
 
@@ -179,7 +189,11 @@ Every bench is a plain ngspice deck under `benches/` that includes `spice/scopeb
 | psrr | AC on vdd, follower into 150 pF, the load's mid-supply held fixed | psrr_1k_db (row psrr_1k), psrr_100k_db (row psrr_100k), psrr_1m_db |
 | transfer | .dc sweep of in from 0.15 V to 0.75 V in 20 mV steps, 150 pF and 100 kOhm to vdd/2 | offset_mv at 0.45 V (row transfer_offset), gain_error_ppm (row gain_error) and inl_uv (row inl), from a least-squares line through pin minus in |
 | off | op with en and byp low, one copy with the bias generator's 10 uA present and one with it at 0, each pin on 150 pF and 100 kOhm; .dc sweep of a third copy's pin from 0 V to vdd in 13 points | off_iq_na, the larger vdd current of the two copies (rows off_iq_tt and off_iq); off_leak_na, the largest pin current magnitude over the sweep (rows off_leakage_tt and off_leakage); n1, n2 and ibias in the off state |
-| bypass | op at seven levels from 0.15 V to 0.75 V, three copies: unbuffered, buffered with byp high and buffered with byp low, each pin on 150 pF and 100 kOhm | bypass_level_ohm, the drop from in to x over the current through the 1 kOhm source, at each level; bypass_kohm, the largest (row bypass_resistance); in_leak_na, the largest input current of the buffered copies (row input_current) |
+| bypass | op at seven levels from 0.15 V to 0.75 V, three copies: unbuffered on its own supply, buffered with byp high and buffered with byp low, each pin on 150 pF and 100 kOhm | bypass_level_ohm, the drop from in to x over the current through the 1 kOhm source, at each level; bypass_kohm, the largest (row bypass_resistance); in_leak_na, the largest input current of the buffered copies (row input_current); bypass_iq_na, the largest supply current of the unbuffered copy (rows bypass_iq_tt and bypass_iq) |
+| short | op, buffered, one copy with the pin shorted to vss and in at 0.75 V, one with the pin shorted to vdd and in at 0.15 V | short_vss_ma, short_vdd_ma, short_ma, the larger magnitude (row short_circuit), and out in each copy |
+| bias_start | the bias tree alone in `signoff/bias_tree.toml`: ibias at 10 uA, run and stop from 10 ns edges through 2 kOhm, each branch through a 0 V source into the core's diode and the gates that it drives | start_us, run rising until every branch is within 1% of its final current (row bias_start) |
+| mode_timer | mode_ctrl alone in `signoff/mode_ctrl.toml`: en from a 10 ns edge, both ramps fed at 0.278 uA, the switch gates loaded by the pad network | soft_close_us (row soft_close), switch_close_us, switch_ratio |
+| pad_rs | the pad network alone in `signoff/pad_network.toml`: switches closed as when buffered, 10 uA through out to pad at 0.15 V to 0.75 V | body, switch and heads in Ohm, rs_min_ohm and rs_max_ohm (rows rs_min and rs_max), with both heads added as 2 rcp1 / N from `spice/rs_heads.spice` |
 | wake | transient of 27 us, en high from 1 us to 22 us with 10 ns edges, eight copies: byp low and high, in = 0.15 V and 0.75 V, 20 pF and 150 pF | wake_us (row wake), wake_excursion_mv, sleep_excursion_mv, handover_excursion_mv and core_margin_us (rows of the same names), and for each copy its wake, core settling, soft-switch closing time and both excursions |
 
 The start-up figure is the whole run (60 us, so the row fails) unless each pin ends within 2 mV of its input and each bias net within 0.3 mV of the copy that was powered from the start.
@@ -199,27 +213,29 @@ The wake figures are defined as follows. Every time is counted from en rising th
 
 The deck steps at 20 ns or less and tightens reltol to 1e-4, because the band is only 0.15 mV at 0.15 V.
 
-The rows of the pin, psrr, transfer, off, bypass and wake benches are the project's own, in `signoff/scopebuffer.toml`, and hold at every corner like those of the specification. They cover figures that the datasheet guarantees. The transfer bench has no mismatch, so its offset is the systematic part plus the drop of the load current across Rs and the output switch, and the gain error is mostly that resistance against the 100 kOhm load. Note that under the sign-off's HSPICE-compatible ngspice behaviour every point of a .dc sweep is solved from scratch, which is why the sweep takes 20 mV steps. pin_cap_pf and psrr_1m_db feed no row.
+The rows of the pin, psrr, transfer, off, bypass, short and wake benches are the project's own, in `signoff/scopebuffer.toml`, and hold at every corner like those of the specification. They cover figures that the datasheet guarantees. The transfer bench has no mismatch, so its offset is the systematic part plus the drop of the load current across Rs and the output switch, and the gain error is mostly that resistance against the 100 kOhm load. Neither sees Rs's contact heads, which the model's error budget adds. Note that under the sign-off's HSPICE-compatible ngspice behaviour every point of a .dc sweep is solved from scratch, which is why the sweep takes 20 mV steps. pin_cap_pf and psrr_1m_db feed no row. The short bench sees the body of Rs without its heads, so it leaves out 1.5 Ohm to 5.2 Ohm of series resistance and its current reads slightly high.
 
-The figures of the mode benches in the same run are given below. The off current and leakage are for en and byp low, and the wake figures take the worst copy.
+The figures of the mode and short benches in the same run are given below. The off current and leakage are for en and byp low, the unbuffered current for en low and byp high, and the wake figures take the worst copy.
 
-| corner | off_iq (nA) | off_leakage (nA) | bypass_resistance (kOhm) | input_current (nA) | wake (us) | wake_excursion (mV) | sleep_excursion (mV) | handover_excursion (mV) | core_margin (us) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.92 | 0.081 | 0.172 | 0.00076 | 6.36 | 3.96 | 18.3 | 16.8 | 2.00 |
-| ss_cold | 0.150 | 0.0088 | 0.510 | 0.00075 | 6.81 | 1.92 | 14.0 | 13.5 | 2.44 |
-| ss_hot | 8.32 | 0.235 | 0.524 | 0.0051 | 6.63 | 3.27 | 15.3 | 14.1 | 2.19 |
-| ff_cold | 0.746 | 0.074 | 0.083 | 0.00075 | 5.98 | 4.33 | 21.4 | 19.6 | 1.79 |
-| ff_hot | 601 | 1.80 | 0.131 | 0.0051 | 5.98 | 5.70 | 22.9 | 21.1 | 1.73 |
+| corner | off_iq (nA) | off_leakage (nA) | bypass_resistance (kOhm) | input_current (nA) | bypass_iq (nA) | wake (us) | wake_excursion (mV) | sleep_excursion (mV) | handover_excursion (mV) | core_margin (us) | short_circuit (mA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.95 | 0.125 | 0.172 | 0.00076 | 3.11 | 6.93 | 4.63 | 19.0 | 17.8 | 2.35 | 9.73 |
+| ss_cold | 0.174 | 0.057 | 0.511 | 0.00075 | 0.182 | 7.67 | 2.48 | 14.6 | 14.3 | 2.95 | 6.58 |
+| ss_hot | 8.34 | 0.391 | 0.524 | 0.0057 | 8.70 | 7.25 | 3.78 | 15.8 | 14.9 | 2.53 | 7.22 |
+| ff_cold | 0.775 | 0.130 | 0.083 | 0.00075 | 0.837 | 6.51 | 5.16 | 22.2 | 20.6 | 2.14 | 12.66 |
+| ff_hot | 601 | 1.81 | 0.131 | 0.0057 | 613 | 6.49 | 6.61 | 23.6 | 21.6 | 1.99 | 11.15 |
 
 ## 6. Layout
 
-`layout/core.py` draws the core with klayout.db, in 164.5 um by 124.0 um (20,390 um², the area figure of `signoff run signoff/core.toml`). It reads every width, length and unit count from `spice/core.spice` and the files that it includes, and draws the nets and the device patterns itself, so LVS still compares two descriptions of the circuit. A device without nf is split into fingers no wider than 10 um (15 um in the input pair), so a retuned schematic needs no edit of the script unless a device is added or moves to another net.
+`layout/core.py` draws the core with klayout.db, in 193.4 um by 126.8 um (24,517 um², the area figure of `signoff run signoff/core.toml` in the CI run of section 1). It reads every width, length and unit count from `spice/core.spice` and the files that it includes, and draws the nets and the device patterns itself, so LVS still compares two descriptions of the circuit. A device without nf is split into fingers no wider than 10 um (15 um in the input pair), so a retuned schematic needs no edit of the script unless a device is added or moves to another net.
 
 Each stage's devices sit in rows of MOS segments inside their own tap ring. The gm3 hold follower and its replica, on nfet_01v8_lvt, have a row of their own under the lvtn layer. Rows of one well stand side by side in tiers, in the order of the script, as far as the tier's width allows (one to two times the widest row, whichever gives the smallest box), and each run of PMOS tiers lies in one n-well on vdd. Source and drain columns rise in met1 to met2 tracks above their tier, gate bars drop to met2 tracks below it, and each track runs right to its net's met3 column in one channel. Cm1 (top plates on n1) and Cm2 (top plate on nt) share one met3 bottom plate, out, right of the channel, in as many unit columns as keep the bounding box smallest. Cm2's unit sits in the top row near gmt, and the met4 straps run in the gaps between units.
 
-n2 is wired apart from the other nets, because the gain margin rests on its capacitance. Each n2 contact carries a via stack to a met4 line, which runs to a met4 column at the channel's near edge, a blank column from the next. The rows on n2 sit nearest the channel in their tiers, and the NMOS tier on n2 lies directly above the PMOS tier on n2. Its wiring is 14.9 fF in the extraction of `signoff run signoff/core.toml`, summed over the capacitors on n2.
+n2 is wired apart from the other nets, because the gain margin rests on its capacitance. Each n2 contact carries a via stack to a met4 line, which runs to a met4 column at the channel's near edge, a blank column from the next. The rows on n2 sit nearest the channel in their tiers, and the NMOS tier on n2 lies directly above the PMOS tier on n2. Its wiring is 20.8 fF in the extraction of `signoff extract signoff/core.toml core` on the design of section 1, summed over the capacitors on n2, up from 14.9 fF before the output wiring was drawn for the short-circuit current.
 
-The off-mode switches are placed beside the nets that they hold. XMHN2 (n2 to vss, gate stop) ends the NMOS row on n2 at the channel, right of gmt, and its n2 contact joins gmt's met4 line. XMHN1 and XMHND (n1 and nd1 to vdd, gate run) share one diffusion at the end of the PMOS cascode row, which already carries the n1 and nd1 tracks, with their source column on vdd between them. run and stop have channel columns and labels like the other ports. Drawn at L = 0.35 um, the switches added 0.6 fF of wiring to n2, 2.3 fF to n1 and 2.0 fF to nd1. At L = 1 um the extraction of the whole run has 0.04 fF more on n1 and 0.09 fF more on nd1 than that of commit fb7ad8c.
+The off-mode switches are placed beside the nets that they hold. XMHN2 (n2 to vss, gate stop) ends the NMOS row on n2 at the channel, right of gmt, and its n2 contact joins gmt's met4 line. XMHN1 and XMHND (n1 and nd1 to vdd, gate run) share one diffusion at the end of the PMOS cascode row, which already carries the n1 and nd1 tracks, with their source column on vdd between them. run and stop have channel columns and labels like the other ports. Drawn at L = 0.35 um, the switches added 0.6 fF of wiring to n2, 2.3 fF to n1 and 2.0 fF to nd1. At L = 1 um the extraction of the whole run at commit 14d7f8a had 0.04 fF more on n1 and 0.09 fF more on nd1 than that of commit fb7ad8c.
+
+The pin path (gm3, gmf, out and their vdd and vss) is drawn for the 15 mA of the short_circuit row by the DC current densities of the kit's standard-cell technology LEF. The script marks each column of gm3 and gmf with the current that it carries in a short and gives it a met1 strip for that current, on a widened diffusion column where the strip would crowd its neighbours (gm3's drain column is 5.46 um wide). Each such strip rises to a met2 track as wide as its tier's current needs, with a via1 array across it, and each track ends in a via2 array on a met3 column wide enough for 15 mA. The script prints the narrowest wire and the fewest cuts of each kind with the current that they carry, and exits non-zero where one carries less (design notes, section 10.2).
 
 The matched pairs are drawn as follows.
 
@@ -235,11 +251,20 @@ The script computes the centroid of each device of every pair from the gates tha
 
 ![core layout](doc/plots/core_layout.png)
 
-`scripts/layout_png.py` generates the picture from the GDS.
+The bias tree, mode_ctrl and the pad network are drawn by `layout/bias_tree.py`, `layout/mode_ctrl.py` and `layout/pad_network.py`, which import the core script's row, ring, track, channel and MIM functions and place and wire their own devices. Their sizes, from the area figures of their configurations in the same run, are given below.
+
+| block | size | area | matching and checks |
+|---|---|---|---|
+| core | 193.4 um by 126.8 um | 24,517 um² | common-centroid pairs with dummies, pin path for 15 mA |
+| bias_tree | 69.2 um by 38.7 um | 2,679 um² | each mirror family one row of 2/2 units with a dummy at each end, the reference's units spread through it, every branch's centroid checked against the reference's |
+| mode_ctrl | 84.6 um by 88.0 um | 7,438 um² | logic in the core's row style, three identical 25 um MIM units (one on the soft ramp, two on the main), their sizes checked against the schematic |
+| pad_network | 59.2 um by 55.2 um | 3,267 um² | switches with straps over every column, Rs with two rows of 41 contacts a head, each clamp in a double guard ring, the pin path for 15 mA |
+
+`scripts/layout_png.py` generates the pictures of all four blocks from the GDS, and the datasheet, section 10, shows them.
 
 ## 7. Model
 
-`model/` is the TCFC error and noise model, on numpy, scipy and python-control. The command bench `python3 -m model.bench` (the bench model of `signoff/scopebuffer.toml`) simulates the follower's operating point and the transistor loop at the corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so the extracted core and its wiring enter the model. It solves the loop nodally from every device's small-signal parameters, the MIMs, the bias tree, the pad network with its closed output switch and the loads, with the mode lines held at AC ground, and prints pm_error_deg, the worse of 20 pF and 150 pF at the three input levels, with the paper's equation 33 beside it. It also prints the named stage parameters (gm1, gm2, gmt, gm3, gmf, kt, the output resistances and node capacitances, and Rs with the output switch), the input-referred noise of each device group, the offset of each matched pair from the kit's mismatch constants, the error budget of a 0.5 V step into 150 pF, and the supply current of each block. At in = 0.45 V into 150 pF it lists every pole and zero of the loop gain that takes phase at the crossover, each with the net that it lives on and the degrees that it takes there, and prints the paper's closed-form pole, zero and phase margin beside them (design notes, section 7). `make poles CORNER=ff_hot` runs the bench at one corner and prints the table from its log.
+`model/` is the TCFC error and noise model, on numpy, scipy and python-control. The command bench `python3 -m model.bench` (the bench model of `signoff/scopebuffer.toml`) simulates the follower's operating point and the transistor loop at the corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so the extracted blocks and their wiring enter the model. Rs's contact heads, which no extraction holds, are added as 2 rcp1 / N from the kit's per-contact resistance at the corner and the drawn count in `spice/rs_heads.spice`. It solves the loop nodally from every device's small-signal parameters, the MIMs, the bias tree, the pad network with its closed output switch and the loads, with the mode lines held at AC ground, and prints pm_error_deg, the worse of 20 pF and 150 pF at the three input levels, with the paper's equation 33 beside it. It also prints the named stage parameters (gm1, gm2, gmt, gm3, gmf, kt, the output resistances and node capacitances, and Rs with its contact heads and the output switch), the input-referred noise of each device group, the offset of each matched pair from the kit's mismatch constants, the error budget of a 0.5 V step into 150 pF, and the supply current of each block. At in = 0.45 V into 150 pF it lists every pole and zero of the loop gain that takes phase at the crossover, each with the net that it lives on and the degrees that it takes there, and prints the paper's closed-form pole, zero and phase margin beside them (design notes, section 7). `make poles CORNER=ff_hot` runs the bench at one corner and prints the table from its log.
 
 ## 8. Documents
 
