@@ -5,9 +5,9 @@ scopebuffer analog output buffer
 1. Description
 ==============
 
-scopebuffer is a low-noise unity-gain buffer and pad driver for a SKY130 microcontroller. It copies an on-chip DAC or reference voltage of 0.15 V to 0.75 V through an ESD-protected analog pin onto 20 pF to 150 pF of board capacitance with 100 kOhm to mid-supply. The amplifier has three gain stages stabilised by Transconductance with Capacitances Feedback Compensation (TCFC), runs from 1.62 V to 1.98 V on the 1.8 V devices from -40 C to 85 C, and needs no trim. Its unity-gain frequency into 150 pF is 3.18 MHz or more, its input noise 26.5 nV/rtHz or less at 100 kHz and 85 C, and it settles a 0.5 V step into 150 pF to 0.1% in 0.59 us at worst. Two logic inputs select the buffered mode, an off mode with the pin at high impedance that draws 2.9 nA at tt, and an unbuffered mode that joins the input to the pin through a switch of 0.52 kOhm or less.
+scopebuffer is a low-noise unity-gain buffer and pad driver for a SKY130 microcontroller. It copies an on-chip DAC or reference voltage of 0.15 V to 0.75 V through an ESD-protected analog pin onto 20 pF to 150 pF of board capacitance with 100 kOhm to mid-supply. The amplifier has three gain stages stabilised by Transconductance with Capacitances Feedback Compensation (TCFC), runs from 1.62 V to 1.98 V on the 1.8 V devices from -40 C to 85 C, and needs no trim. Its unity-gain frequency into 150 pF is 3.18 MHz or more, its input noise 26.5 nV/rtHz or less at 100 kHz and 85 C, and it settles a 0.5 V step into 150 pF to 0.1% in 0.59 us at worst. Two logic inputs select the buffered mode, an off mode with the pin at high impedance that draws 2.9 nA at tt, and an unbuffered mode that joins the input to the pin through a switch of 0.52 kOhm or less. With the pin shorted to a rail while buffered it drives 12.7 mA at most, and every wire of the pin path is drawn for 15 mA.
 
-Unless a table says otherwise, every figure comes from the whole run of ``make signoff`` (both configurations in ``signoff/``) made on 2026-12-25 on the design of commit 14d7f8a ("First stage: the n1 and nd1 holds at L = 1 um, since at 0.35 um the off hold's leakage conductance on n1 cost 4 dB of DC gain at ff_hot (98.7 dB now, 95.2 dB before); design notes name the runs of sections 5 and 8 by commit and record the fix; cm2 sweep follows Rs to x"). Only the documents have changed since. In that run every bench simulated the Magic extraction of the drawn core (capacitance only) with the bias tree, mode_ctrl and the pad network as schematics, and both configurations ended in SIGNOFF PASS. Figures from single dev runs name their command, and figures read from a waveform file of the whole run are marked as dev analyses of that file.
+Unless a table says otherwise, every figure comes from one run of ``.ci/run`` on a clean clone, with an empty HOME, made on 2026-12-25 on the design of commit d0db810 ("Layout pictures of all four drawn blocks; scripts/layout_png.py draws each cell it is given, or all four"). Only the documents have changed since. In that run the core, the bias tree, mode_ctrl and the pad network were drawn by their scripts, every bench simulated their Magic extractions (capacitance only), and all five configurations ended in SIGNOFF PASS. Figures from single dev runs name their command, and figures read from a waveform file of an earlier whole run are marked as dev analyses of that file with its commit. Sections 7 and 11 and the pin table of section 8 come from the model and pin benches of the same run.
 
 2. Block diagram
 ================
@@ -44,7 +44,7 @@ The core holds the three stages with Cm1 and Cm2 and is the drawn cell. The bias
                                           +--------------+          |
                                                                     +--[output switch]--+
                                                                     |                   |
-                                                                    +--[soft switch]----+--- x ---[Rs 70]---+--- pad
+                                                                    +--[soft switch]----+--- x ---[Rs 68]---+--- pad
                                                                                         |    |              |
       in ---------------------------------------------------------------[bypass switch]-+    |       primary clamps
                                                                                              |
@@ -94,12 +94,12 @@ The top cell ``scopebuffer`` in ``spice/scopebuffer.spice`` has the pins below.
 4. Application
 ==============
 
-A DAC or reference drives ``in``, and ``pad`` is bonded to an analog pin of the package. ``en`` and ``byp`` come from the chip's logic on the same vdd. The loop senses ``out`` ahead of the output switch and the 70 Ohm series resistor Rs, so the board capacitance sits behind Rs, whose zero with the load holds the gain margin. The load current through Rs and the switch is an error at the pin (section 7). The buffer needs its 10 uA at ``ibias`` before it starts (section 5, start-up). In the unbuffered mode the DAC itself drives the pin and carries the board load's current (section 9).
+A DAC or reference drives ``in``, and ``pad`` is bonded to an analog pin of the package. ``en`` and ``byp`` come from the chip's logic on the same vdd. The loop senses ``out`` ahead of the output switch and the 68 Ohm series resistor Rs, so the board capacitance sits behind Rs, whose zero with the load holds the gain margin. The load current through Rs and the switch is an error at the pin (section 7). The buffer needs its 10 uA at ``ibias`` before it starts (section 5, start-up). In the unbuffered mode the DAC itself drives the pin and carries the board load's current (section 9).
 
 5. Electrical characteristics
 =============================
 
-The table gives every row of the specification and every row that the project adds over the five corners: tt (1.80 V, 27 C), ss_cold and ss_hot (1.62 V, -40 C and 85 C, passives high), ff_cold and ff_hot (1.98 V, -40 C and 85 C, passives low). The rows of the modes are given in section 9. Typical is tt, minimum and maximum are over the corners, input levels (0.15 V, 0.45 V, 0.75 V) and loads (20 pF, 150 pF) that the row covers. The noise rows and the pin leakage run each corner's process and supply at 85 C. Source "extracted" means the drawn core from its extraction with the bias tree, mode_ctrl and pad network in schematic, and "project row" marks a guarantee beyond the specification, judged in the same run.
+The table gives every row of the specification and every row that the project adds over the five corners: tt (1.80 V, 27 C), ss_cold and ss_hot (1.62 V, -40 C and 85 C, passives high), ff_cold and ff_hot (1.98 V, -40 C and 85 C, passives low). The rows of the modes are given in section 9. Typical is tt, minimum and maximum are over the corners, input levels (0.15 V, 0.45 V, 0.75 V) and loads (20 pF, 150 pF) that the row covers. The noise rows and the pin leakage run each corner's process and supply at 85 C. Source "extracted" means all four drawn blocks from their extractions, and "project row" marks a guarantee beyond the specification, judged in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -115,35 +115,35 @@ The table gives every row of the specification and every row that the project ad
      - 0.2 V to 0.7 V and back from 1 kOhm, 20 pF and 150 pF, slower edge
      - 0.396
      - 0.494
-     - 0.594
+     - 0.593
      - at most 4
      - extracted
    * - phase margin, deg
      - follower, 20 pF and 150 pF
-     - 57.92
-     - 62.0
-     - 75.3
+     - 57.12
+     - 61.3
+     - 75.0
      - at least 50
      - extracted
    * - gain margin, dB
      - follower, 20 pF and 150 pF
-     - 21.4
-     - 23.0
-     - 28.6
+     - 21.2
+     - 22.8
+     - 28.2
      - at least 10
      - extracted
    * - core phase margin, deg
      - core alone, bench bias currents, res_generic_po Rs
-     - 58.6
-     - 62.6
-     - 75.4
+     - 57.9
+     - 62.1
+     - 75.1
      - at least 50
      - extracted
    * - start-up, us
      - 10 us supply ramp with en tied to vdd, from vdd at 90%
-     - 1.06
-     - 1.37
-     - 3.14
+     - 1.12
+     - 1.85
+     - 3.97
      - at most 20
      - extracted
    * - noise at 100 kHz, nV/rtHz
@@ -163,7 +163,7 @@ The table gives every row of the specification and every row that the project ad
    * - offset sigma, mV
      - 30 fixed seeds at tt, in = 0.45 V
      -
-     - 0.893
+     - 1.024
      -
      - at most 2
      - extracted
@@ -183,9 +183,9 @@ The table gives every row of the specification and every row that the project ad
      - extracted
    * - model phase-margin error, deg
      - worse of 20 pF and 150 pF, three levels
-     - 0.412
-     - 0.560
-     - 0.744
+     - 0.414
+     - 0.564
+     - 0.749
      - at most 5
      - model against extracted
    * - noise at 1 kHz, nV/rtHz (stretch)
@@ -211,16 +211,16 @@ The table gives every row of the specification and every row that the project ad
      - project row
    * - overshoot, mV
      - 0.2 V to 0.7 V and back, 20 pF and 150 pF, largest edge
-     - 37.0
-     - 52.9
-     - 74.4
+     - 37.8
+     - 53.9
+     - 76.1
      - at most 80
      - project row
    * - pin leakage, nA
      - pad network alone, output switch closed, 85 C, 0.15 V to 0.75 V, magnitude
-     - 0.161
-     - 0.194
-     - 0.242
+     - 0.215
+     - 0.247
+     - 0.295
      - at most 0.5
      - project row
    * - supply rejection at 1 kHz, dB
@@ -239,16 +239,16 @@ The table gives every row of the specification and every row that the project ad
      - project row
    * - DC offset at 0.45 V, mV
      - least-squares line over 0.15 V to 0.75 V, 100 kOhm to vdd/2, no mismatch
-     - 0.295
-     - 0.397
-     - 0.574
+     - 0.285
+     - 0.386
+     - 0.562
      - -0.5 to 1.5
      - project row
    * - gain error, ppm
      - slope of that line less one
-     - -806
-     - -683
-     - -579
+     - -772
+     - -657
+     - -560
      - -1500 to 0
      - project row
    * - integral nonlinearity, uV
@@ -258,10 +258,24 @@ The table gives every row of the specification and every row that the project ad
      - 11.9
      - at most 50
      - project row
+   * - short-circuit current, mA
+     - pin shorted to vss (in at 0.75 V) or to vdd (in at 0.15 V) while buffered, larger magnitude
+     - 6.58
+     - 9.73
+     - 12.66
+     - at most 15
+     - project row
+   * - supply current, unbuffered mode, nA
+     - en low, byp high, 0.15 V to 0.75 V, bias generator running
+     - 0.182
+     - 3.11
+     - 613
+     - at most 100 at tt, 2000
+     - project row
 
 The DC offset, gain error and nonlinearity come from the transfer bench, which sweeps in from 0.15 V to 0.75 V with the pin loaded by 150 pF and 100 kOhm to vdd/2. It has no mismatch, so its offset is the systematic part plus the drop of the load current across Rs and the output switch, and the mismatch adds the offset sigma above. The gain error is mostly that resistance against the 100 kOhm load.
 
-The rising edge into 150 pF overshoots its final value, as the next table gives from the step bench of the same run. The other edges overshoot by 5.9 mV or less, except the rising edge into 20 pF at ff_hot (9.0 mV).
+The rising edge into 150 pF overshoots its final value, as the next table gives from the step bench of the same run. The other edges overshoot by 6.5 mV or less, except the rising edge into 20 pF at ff_hot (10.0 mV).
 
 .. list-table::
    :header-rows: 1
@@ -273,27 +287,27 @@ The rising edge into 150 pF overshoots its final value, as the next table gives 
      - ff_cold
      - ff_hot
    * - overshoot, rising edge into 150 pF, mV
-     - 52.9
-     - 37.0
-     - 54.8
-     - 47.7
-     - 74.4
+     - 53.9
+     - 37.8
+     - 56.1
+     - 49.1
+     - 76.1
    * - as a share of the 0.5 V step, %
-     - 10.6
-     - 7.4
-     - 11.0
-     - 9.6
-     - 14.9
+     - 10.8
+     - 7.6
+     - 11.2
+     - 9.8
+     - 15.2
    * - rising slew into 150 pF, V/us
      - 2.67
      - 2.16
-     - 2.26
-     - 3.17
+     - 2.27
+     - 3.18
      - 3.06
 
 During the rise n1 falls so that gmf can source the charge of 150 pF, and the second-stage pair steers fully and pulls n2 down. A minimum-current hold keeps n2 at the level where gm3 carries about 5 uA, so gm3 takes over within tens of nanoseconds once the first stage brings n1 back at I1/Cm1.
 
-Start-up ends with the pin within 0.57 mV of its input at every corner (ss_hot at worst), and every bias net within 0.3 mV of a copy that was powered from the start. en is tied to vdd in the start-up bench, so the wake timer of section 9 runs during the ramp and the pin is first joined to the core through the soft switch. Until the output switch closes, the pin sits 5 mV to 10 mV from its input across the soft switch, and the start-up time at every corner is set by the output switch's closing (dev analysis of the run's startup.dat). The closing also kicks the bias nets for a moment (0.44 mV on ib_tail2 at ss_cold), which is why most of them settle at the same time as the pin.
+Start-up ends with the pin within 0.56 mV of its input at every corner (ss_hot at worst), and every bias net within 0.3 mV of a copy that was powered from the start. en is tied to vdd in the start-up bench, so the wake timer of section 9 runs during the ramp and the pin is first joined to the core through the soft switch. In the whole run at commit 14d7f8a the pin sat 5 mV to 10 mV from its input across the soft switch until the output switch closed, and the start-up time at every corner was set by the output switch's closing (dev analysis of that run's startup.dat). The closing also kicked the bias nets for a moment (0.44 mV on ib_tail2 at ss_cold), which is why most of them settled at the same time as the pin. The start-up time at ss_cold is 3.97 us against 3.14 us in that run, as the timer ramps grew with the drawn mode_ctrl.
 
 Supply rejection comes from ``benches/psrr.sp`` in the same run (150 pF, in = 0.45 V, the load's mid-supply held fixed). The table gives it at every corner.
 
@@ -325,12 +339,12 @@ Supply rejection comes from ``benches/psrr.sp`` in the same run (150 pF, in = 0.
      - 34.4
      - 14.3
 
-The rejection follows the loop gain, because gmf couples vdd straight into out. It falls to between -0.9 dB and 0.4 dB at 5.0 MHz to 7.9 MHz (dev analysis of the run's psrr.dat, 20 points a decade), where the pin follows the supply and at four corners moves slightly more than it, and it rises again above that as the 150 pF takes over.
+The rejection follows the loop gain, because gmf couples vdd straight into out. In the whole run at commit 14d7f8a, whose figures at 1 kHz, 100 kHz and 1 MHz equal these to 0.1 dB, it fell to between -0.9 dB and 0.4 dB at 5.0 MHz to 7.9 MHz (dev analysis of that run's psrr.dat, 20 points a decade), where the pin follows the supply and at four corners moves slightly more than it, and it rises again above that as the 150 pF takes over.
 
 6. Typical curves
 =================
 
-The curves are at tt and were made by ``make plots`` (``scripts/plots.py``), which runs each bench through ``signoff sim`` on the extracted core. They were made on the circuit of commit fb7ad8c, before the holds on n1 and nd1 went to L = 1 um. At tt that change raised the DC gain by 0.12 dB and moved the other figures of these benches by no more than 0.1 nV/rtHz, 0.01 deg and 0.01 dB, so the curves still agree with the whole run at tt. The step into 20 pF and 150 pF shows both edges with their overshoot.
+The curves are at tt and were made by ``make plots`` (``scripts/plots.py``), which runs each bench through ``signoff sim`` on the extracted blocks, on the design of the run named in section 1. The step into 20 pF and 150 pF shows both edges with their overshoot.
 
 .. image:: plots/step_tt.png
 
@@ -349,7 +363,7 @@ Supply rejection against frequency, into 150 pF:
 7. Error budget
 ===============
 
-The TCFC model (``model/``, run by the model bench at each corner) gives the budget of a 0.5 V step into 150 pF with 100 kOhm to vdd/2. Offset is three sigma of the model's sum of the matched pairs' threshold mismatch, from the kit's mismatch constants and the gains at the operating point. Noise is the input-referred rms from 10 Hz to the closed-loop -3 dB frequency of the source-to-pin gain, at the corner's own temperature. Gain error is 1/T(0) of the model's loop gain at the worst input level. The Rs drop is the load current through Rs and the closed output switch at 0.15 V and 0.75 V. Settling is the slew at I1/Cm1 plus the linear settling of the model's closed loop to 0.1%.
+The TCFC model (``model/``, run by the model bench at each corner) gives the budget of a 0.5 V step into 150 pF with 100 kOhm to vdd/2. Offset is three sigma of the model's sum of the matched pairs' threshold mismatch, from the kit's mismatch constants and the gains at the operating point. Noise is the input-referred rms from 10 Hz to the closed-loop -3 dB frequency of the source-to-pin gain, at the corner's own temperature. Gain error is 1/T(0) of the model's loop gain at the worst input level. The Rs drop is the load current through Rs, both of its contact heads (2 rcp1 / N at the corner, N = 82 from ``spice/rs_heads.spice``) and the closed output switch at 0.15 V and 0.75 V. Settling is the slew at I1/Cm1 plus the linear settling of the model's closed loop to 0.1%.
 
 .. list-table::
    :header-rows: 1
@@ -367,17 +381,17 @@ The TCFC model (``model/``, run by the model bench at each corner) gives the bud
      - 3.32
      - 3.13
    * - noise, uV rms
-     - 106
-     - 80
      - 109
-     - 97
-     - 136
+     - 82
+     - 112
+     - 99
+     - 139
    * - noise bandwidth, MHz
-     - 6.00
-     - 5.11
-     - 4.83
-     - 7.99
-     - 7.10
+     - 6.10
+     - 5.19
+     - 4.91
+     - 8.10
+     - 7.19
    * - gain error, ppm
      - 3.9
      - 4.2
@@ -385,11 +399,11 @@ The TCFC model (``model/``, run by the model bench at each corner) gives the bud
      - 2.6
      - 11.6
    * - Rs drop at 0.15 V, mV
+     - 0.56
      - 0.55
-     - 0.53
-     - 0.61
+     - 0.62
      - 0.50
-     - 0.57
+     - 0.56
    * - Rs drop at 0.75 V, mV
      - 0.11
      - 0.05
@@ -400,16 +414,16 @@ The TCFC model (``model/``, run by the model bench at each corner) gives the bud
      - 3.28
      - 2.46
      - 2.81
-     - 3.84
+     - 4.20
      - 4.10
    * - settling, model, us
      - 0.32
      - 0.40
      - 0.39
-     - 0.26
+     - 0.27
      - 0.34
 
-The offset dominates the static error, and the Rs drop adds at most 0.61 mV at the bottom of the range. The model's settling is 0.1 us to 0.2 us shorter than the step bench's (section 5), because it leaves out the rising edge's overshoot and the recovery of the cascode that a steered pair turns off, and its slew rate of I1/Cm1 is higher than the step bench's, which includes the load current and the time that gmf takes to source it. The transistors' offset over 30 seeds is 0.893 mV against the model's 1.119 mV at tt, and a 30-sample sigma carries about 13% of error. The whole run at commit fb7ad8c, with the holds on n1 and nd1 at L = 0.35 um, gave 1.009 mV. Every one of the 30 samples moved between the two runs, while the model's sum stayed at 1.119 mV. The PMOS mirror's term rose from 0.38 mV to 0.73 mV when its W and L were scaled down together to 5/4.
+The offset dominates the static error, and the Rs drop adds at most 0.62 mV at the bottom of the range, of which the heads give 0.03 mV at ss. The model's settling is 0.1 us to 0.2 us shorter than the step bench's (section 5), because it leaves out the rising edge's overshoot and the recovery of the cascode that a steered pair turns off, and its slew rate of I1/Cm1 is higher than the step bench's, which includes the load current and the time that gmf takes to source it. The transistors' offset over 30 seeds is 1.024 mV against the model's 1.119 mV at tt, and a 30-sample sigma carries about 13% of error. The whole runs at commits fb7ad8c and 14d7f8a gave 1.009 mV and 0.893 mV on other extractions of the core, each with its own set of mismatch draws, while the model's sum stayed at 1.119 mV. The PMOS mirror's term rose from 0.38 mV to 0.73 mV when its W and L were scaled down together to 5/4.
 
 The model's noise terms at tt, 27 C and in = 0.45 V, referred to the input, are listed below. The folding sinks give two thirds of the noise power at 100 kHz.
 
@@ -439,7 +453,7 @@ The model's noise terms at tt, 27 C and in = 0.45 V, referred to the input, are 
      - 1.4
    * - bias tree
      - 4.1
-     - 2.1
+     - 2.2
    * - pad network (Rs and the output switch)
      - 1.1
      - 1.1
@@ -453,9 +467,51 @@ The model's noise terms at tt, 27 C and in = 0.45 V, referred to the input, are 
 8. Pad network
 ==============
 
-The pad network joins the core's out to x through the output switch, an lvt transmission gate (NMOS 280/0.15, PMOS 20/0.35), in parallel with the soft switch, an lvt NMOS of 2/0.5 and one to a few kOhm. Rs, a res_generic_po of w = 4 um and l = 5.75 um (70 Ohm at tt), runs from x to the pin. The bypass switch, an lvt NMOS of 10/0.15, joins in to x and never to the pin, so an ESD current at the pin reaches it only through Rs. Gate-off MOS clamps sit at the pin (primary) and at x (secondary, behind Rs). The loop senses out, ahead of the switches.
+The pad network joins the core's out to x through the output switch, an lvt transmission gate (NMOS 280/0.15, PMOS 20/0.35), in parallel with the soft switch, an lvt NMOS of 2/0.5 and one to a few kOhm. Rs, a res_generic_po of w = 14 um and l = 19.6 um (68 Ohm at tt) with two rows of 41 contacts at each head, runs from x to the pin. The bypass switch, an lvt NMOS of 10/0.15, joins in to x and never to the pin, so an ESD current at the pin reaches it only through Rs. Gate-off MOS clamps sit at the pin (primary) and at x (secondary, behind Rs), each in its own double guard ring. The loop senses out, ahead of the switches.
 
-Rs sets the gain margin with the pin load, so the loop is designed for Rs plus the closed output switch between 55 Ohm and 110 Ohm. Over the corners and 0.15 V to 0.75 V the two together are 59.5 Ohm to 104.2 Ohm (dev runs of the pad network's sizing), and the model bench of the whole run reads 59.0 Ohm (ff_cold, 0.15 V) to 103.7 Ohm (ss_hot, 0.75 V) at its three levels. The PMOS half barely conducts below 0.75 V, and the switch is highest at ss and 0.75 V, where the NMOS has only 0.87 V of gate drive.
+8.1 Series resistance
+---------------------
+
+Rs sets the gain margin with the pin load, so the loop is designed for Rs, both contact heads and the closed output switch between 55 Ohm and 110 Ohm. No simulation holds the heads, since the kit models res_generic_po by its sheet resistance and extraction is capacitance only. The pad network's own bench therefore adds 2 rcp1 / 82 to the simulated body and switch, where rcp1 is the kit's per-contact resistance at the corner, and the model bench and the error budget of section 7 add the same. The table gives the pad network's rows (``signoff/pad_network.toml``) from the run of section 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - body, Ohm
+     - both heads, Ohm
+     - switch at 0.15 V and 0.75 V, Ohm
+     - total, Ohm
+   * - tt
+     - 67.75
+     - 3.54
+     - 2.79 to 6.08
+     - 74.08 to 77.38
+   * - ss_cold
+     - 73.90
+     - 5.22
+     - 2.67 to 17.94
+     - 81.79 to 97.06
+   * - ss_hot
+     - 82.55
+     - 5.22
+     - 4.21 to 18.33
+     - 91.97 to 106.09
+   * - ff_cold
+     - 55.78
+     - 1.49
+     - 1.86 to 2.92
+     - 59.14 to 60.20
+   * - ff_hot
+     - 62.31
+     - 1.49
+     - 2.80 to 4.62
+     - 66.60 to 68.42
+
+The PMOS half barely conducts below 0.75 V, and the switch is highest at ss and 0.75 V, where the NMOS has only 0.87 V of gate drive. The heads add 34 uV of static pin error at 0.15 V at ss, and 0.019 mV of offset and -52 ppm of gain error at ss_hot to the transfer figures of section 5, which come from a bench without them (dev analysis of the pad network's figures).
+
+8.2 Leakage and capacitance
+---------------------------
 
 The leakage and capacitance come from ``benches/pin.sp``, which drives the pin of the pad network alone with the output switch closed, the bypass switch open and the output stage absent, at 85 C at every corner in the same run (row pin_leakage). Out is left to the switch's own junctions, so the capacitance includes the output switch. Leakage is positive where current flows out of the pin. The slow and fast corners differ only in process and supply, so ss_cold and ss_hot, and ff_cold and ff_hot, give the same figures at 85 C.
 
@@ -468,22 +524,56 @@ The leakage and capacitance come from ``benches/pin.sp``, which drives the pin o
      - at 0.75 V, nA
      - pin capacitance, pF
    * - tt
-     - -0.159
-     - -0.184
-     - -0.194
-     - 0.689
+     - -0.172
+     - -0.217
+     - -0.247
+     - 0.812
    * - ss
-     - -0.139
      - -0.153
-     - -0.161
-     - 0.703
+     - -0.187
+     - -0.215
+     - 0.830
    * - ff
-     - -0.162
-     - -0.227
-     - -0.242
-     - 0.672
+     - -0.175
+     - -0.260
+     - -0.295
+     - 0.792
 
-At 85 C the pin sinks current at every level, 0.24 nA at most, which is under 0.03 uV across Rs and the switch. The capacitance was about 0.07 pF before the output switch was added. No ESD zap was simulated. The clamps are sized for leakage and capacitance only and are not drawn, so their ESD robustness is not shown.
+At 85 C the pin sinks current at every level, 0.30 nA at most, which is under 0.04 uV across Rs and the switch. The drawn Rs, its wider body and the clamps' guard rings raised the pin capacitance from 0.67 pF to 0.70 pF on the schematic to 0.79 pF to 0.83 pF.
+
+8.3 Short circuit
+-----------------
+
+With the pin shorted to vss while buffered, the loop still holds out at in, so the pin current is in over Rs and the closed switch. Shorted to vdd, gm3 saturates with n2 near vdd. Neither current is limited in the output stage. The next table gives the short bench of the same run (row short_circuit, at most 15 mA). The bench sees the body of Rs without its heads, so it leaves out 1.5 Ohm to 5.2 Ohm and reads slightly high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - pin to vss, in = 0.75 V, mA
+     - pin to vdd, in = 0.15 V, mA
+   * - tt
+     - 9.73
+     - 6.53
+   * - ss_cold
+     - 6.58
+     - 5.47
+   * - ss_hot
+     - 7.22
+     - 4.33
+   * - ff_cold
+     - 12.66
+     - 9.47
+   * - ff_hot
+     - 11.16
+     - 7.53
+
+Every wire and cut of the pin path, from gm3 and gmf with their vdd and vss through out, the output switch, x, Rs and its heads to pad, is drawn for 15 mA by the DC current densities of the kit's standard-cell technology LEF at 90 C junction (met1 and met2 2.8 mA/um, met3 6.8 mA/um, 0.36 mA an mcon, 0.29 mA a via1, 0.48 mA a via2), and the layout scripts print and check the tightest item of each kind. li1 and licon have no entry there. Their runs lie under an mcon at every row of licons, so no li1 run carries more than one row's share. The narrowest wires are a 2.68 um met1 strip on each source column of gm3 at 7.5 mA of its 7.5 mA and, in the pad network, the 0.29 um met2 on each output-switch column at 0.36 mA of 0.81 mA. A short may therefore last indefinitely as far as the wiring goes, because those densities are lifetime figures for direct current. The buffer then dissipates up to 1.98 V times 15 mA, 30 mW, of which Rs takes about 19 mW, a rise of about 20 K over its 274 um² of poly (an estimate, not a simulation), so the chip's package must hold the junction at 90 C or less for the densities to apply.
+
+8.4 ESD
+-------
+
+In the microcontroller the pin reaches pad through the kit's analog pad with ESD (the analog ESD pad of the SKY130 I/O library), whose large diodes to the I/O rails take the zap. The primary clamps at pad sit in parallel with those diodes, ahead of Rs. The secondary pair at x, behind Rs, is the local protection in the pattern of the I/O library's local-ESD input buffer, a series poly resistor with gate-off clamps behind it, and the bypass switch and the output switch join the pin only through Rs. No ESD zap was simulated, and the clamps are sized for leakage, capacitance and the short-circuit current, not for a zap, so their ESD robustness is not shown.
 
 9. Modes
 ========
@@ -506,17 +596,17 @@ en and byp select one of three modes, decoded by mode_ctrl in static CMOS with n
    * - low
      - low
      - off
-     - high impedance, 0.081 nA at tt and 1.80 nA at ff_hot over 0 V to vdd
-     - 2.92 nA at tt, 0.601 uA at ff_hot
+     - high impedance, 0.125 nA at tt and 1.81 nA at ff_hot over 0 V to vdd
+     - 2.95 nA at tt, 0.601 uA at ff_hot
    * - low
      - high
      - unbuffered
      - joined to in through the bypass switch and Rs
-     - not measured; the core and bias tree are stopped as in the off mode
+     - 3.11 nA at tt, 0.613 uA at ff_hot (rows bypass_iq_tt and bypass_iq), with the core and bias tree stopped as in the off mode
 
 In the off and unbuffered modes the holds put n1 and nd1 at vdd, n2 and ib_hold at vss, ibias near vss and the bias tree's PMOS feeder at vdd, so every current source of the core is off. A bias generator left running is sunk to vss at ibias, which then sits at 7 mV to 16 mV, and adds at most 0.24 nA to the current from vdd (off bench). byp acts only while the output switch is open, so it has no effect in the buffered mode once the wake is complete.
 
-When en rises, stop falls and run rises within a few gate delays, and the core and bias tree start while both switches to the pin are still open. Two currents of about 0.3 uA from the bias tree charge two MIMs from zero, 25 um by 25 um for the soft switch and 35 um by 35 um for the output switch, and each ramp is squared by a long inverter of the same size. The soft switch therefore closes first, 3.07 us to 3.52 us after en rises, and brings the pin to the core's level through one to a few kOhm. The output switch closes about as long again after it, 5.82 us to 6.64 us after en rises (dev analysis of the run's wake.dat, where the pin steps as it closes), and the pin is within 0.1% of in 6.81 us after en rises at worst (row wake). The timer currents and the core's slew I1/Cm1 are both a bias current into a capacitor, so the delays track the core's recovery over the corners. When the soft switch closes, the isolated core has been within 0.1% of in for at least 1.73 us (row core_margin).
+When en rises, stop falls and run rises within a few gate delays, and the core and bias tree start while both switches to the pin are still open. Two currents of about 0.3 uA from the bias tree charge two ramps from zero, built from identical 25 um MIM units, one for the soft switch and two for the output switch, so the ratio of the delays is set by the unit count. Each ramp is squared by a long inverter of the same size. The soft switch therefore closes first, 3.33 us to 3.99 us after en rises in the wake bench, and brings the pin to the core's level through one to a few kOhm. The output switch closes about as long again after it: with both ramps fed at 0.278 uA in mode_ctrl's own bench it closes 1.92 to 1.95 times the soft switch's delay, 6.24 us to 6.96 us after en rises. The pin is within 0.1% of in 7.67 us after en rises at worst (row wake). The timer currents and the core's slew I1/Cm1 are both a bias current into a capacitor, so the delays track the core's recovery over the corners. When the soft switch closes, the isolated core has been within 0.1% of in for at least 1.99 us (row core_margin).
 
 With byp high the bypass switch is closed until the output switch closes, and it is driven from the output switch's own gate signal. The soft switch and the bypass switch therefore overlap during the wake, and the handover to the core is make-before-break.
 
@@ -536,22 +626,29 @@ The mode rows are project rows in ``signoff/scopebuffer.toml`` and are guarantee
      - ff_hot
    * - off_iq_tt and off_iq, supply current with en and byp low, nA
      - at most 100 at tt, 2000 at every corner
-     - 2.92
-     - 0.150
-     - 8.32
-     - 0.746
+     - 2.95
+     - 0.174
+     - 8.34
+     - 0.775
      - 601
    * - off_leakage_tt and off_leakage, pin current with en and byp low, 0 V to vdd, nA
      - at most 1 at tt, 20 at every corner
-     - 0.081
-     - 0.0088
-     - 0.235
-     - 0.074
-     - 1.80
+     - 0.125
+     - 0.057
+     - 0.391
+     - 0.130
+     - 1.81
+   * - bypass_iq_tt and bypass_iq, supply current with en low and byp high, nA
+     - at most 100 at tt, 2000 at every corner
+     - 3.11
+     - 0.182
+     - 8.70
+     - 0.837
+     - 613
    * - bypass_resistance, in to x, 0.15 V to 0.75 V, kOhm
      - at most 1
      - 0.172
-     - 0.510
+     - 0.511
      - 0.524
      - 0.083
      - 0.131
@@ -559,51 +656,51 @@ The mode rows are project rows in ``signoff/scopebuffer.toml`` and are guarantee
      - at most 0.1
      - 0.00076
      - 0.00075
-     - 0.0051
+     - 0.0057
      - 0.00075
-     - 0.0051
+     - 0.0057
    * - wake, en rising to the pin within 0.1% of in, us
      - at most 20
-     - 6.36
-     - 6.81
-     - 6.63
-     - 5.98
-     - 5.98
+     - 6.93
+     - 7.67
+     - 7.25
+     - 6.51
+     - 6.49
    * - wake_excursion, byp low, mV
      - at most 50
-     - 3.96
-     - 1.92
-     - 3.27
-     - 4.33
-     - 5.70
+     - 4.63
+     - 2.48
+     - 3.78
+     - 5.16
+     - 6.61
    * - sleep_excursion, byp low, mV
      - at most 50
-     - 18.3
-     - 14.0
-     - 15.3
-     - 21.4
-     - 22.9
+     - 19.0
+     - 14.6
+     - 15.8
+     - 22.2
+     - 23.6
    * - handover_excursion, byp high, mV
      - at most 50
-     - 16.8
-     - 13.5
-     - 14.1
-     - 19.6
-     - 21.1
+     - 17.8
+     - 14.3
+     - 14.9
+     - 20.6
+     - 21.6
    * - core_margin, us
      - at least 0.5
-     - 2.00
-     - 2.44
-     - 2.19
-     - 1.79
-     - 1.73
+     - 2.35
+     - 2.95
+     - 2.53
+     - 2.14
+     - 1.99
    * - soft switch closing after en rises, us
      -
-     - 3.26
-     - 3.52
-     - 3.40
-     - 3.07
-     - 3.07
+     - 3.55
+     - 3.99
+     - 3.72
+     - 3.35
+     - 3.33
 
 In the unbuffered mode the DAC drives the pin and its load itself, so the load current (vdd/2 - in)/100 kOhm flows through the bypass switch, Rs and the DAC's own source resistance, and each adds its drop to the pin's error. The next table gives the bypass switch's share, the largest over the seven levels of the bypass bench of bypass_level_ohm times (vdd/2 - in)/100 kOhm. At every corner it is largest at 0.15 V, where the load current is largest.
 
@@ -635,22 +732,62 @@ In the unbuffered mode the DAC drives the pin and its load itself, so the load c
      - 130.9
      - 0.66
 
-Rs (70 Ohm at tt) adds about as much again, and a source of 1 kOhm as in the benches adds 7.5 mV at 0.15 V and tt. The DAC carries up to 8.4 uA of load current, which it sinks at 0.15 V and 1.98 V.
+Rs (68 Ohm at tt, 72 Ohm with its heads) adds about as much again, and a source of 1 kOhm as in the benches adds 7.5 mV at 0.15 V and tt. The DAC carries up to 8.4 uA of load current, which it sinks at 0.15 V and 1.98 V.
 
-At wake the input is disturbed for a moment. in, the DAC node behind 1 kOhm, dips for about 10 ns as the isolated core's out is dragged to 0 V through Cm1 and the input pair's common source follows it. With byp low the dip is 36 mV at tt, 38 mV at ss_cold, 35 mV at ss_hot, 45 mV at ff_cold and 73 mV at ff_hot, and with byp high it is 6 mV to 29 mV, since the pin's capacitance then loads in through the bypass switch. in then sits up to 12 mV low (ff_cold, byp low, in = 0.15 V) until the core's out has recovered, about 1 us after en rises. These figures are dev analyses of the run's wake.dat. The pin itself is not joined to the core until the soft switch closes, and with byp low it moves by 5.70 mV at most at wake (row wake_excursion).
+At wake the input is disturbed for a moment. in, the DAC node behind 1 kOhm, dips for 1 ns to 2 ns about 50 ns after en rises, as the isolated core's out is dragged to 0 V through Cm1 and the input pair's common source follows it. With byp low the dip is 164 mV at tt, 158 mV at ss_cold, 25 mV at ss_hot, 218 mV at ff_cold and 64 mV at ff_hot, largest at in = 0.15 V, where in falls briefly below vss, and with byp high it is 5 mV to 57 mV, since the pin's capacitance then loads in through the bypass switch. in then sits up to 7.5 mV low (ff_cold, byp low) until the core's out has recovered, about 1 us after en rises. These figures are dev analyses of the run's wake.dat, the lowest sample of in within 100 ns of en rising and from 0.1 us to 1.5 us after it, against its mean before en rises. A dev analysis of the wake.dat of the whole run at commit 14d7f8a, with mode_ctrl and the pad network as schematics, gave 36 mV to 73 mV with byp low for a dip of about 10 ns. Whether the difference lies in the circuit or in how the two analyses sampled a spike this short was not traced. The pin itself is not joined to the core until the soft switch closes, and with byp low it moves by 6.61 mV at most at wake (row wake_excursion).
 
-At sleep the output switch's channel charge kicks the pin by up to 22.9 mV into 20 pF (row sleep_excursion, ff_hot) and by 1.95 mV (ss_cold) to 3.24 mV (ff_hot) into 150 pF, 2.57 mV at tt (the wake bench's excursion figure of each copy).
+At sleep the output switch's channel charge kicks the pin by up to 23.6 mV into 20 pF (row sleep_excursion, ff_hot) and by 2.08 mV (ss_cold) to 3.38 mV (ff_hot) into 150 pF, 2.72 mV at tt (the wake bench's excursion figure of each copy).
 
-Every figure of this section comes from the same whole run, directly or as a dev analysis of its wake.dat where so marked, with the core extracted and bias_tree, mode_ctrl and pad_network as schematics.
+Every figure of this section comes from the same run, directly or as a dev analysis of its wake.dat where so marked, with all four blocks extracted.
 
 10. Layout and area
 ===================
 
-The core is drawn by ``layout/core.py`` with klayout.db and checked in KLayout and Magic (zero DRC errors) and netgen (LVS match). Its bounding box is 164.5 um by 124.0 um, 20,390 um² (the area figure of ``signoff run signoff/core.toml``), of which the MIM units of Cm1 and Cm2 take 3,374 um² in an array of 49.5 um by 102.5 um. The rows of each well stand side by side in tiers beside one routing channel, with the MIM array on its other side. The input pair (one row in ABBA and one in BAAB), the folding sinks, the PMOS mirror and both second-stage pairs are common-centroid arrays with dummies, and the script checks that the centroids of each pair coincide. The three hold switches of the off mode sit beside the nets that they hold. n2 runs on met4 to its own column, and its wiring is 14.9 fF in the extraction of the same run.
+Every block is drawn by its own klayout.db script (``layout/core.py``, ``layout/bias_tree.py``, ``layout/mode_ctrl.py`` and ``layout/pad_network.py``, the leaves with the core script's row, ring, track, channel and MIM functions), checked in KLayout and Magic (zero DRC errors) and netgen (LVS match), and simulated from its Magic extraction in every bench of ``signoff/scopebuffer.toml``. The top cell that joins them is not drawn yet. The table gives each block's bounding box from the area figures of the run of section 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - size
+     - area, um²
+     - matching and checks
+   * - core
+     - 193.4 um by 126.8 um
+     - 24,517
+     - common-centroid input pair, folding sinks, PMOS mirror and second-stage pairs with dummies, centroids checked; pin path drawn for 15 mA and checked
+   * - bias_tree
+     - 69.2 um by 38.7 um
+     - 2,679
+     - each mirror family one row of 2/2 units with a dummy at each end, the reference's units spread through it, every branch's centroid checked against the reference's
+   * - mode_ctrl
+     - 84.6 um by 88.0 um
+     - 7,438
+     - logic in the core's row style, three identical 25 um MIM units (one on the soft ramp, two on the main), checked against the schematic
+   * - pad_network
+     - 59.2 um by 55.2 um
+     - 3,267
+     - switches with straps over every column, Rs with two rows of 41 contacts a head, each clamp in a double guard ring, pin path drawn for 15 mA and checked
+   * - sum of the blocks
+     -
+     - 37,901
+     -
+
+The core's rows of each well stand side by side in tiers beside one routing channel, with the MIM array of Cm1 and Cm2 (3,374 um²) on its other side. n2 runs on met4 to its own column, and its wiring is 20.8 fF in the extraction (``signoff extract signoff/core.toml core`` on the same design). The output stage's wiring is drawn for the short-circuit current of section 8.3, which wider tracks and columns took the core from 20,390 um² to 24,517 um².
 
 .. image:: plots/core_layout.png
 
-The bias tree, mode_ctrl and the pad network are not drawn. Drawn in the core's row style, the bias tree's 19 units of 2/2 would take about 1,000 um², and the pad network's clamps and Rs about 1,000 um² without the guard rings and spacing that ESD rules call for. Both figures are estimates from device count and area, not layouts, and were made before the modes were added, so they leave out the timer units, the holds and the three switches. mode_ctrl's two timer MIMs alone take 1,850 um².
+The bias tree's NMOS family is one row of twelve units with the four reference units at slots 1, 4, 7 and 10, and its lvt PMOS family one row of seven about the feeder diode. Two-unit branches share the reference's centroid within 5 nm, and one-unit branches lie within half a pitch (1.66 um) in the NMOS row and two pitches (6.64 um) in the PMOS row.
+
+.. image:: plots/bias_tree_layout.png
+
+mode_ctrl's logic sits in rows of its own devices in tap rings, with the three MIM units of the timer on one vss bottom plate.
+
+.. image:: plots/mode_ctrl_layout.png
+
+The pad network's output switch (left, below), Rs (middle) and the clamps in their double rings lie between the 3 um met3 buses of out, x and pad.
+
+.. image:: plots/pad_network_layout.png
 
 11. Supply current
 ==================
@@ -736,35 +873,35 @@ The model solves the follower's loop nodally from every device's operating point
      - 1426, 1264
      - 1135, 946
    * - C2 at n2, fF
-     - 63.5
-     - 66.7
-     - 66.2
-     - 61.2
-     - 60.6
+     - 69.4
+     - 72.6
+     - 72.1
+     - 67.1
+     - 66.5
    * - Cm1 and Cm2, pF
      - 5.63, 1.22
      - 6.33, 1.37
      - 6.33, 1.37
      - 4.96, 1.07
      - 4.96, 1.07
-   * - Rs with the output switch, Ohm
-     - 73.4
-     - 80.6
-     - 91.8
-     - 59.4
-     - 67.3
+   * - Rs with both heads and the output switch, Ohm
+     - 74.5
+     - 82.7
+     - 93.6
+     - 59.0
+     - 66.7
    * - phase margin, model, deg
-     - 62.9
-     - 66.9
-     - 63.7
-     - 61.6
-     - 58.7
+     - 62.2
+     - 66.3
+     - 63.1
+     - 60.8
+     - 57.9
    * - phase margin, transistors, deg
-     - 62.4
-     - 66.5
-     - 63.3
-     - 60.9
-     - 58.0
+     - 61.7
+     - 65.9
+     - 62.6
+     - 60.2
+     - 57.2
    * - phase margin, equation 33, deg
      - 83.1
      - 83.8
@@ -772,4 +909,4 @@ The model solves the follower's loop nodally from every device's operating point
      - 83.2
      - 82.6
 
-Equation 33 lies about 20 degrees high, because it keeps only the first non-dominant pole and its zero. The model bench also lists every pole and zero that takes phase at the crossover (``make poles CORNER=ff_hot``). At ff_hot the crossover is at 4.63 MHz. The TCFC pole at n2 (8.0 MHz) takes 30 deg, the pole pair that gmt's gate net shares with n2 (12.8 MHz) 39 deg, and the zero pair on that net (13.8 MHz) gives 37 deg back. The roots from 16.9 MHz to 47 MHz, on the first stage's cascode bias, nd1 and the first-stage tail bias, give 10 deg back in all, and those above 90 MHz take 9 deg. At tt the zero of Rs with the pin load is listed on its own at 14.5 MHz and returns 16 deg. The design notes, section 8, give the table of the retune.
+C2 rose by about 6 fF at every corner against the whole run at commit 14d7f8a, the n2 wiring that the redrawn output stage added (section 10). Equation 33 lies about 20 degrees high, because it keeps only the first non-dominant pole and its zero. The model bench also lists every pole and zero that takes phase at the crossover (``make poles CORNER=ff_hot``). The pole figures that follow come from the whole run at commit 14d7f8a. At ff_hot the crossover was at 4.63 MHz. The TCFC pole at n2 (8.0 MHz) takes 30 deg, the pole pair that gmt's gate net shares with n2 (12.8 MHz) 39 deg, and the zero pair on that net (13.8 MHz) gives 37 deg back. The roots from 16.9 MHz to 47 MHz, on the first stage's cascode bias, nd1 and the first-stage tail bias, give 10 deg back in all, and those above 90 MHz take 9 deg. At tt the zero of Rs with the pin load is listed on its own at 14.5 MHz and returns 16 deg. The design notes, section 8, give the table of the retune.
