@@ -36,7 +36,7 @@ The entries DR1 to B4 quote the whole run at commit 14d7f8a, in which every benc
    * - DR4
      - medium
      - The gain margin rests on the Rs·CL zero. With CL straight on out the plan expected only 4 dB to 8 dB.
-     - Rs is in every loop bench through pad_network (80 Ohm, 70 Ohm since B1), and a res_generic_po Rs of 80 Ohm (w = 4 um, l = 6.73 um) in the core-alone bench.
+     - Rs is in every loop bench through pad_network (80 Ohm, 70 Ohm since B1, 68 Ohm drawn at 14/19.6 with its heads since M2), and a res_generic_po Rs of 80 Ohm (w = 4 um, l = 6.73 um) in the core-alone bench.
      - gain_margin row: 23.0 dB at tt and 21.4 dB at ff_hot into 20 pF, 25.1 dB and 22.8 dB into 150 pF. core_phase_margin row in ``signoff/core.toml``: 58.6 deg at ff_hot, 150 pF. The model gives C2 at n2 of 60.6 fF to 66.7 fF with the extracted wiring. With Rs cut, dev run ``make cm2-sweep CORNER=tt`` before the modes were added: 14.0 dB at 150 pF, so the margin does not hang on Rs alone in this circuit.
    * - DR5
      - high
@@ -51,7 +51,7 @@ The entries DR1 to B4 quote the whole run at commit 14d7f8a, in which every benc
    * - DR7
      - medium
      - A 100 Ohm Rs of res_generic_po reaches 122 Ohm at res high and 85 C, and the 8.4 uA load drops 1.02 mV.
-     - Rs of 80 Ohm nominal (w = 4 um, l = 6.73 um), shortened to 70 Ohm (l = 5.75 um) when the output switch was added in series (B1).
+     - Rs of 80 Ohm nominal (w = 4 um, l = 6.73 um), shortened to 70 Ohm (l = 5.75 um) when the output switch was added in series (B1), and drawn as 1.4 squares of 14 um by 19.6 um whose two heads add 1.5 Ohm to 5.2 Ohm (M2).
      - transfer_offset row, no mismatch: 0.397 mV at tt and in = 0.45 V, of which the drop of the 4.5 uA load across the model's 73.4 Ohm of Rs and switch is 0.33 mV, and 0.295 mV to 0.574 mV over the corners. The model gives Rs with the output switch of 59.0 Ohm (ff_cold, 0.15 V) to 103.7 Ohm (ss_hot, 0.75 V) and an Rs drop at 0.15 V of 0.50 mV to 0.61 mV.
    * - R1
      - high
@@ -153,3 +153,43 @@ The entries DR1 to B4 quote the whole run at commit 14d7f8a, in which every benc
      - The noise budget was already spent, and a shorter mirror L at its width raises its noise.
      - Budget of 27.5 nV/rtHz. Mirror W and L scaled down together to 5/4 a side.
      - noise_100k row: 26.5 nV/rtHz at worst (ss, 85 C). offset_sigma row: 0.893 mV at tt.
+   * - RV13
+     - medium
+     - No bench measured the supply current in the unbuffered mode.
+     - The bypass bench's unbuffered copy has its own supply, and the largest current from it over the seven levels is held to the off mode's limits by the project rows bypass_iq_tt (100 nA at tt) and bypass_iq (2 uA).
+     - bypass_iq_tt 3.11 nA at tt, bypass_iq 0.613 uA at worst (ff_hot).
+   * - RV14
+     - high
+     - With the pin shorted to a rail while buffered, 6.5 mA to 12.3 mA ran through wiring that no row bounded and that was good for under 1 mA, and Rs of 4 um by 5.75 um would take about 10 mW.
+     - A short bench and the project row short_circuit (at most 15 mA). The whole pin path is drawn for 15 mA by the technology LEF's DC densities (M1), and Rs is 14 um by 19.6 um, about a 20 K rise at 15 mA. The datasheet, section 8.3, states the current and why a short may last indefinitely as far as the wiring goes.
+     - short_circuit row: 12.66 mA at worst (ff_cold, pin to vss). Fault gm3_width_typo: 31.7 mA at ff_cold, caught. Design notes, section 10.1.
+   * - RV15
+     - low
+     - The two timer MIMs were 35 um and 25 um squares, so the ratio of the delays depended on their perimeters.
+     - Both ramps are built from identical 25 um units, one for the soft switch and two for the output switch, drawn as separate instances and checked against the schematic by the layout script.
+     - mode_ctrl's own bench: the output switch closes 1.92 to 1.95 times the soft switch's delay. Fault timer_ramps_swapped, caught by LVS. tests/test_mode_ctrl_layout.py.
+   * - M1
+     - high
+     - Inside the drawn core, gm3's and gmf's drains rose through single via1 and via2 cuts and 0.29 um to 0.4 um strips, good for 0.29 mA to 0.84 mA against 12.3 mA.
+     - The core script marks each column of gm3 and gmf with its share of 15 mA, draws a met1 strip for it on a widened column where needed, wide met2 tracks with via1 arrays and met3 columns with via2 arrays for out, vdd and vss, prints the tightest item of each kind and exits non-zero where one carries less. The pad network's script does the same for the switches, x, Rs's heads and pad. li1 and licon have no entry, and every li1 run lies under an mcon at each licon row. Every row was rerun on the new extraction.
+     - The core's tightest items: a 2.68 um met1 strip at 7.5 mA of 7.5 mA, 5.36 um met2 tracks and 2.21 um met3 columns at 15.0 mA of 15.0 mA, 16 via1 per gmf column at 1.36 mA of 4.64 mA. The pad network's: 0.29 um met2 at 0.36 mA of 0.81 mA, six via2 per column at 1.07 mA of 2.88 mA. tests/test_layout.py and tests/test_pad_network.py. Design notes, sections 10.2 and 10.4.
+   * - M2
+     - high
+     - Rs's contact heads are in no simulation, and about 11 contacts a head would take Rs plus the switch to about 143 Ohm at ss_hot.
+     - Two rows of 41 contacts a head (82, in ``spice/rs_heads.spice``, which a test holds equal to the drawn count). The pad network's bench adds 2 rcp1 / 82 at the corner to the simulated body and switch, and the model and the error budget add the same.
+     - rs_min and rs_max rows of ``signoff/pad_network.toml``: 59.14 Ohm (ff_cold) to 106.09 Ohm (ss_hot), against 55 Ohm to 110 Ohm. Fault rs_heads_one_row: 111.3 Ohm at ss_hot, caught. The model's rs_ohm: 58.7 Ohm to 105.7 Ohm. Design notes, section 10.3.
+   * - M3
+     - medium
+     - The flat macro's closed-loop margin would mix a method bias with the wiring's effect, and an ideal source breaks the bench rule.
+     - Not built yet: the closed-loop bench and the macro's row come with the top cell, which stands in signoff/pending.
+     - signoff/pending, macro-top.
+   * - M4
+     - medium
+     - The top cell's wiring could pass over n2, and the mode rows were never run on the drawn top.
+     - Not built yet: the top cell is to draw no wire over the core, and its added capacitance and the wake bench on the flat macro are to be recorded with it.
+     - signoff/pending, macro-top.
+   * - M5
+     - medium
+     - Two planned leaf rows could not fail: the bias tree's current ratios and mode_ctrl's delay ratio are fixed by construction.
+     - bias_tree's row is the time from run rising until every branch is within 1% of its final current into the core's diode loads, and mode_ctrl's is the soft switch's absolute closing time from a bench current at the timer's value, in a window of 1.9 us to 7.5 us derived from core_margin and the wake row.
+     - bias_start 0.251 us to 0.289 us against 0.237 us on the schematic at tt, soft_close 3.20 us to 3.63 us, 8.6% to 13% above the schematic, so the drawing moves both. Faults reference_unit_at_end (the bias tree's centroid check) and timer_ramps_swapped, caught.
