@@ -649,3 +649,8 @@ The row bias_start gives 0.251 us to 0.289 us over the corners, against 0.237 us
 Both timer ramps are now 25 um MIM units, one on ib_soft and two on ib_timer, so the ratio of the delays is set by count. The main ramp grew from 1,225 um² to 1,250 um², and the wake at tt from 6.36 us to 6.50 us on the schematic. The logic sits in the core's row style in 84.57 um by 87.95 um (7,438 um²). The first layout put series and parallel gates on one diffusion at L = 0.15 um, where the core's gate bars, widened to 330 nm, left 180 nm between bars against the 210 nm of poly.2 (10 KLayout and 30 Magic errors), so each device now has its own segment.
 
 The row soft_close feeds both ramps at 0.278 uA, the bias tree's timer current at tt, and must lie between 1.9 us and 7.5 us. The lower bound is the slowest isolated-core settling of the wake bench (1.336 us at ff_hot) plus core_margin's 0.5 us, scaled by that corner's timer current over tt's. The upper bound lets the output switch, at twice the soft time, and the 4 us of the settling row fit in the wake row's 20 us, scaled by the lowest timer current over tt's. The extraction gives 3.20 us (ff_cold) to 3.63 us (ss_cold), 8.6% to 13% above the schematic. The long detector inverters drive about 23 fF of wiring on rampb1 and rampb2, and the ramps carry 73 fF and 123 fF of wiring, in proportion to their units.
+
+10.7 Faults on the drawn leaves
+-------------------------------
+
+Once the leaves were drawn, three faults of ``signoff/scopebuffer.toml`` went uncaught in a dev run of ``signoff run signoff/scopebuffer.toml --only faults``: tail_unit_dropped, output_switch_pmos_gate and bypass_on_oswb each patched a leaf's schematic alone, while every bench now simulates the leaf's extraction, which the patch left as it was. output_switch_pmos_gate and bypass_on_oswb now patch the drawing with the schematic and rebuild it. Gating the PMOS half from osw in both left the drawn oswb port with no shape, so the pad network could not be extracted and the run counted no catch, and the slip is now the inverter that makes oswb driven from osw0, which has the same effect on the switch. tail_unit_dropped cannot be drawn, because the bias tree's script refuses a branch whose slot count differs from its units, so it gave way to tail_width_halved, the first-stage tail typed at half its width in the drawn core. Dev runs on patched copies caught each (noise_100k 53.2 nV/rtHz at ss_hot and 85 C, input_current 2130 nA at ss_hot, wake_excursion 373 mV at ff_hot), and the whole run of the README catches all ten faults.

@@ -192,4 +192,4 @@ The entries DR1 to B4 quote the whole run at commit 14d7f8a, in which every benc
      - medium
      - Two planned leaf rows could not fail: the bias tree's current ratios and mode_ctrl's delay ratio are fixed by construction.
      - bias_tree's row is the time from run rising until every branch is within 1% of its final current into the core's diode loads, and mode_ctrl's is the soft switch's absolute closing time from a bench current at the timer's value, in a window of 1.9 us to 7.5 us derived from core_margin and the wake row.
-     - bias_start 0.251 us to 0.289 us against 0.237 us on the schematic at tt, soft_close 3.20 us to 3.63 us, 8.6% to 13% above the schematic, so the drawing moves both. Faults reference_unit_at_end (the bias tree's centroid check) and timer_ramps_swapped, caught.
+     - bias_start 0.251 us to 0.289 us against 0.237 us on the schematic at tt, soft_close 3.20 us to 3.63 us, 8.6% to 13% above the schematic (the schematic figures from dev runs with --schematic), so the drawing moves both. Faults reference_unit_at_end (the bias tree's centroid check) and timer_ramps_swapped, caught.
