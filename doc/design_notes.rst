@@ -5,7 +5,7 @@ scopebuffer design notes
 1. Design
 =========
 
-scopebuffer is a three-stage follower. A PMOS-input folded cascode drives n1, which carries Cm1 to out and drives both the second stage and the feed-forward PMOS gmf. The second stage compares n1 with vref2, a replica of gmf's gate voltage at its quiescent current, and drives n2, the gate of the NMOS gm3. Cm2 runs from out to nt, and gmt, a common-gate NMOS, passes the Cm2 current into n2. The output switch and Rs, 59.0 Ohm to 103.7 Ohm together over the corners and input levels (rs_ohm of the model bench in the whole run of the README), sit between the sense point out and the pin, and mode_ctrl opens the switch in the off and unbuffered modes (section 9).
+scopebuffer is a three-stage follower. A PMOS-input folded cascode drives n1, which carries Cm1 to out and drives both the second stage and the feed-forward PMOS gmf. The second stage compares n1 with vref2, a replica of gmf's gate voltage at its quiescent current, and drives n2, the gate of the NMOS gm3. Cm2 runs from out to nt, and gmt, a common-gate NMOS, passes the Cm2 current into n2. The output switch and Rs, 58.7 Ohm to 105.7 Ohm together with Rs's contact heads over the corners and input levels (rs_ohm of the model bench in the whole run of the README), sit between the sense point out and the pin, and mode_ctrl opens the switch in the off and unbuffered modes (section 9).
 
 These notes record each failure met while sizing the first cut, with its cause and fix, in the order it was met. Figures name the run that made them. The runs of sections 2 and 3 are on the schematic, those of section 5 on the extracted core.
 
@@ -654,3 +654,62 @@ The row soft_close feeds both ramps at 0.278 uA, the bias tree's timer current a
 -------------------------------
 
 Once the leaves were drawn, three faults of ``signoff/scopebuffer.toml`` went uncaught in a dev run of ``signoff run signoff/scopebuffer.toml --only faults``: tail_unit_dropped, output_switch_pmos_gate and bypass_on_oswb each patched a leaf's schematic alone, while every bench now simulates the leaf's extraction, which the patch left as it was. output_switch_pmos_gate and bypass_on_oswb now patch the drawing with the schematic and rebuild it. Gating the PMOS half from osw in both left the drawn oswb port with no shape, so the pad network could not be extracted and the run counted no catch, and the slip is now the inverter that makes oswb driven from osw0, which has the same effect on the switch. tail_unit_dropped cannot be drawn, because the bias tree's script refuses a branch whose slot count differs from its units, so it gave way to tail_width_halved, the first-stage tail typed at half its width in the drawn core. Dev runs on patched copies caught each (noise_100k 53.2 nV/rtHz at ss_hot and 85 C, input_current 2130 nA at ss_hot, wake_excursion 373 mV at ff_hot), and the whole run of the README catches all ten faults.
+
+10.8 The drawn leaves at the crossings
+--------------------------------------
+
+Each leaf's row, and the short, loop and wake benches of the buffer, were run once at four crossings that the configurations never run, on the design of the README's run, through ``signoff run CONFIG --only spec`` on scratch configurations outside the project that held tt and these corners only. sf and fs are the kit's skewed process corners, with the passives typical. Every row held its limit at each of them, as the table gives (worst over the loads and levels).
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - bias_start, us
+     - soft_close, us
+     - rs_min to rs_max, Ohm
+     - short_circuit, mA
+     - phase margin, deg
+     - gain margin, dB
+     - wake, us
+     - core_margin, us
+     - wake_excursion, mV
+   * - sf, 1.62 V, 85 C
+     - 0.283
+     - 2.90
+     - 78.6 to 85.8
+     - 7.80
+     - 60.0
+     - 22.1
+     - 5.99
+     - 1.89
+     - 4.62
+   * - fs, 1.98 V, -40 C
+     - 0.262
+     - 3.89
+     - 69.6 to 71.2
+     - 11.07
+     - 61.4
+     - 23.7
+     - 7.79
+     - 2.78
+     - 4.34
+   * - ff, 1.62 V, 85 C, passives high
+     - 0.289
+     - 3.41
+     - 91.0 to 97.8
+     - 7.72
+     - 61.6
+     - 23.1
+     - 6.97
+     - 2.36
+     - 3.25
+   * - ss, 1.98 V, -40 C, passives low
+     - 0.249
+     - 3.32
+     - 59.7 to 61.3
+     - 12.26
+     - 61.1
+     - 22.3
+     - 6.91
+     - 2.39
+     - 5.74
