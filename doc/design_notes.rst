@@ -658,7 +658,7 @@ Once the leaves were drawn, three faults of ``signoff/scopebuffer.toml`` went un
 10.8 The drawn leaves at the crossings
 --------------------------------------
 
-Each leaf's row, and the short, loop and wake benches of the buffer, were run once at four crossings that the configurations never run, on the design of the README's run, through ``signoff run CONFIG --only spec`` on scratch configurations outside the project that held tt and these corners only. sf and fs are the kit's skewed process corners, with the passives typical. Every row held its limit at each of them, as the table gives (worst over the loads and levels).
+Each leaf's row, and the short, loop and wake benches of the buffer, were run once at four crossings that the configurations never run, on the design of the README's run, through ``signoff run CONFIG --only spec`` on scratch configurations in an untracked folder, each holding tt and these corners only. sf and fs are the kit's skewed process corners, with the passives typical. Every row held its limit at each of them, as the table gives (worst over the loads and levels).
 
 .. list-table::
    :header-rows: 1
