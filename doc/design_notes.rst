@@ -632,7 +632,7 @@ The total stays about 4 Ohm inside 55 Ohm to 110 Ohm at both ends. With the old 
 10.4 The pad network drawn
 --------------------------
 
-The output switch's 28 NMOS fingers and the PMOS half each have met1 and met2 straps over every column, joined by via arrays to 3 um met3 buses for out, x and pad. The PMOS half carried 1.1 mA of the 9.5 mA vdd short at ff_cold in a dev run, and its straps are drawn for 2 mA. Each clamp sits in its own double ring, p+ around the NMOS and n+ around the PMOS, the primary pair beside pad and the secondary pair beside x. The script prints the narrowest wire (the met2 over each output-switch column, 0.29 um, 0.36 mA of 0.81 mA), the fewest cuts (six via2 on each column, 1.07 mA of 2.88 mA) and the tightest item (the 3 um met3 buses, 15 mA of 20.4 mA). The cell is 59.19 um by 55.20 um (3,267 um²).
+The output switch's 28 NMOS fingers and the PMOS half each have met1 and met2 straps over every column, joined by via arrays to 3 um met3 buses for out, x and pad. The PMOS half carried 1.1 mA of the 9.5 mA vdd short at ff_cold in a dev run. Its share follows the ratio of its conductance to the NMOS half's, so it would carry about 1.7 mA at the row's 15 mA, and its straps are drawn for 2 mA. Each clamp sits in its own double ring, p+ around the NMOS and n+ around the PMOS, the primary pair beside pad and the secondary pair beside x. The script prints the narrowest wire (the met2 over each output-switch column, 0.29 um, 0.36 mA of 0.81 mA), the fewest cuts (six via2 on each column, 1.07 mA of 2.88 mA) and the tightest item (the 3 um met3 buses, 15 mA of 20.4 mA). The cell is 59.19 um by 55.20 um (3,267 um²).
 
 The drawing met three failures. The secondary clamps' drain straps stopped at the last column's centre and left their via2 outside met3 (8 KLayout and 40 Magic errors), and now run 0.2 um past it. The met4 supply lines of the two secondary rings fell on the same x and shorted vdd to vss in LVS; the band now starts 3 um further right and the script stops where supply lines of two nets meet. The first cut of the fault with one contact row left the heads' li1 with one mcon column (38 mcons, 13.7 mA), so the layout refused to build and the fault counted as no catch; the heads' landing no longer depends on the contact rows.
 
