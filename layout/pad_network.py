@@ -11,7 +11,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.p
 import klayout.db as db
 
 from layout import core
-from layout.core import snap
+from layout.core import DENSITY, MCON_PITCH, PER_CUT, SHORT_MA, VIA1_PITCH, VIA23_PITCH, snap
 
 # ------------------------------------------------------------------------------
 # Layers beyond the core's
@@ -25,12 +25,7 @@ SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, 
 # ------------------------------------------------------------------------------
 # Rules and sizes, nm
 # ------------------------------------------------------------------------------
-SHORT_MA     = 15.0
-XMOP_MA      = 2.0      # output switch PMOS's part of it
-DENSITY      = {"met1": 2.8, "met2": 2.8, "met3": 6.8, "met4": 6.8}     # mA/um
-PER_CUT      = {"mcon": 0.36, "via1": 0.29, "via2": 0.48, "via3": 0.48}  # mA
-VIA1_PITCH   = 320
-VIA2_PITCH   = 400
+XMOP_MA      = 2.0      # output switch PMOS's part of the short
 BUS          = 3000     # met3 width of out, x and pad
 BAR          = 1100     # met3 strap across a switch or clamp
 BARS         = 3        # straps a net across a 10 um finger
@@ -46,10 +41,6 @@ RS_BOTTOM    = 4500     # clear of the lower band's guard rings
 TOP_BAND     = 34000    # diffusion tops of the upper band, its guard rings clear of Rs
 
 
-def cuts(start, end, size, pitch):
-    return core.cut_positions(start, end, size, pitch)
-
-
 # ------------------------------------------------------------------------------
 # Columns of a drawn row
 # ------------------------------------------------------------------------------
@@ -60,9 +51,9 @@ def columns(row, right_edge):
         y_top = ROW_TOPS[row.name]
         for index, net in enumerate(segment.columns):
             centre = x + index * (core.COLUMN + segment.length) + core.COLUMN / 2
-            licons = cuts(y_top - segment.width + 60, y_top - 60, core.CUT, 340)
+            licons = core.cut_positions(y_top - segment.width + 60, y_top - 60, core.CUT, 340)
             li_bottom, li_top = licons[0] - core.CUT / 2 - 80, licons[-1] + core.CUT / 2 + 80
-            mcons = cuts(li_bottom, li_top, core.CUT, 360)
+            mcons = core.cut_positions(li_bottom, li_top, core.CUT, 360)
             found.append((net, snap(centre), snap(mcons[0] - core.CUT / 2 - 60),
                           snap(mcons[-1] + core.CUT / 2 + 60), len(mcons), segment.fingers[0].device))
         x += core.COLUMN * (len(segment.columns)) + segment.length * len(segment.fingers) + core.SEGMENT_GAP
@@ -84,7 +75,7 @@ def strap(canvas, x, bottom, top, width=core.STRIP, reach=None):
     """Via1 along a column's met1 and met2 over it, the met2 on to reach."""
     low, high = (bottom, top) if reach is None else (min(bottom, reach), max(top, reach))
     canvas.box("met2", x - width / 2, low, x + width / 2, high)
-    placed = cuts(bottom + 85, top - 85, core.VIA1, VIA1_PITCH)
+    placed = core.cut_positions(bottom + 85, top - 85, core.VIA1, VIA1_PITCH)
     for y in placed:
         canvas.square("via1", x, y, core.VIA1)
     return len(placed)
@@ -210,7 +201,7 @@ def draw_rs(canvas, part, left, bottom):
     body = db.Box(snap(left), snap(bottom), snap(left + part.length), snap(bottom + part.width))
     canvas.box("polyres", body.left, body.bottom, body.right, body.top)
     canvas.box("poly", body.left, body.bottom, body.right, body.top)
-    rows_y = cuts(body.bottom + 80, body.top - 80, core.CUT, 340)
+    rows_y = core.cut_positions(body.bottom + 80, body.top - 80, core.CUT, 340)
     heads = []
     for side in (-1, 1):
         edge = body.left if side < 0 else body.right
@@ -229,25 +220,16 @@ def draw_rs(canvas, part, left, bottom):
         li = db.Box(snap(min(li_inner, li_outer)), snap(rows_y[0] - core.CUT / 2 - 80),
                     snap(max(li_inner, li_outer)), snap(rows_y[-1] + core.CUT / 2 + 80))
         canvas.box("li", li.left, li.bottom, li.right, li.top)
-        mcons = [(x, y) for x in cuts(li.left, li.right, core.CUT, 360)
-                 for y in cuts(li.bottom, li.top, core.CUT, 360)]
-        for x, y in mcons:
-            canvas.square("mcon", x, y, core.CUT)
+        mcons = core.via_array(canvas, "mcon", core.CUT, MCON_PITCH, li, 0)
         metal_outer = li_outer + side * (HEAD_METAL - 200)
         metal = db.Box(snap(min(li_inner - side * 60, metal_outer)), body.bottom,
                        snap(max(li_inner - side * 60, metal_outer)), body.top)
         canvas.box("met1", metal.left, metal.bottom, metal.right, metal.top)
         canvas.box("met2", metal.left, metal.bottom, metal.right, metal.top)
         canvas.box("met3", metal.left, metal.bottom, metal.right, metal.top)
-        via1 = [(x, y) for x in cuts(metal.left + 85, metal.right - 85, core.VIA1, VIA1_PITCH)
-                for y in cuts(metal.bottom + 85, metal.top - 85, core.VIA1, VIA1_PITCH)]
-        via2 = [(x, y) for x in cuts(metal.left + 85, metal.right - 85, core.VIA23, VIA2_PITCH)
-                for y in cuts(metal.bottom + 85, metal.top - 85, core.VIA23, VIA2_PITCH)]
-        for x, y in via1:
-            canvas.square("via1", x, y, core.VIA1)
-        for x, y in via2:
-            canvas.square("via2", x, y, core.VIA23)
-        heads.append((metal, len(xs) * len(rows_y), len(mcons), len(via1), len(via2)))
+        via1 = core.via_array(canvas, "via1", core.VIA1, VIA1_PITCH, metal, 85)
+        via2 = core.via_array(canvas, "via2", core.VIA23, VIA23_PITCH, metal, 85)
+        heads.append((metal, len(xs) * len(rows_y), mcons, via1, via2))
     return body, heads
 
 
