@@ -235,7 +235,7 @@ class Segment:
         return x + sum(self.column_width(other) for other in range(index)) + index * self.length
 
     def drawn_width(self):
-        return self.column_left(0, len(self.columns))  - self.length
+        return self.column_left(0, len(self.columns)) - self.length
 
 
 @dataclass
@@ -247,16 +247,7 @@ class Row:
     terminals: list = field(default_factory=list)    # (net, x, y of the mcon, "up" or "down")
     gates: dict = field(default_factory=dict)        # device: gate boxes
     ring: db.Box = None
-    straps: dict = field(default_factory=dict)       # (net, x): (met1 width, mA) of a pin-path column
-
-    def heavy(self):
-        """mA of each net on the pin path in this row, its largest column."""
-        found = {}
-        for segment in self.segments:
-            for index, net in enumerate(segment.columns):
-                if segment.current(index):
-                    found[net] = max(found.get(net, 0.0), segment.current(index))
-        return found
+    straps: dict = field(default_factory=dict)       # (net, x): (met1 width, mA, mcons) of a pin-path column
 
     def carried(self):
         """mA that each net of the pin path carries to its track, summed over the row's columns."""
@@ -435,7 +426,8 @@ class Tier:
     above: dict                # net: track y
     below: dict
     bottom: int
-    widths: dict = field(default_factory=dict)       # net: track width, where wider than TRACK
+    widths: dict = field(default_factory=dict)       # net: track width of a pin-path net
+    carried: dict = field(default_factory=dict)      # net: mA that the tier's pin-path columns carry
 
 
 def needed(current, layer):
@@ -492,7 +484,7 @@ def draw_tier(canvas, rows, top, right):
     ring_bottom = min(row.ring.bottom for row in rows)
     tracks_above, _ = stack(above, ring_top, 1, widths)
     tracks_below, bottom = stack(below, ring_bottom, -1, {})
-    return Tier(rows, tracks_above, tracks_below, bottom, widths)
+    return Tier(rows, tracks_above, tracks_below, bottom, widths, carried)
 
 
 def via_array(canvas, layer, size, pitch, box, margin):
@@ -540,16 +532,11 @@ def wire_tier(canvas, tier, channel, ledger=None):
                 ledger.append((net, "mcon", mcons, current))
                 ledger.append((net, "via1", cuts, current))
             spans.setdefault((net, track, direction), []).extend([x - strip / 2 + VIA1 / 2 + 100, x + strip / 2])
-            continue
         else:
             canvas.box("met1", x - STRIP / 2, y - sign * (CUT / 2 + 60), x + STRIP / 2,
                        track + sign * (VIA1 / 2 + 100))
             canvas.square("via1", x, track, VIA1)
-        spans.setdefault((net, track, direction), []).append(x)
-    carried = {}
-    for row in tier.rows:
-        for net, current in row.carried().items():
-            carried[net] = carried.get(net, 0.0) + current
+            spans.setdefault((net, track, direction), []).append(x)
     for (net, track, direction), xs in spans.items():
         column = channel.column(net, track)
         width = tier.widths.get(net, TRACK) if direction == "up" else TRACK
@@ -561,9 +548,9 @@ def wire_tier(canvas, tier, channel, ledger=None):
             cuts = via_array(canvas, "via2", VIA23, VIA23_PITCH,
                              db.Box(snap(column - reach), snap(track - width / 2), snap(column + reach),
                                     snap(track + width / 2)), 100)
-            if ledger is not None and net in carried and direction == "up":
-                ledger.append((net, "met2 track", width, carried[net]))
-                ledger.append((net, "via2", cuts, carried[net]))
+            if ledger is not None and net in tier.carried and direction == "up":
+                ledger.append((net, "met2 track", width, tier.carried[net]))
+                ledger.append((net, "via2", cuts, tier.carried[net]))
         else:
             canvas.box("met2", min(xs) - VIA1 / 2 - 100, track - TRACK / 2, column + VIA23 / 2 + 100,
                        track + TRACK / 2)
