@@ -6,23 +6,17 @@ import os
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
 from layout import pad_network
+from model import ModelError
+from model.simulate import head_contacts
 
 ROOT   = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "layout", "pad_network.py")
-HEADS  = os.path.join(ROOT, "spice", "rs_heads.spice")
-
-
-def file_count(path):
-    """The one .param rs_head_contacts of a deck."""
-    with open(path) as deck:
-        found = re.findall(r"(?im)^\.param\s+rs_head_contacts\s*=\s*(\d+)\s*$", deck.read())
-    if len(found) != 1:
-        raise ValueError(f"{path} sets rs_head_contacts {len(found)} times")
-    return int(found[0])
+HEADS  = Path(ROOT) / "spice" / "rs_heads.spice"
 
 
 def printed_count(text):
@@ -39,7 +33,7 @@ def printed_count(text):
 def test_printed_count_equals_count_file(tmp_path):
     result = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "pad_network.gds")],
                             capture_output=True, text=True, check=True)
-    assert printed_count(result.stdout) == file_count(HEADS)
+    assert printed_count(result.stdout) == head_contacts(HEADS)
     assert (tmp_path / "pad_network.gds").exists()
 
 
@@ -64,7 +58,7 @@ def test_one_contact_row_halves_the_count(monkeypatch):
 def test_count_file_read(tmp_path):
     deck = tmp_path / "heads.spice"
     deck.write_text("* heads\n.param rs_head_contacts = 37\n")
-    assert file_count(deck) == 37
+    assert head_contacts(deck) == 37
 
 
 @pytest.mark.parametrize("text", ["* heads\n", ".param rs_head_contacts = 4\n.param rs_head_contacts = 5\n",
@@ -72,8 +66,8 @@ def test_count_file_read(tmp_path):
 def test_count_file_garbled_fails(tmp_path, text):
     deck = tmp_path / "heads.spice"
     deck.write_text(text)
-    with pytest.raises(ValueError):
-        file_count(deck)
+    with pytest.raises(ModelError):
+        head_contacts(deck)
 
 
 def test_no_printed_count_fails():
