@@ -7,7 +7,7 @@ scopebuffer analog output buffer
 
 scopebuffer is a low-noise unity-gain buffer and pad driver for a SKY130 microcontroller. It copies an on-chip DAC or reference voltage of 0.15 V to 0.75 V through an ESD-protected analog pin onto 20 pF to 150 pF of board capacitance with 100 kOhm to mid-supply. The amplifier has three gain stages stabilised by Transconductance with Capacitances Feedback Compensation (TCFC), runs from 1.62 V to 1.98 V on the 1.8 V devices from -40 C to 85 C, and needs no trim. Its unity-gain frequency into 150 pF is 3.18 MHz or more, its input noise 26.5 nV/rtHz or less at 100 kHz and 85 C, and it settles a 0.5 V step into 150 pF to 0.1% in 0.59 us at worst. Two logic inputs select the buffered mode, an off mode with the pin at high impedance that draws 2.9 nA at tt, and an unbuffered mode that joins the input to the pin through a switch of 0.52 kOhm or less. With the pin shorted to a rail while buffered it drives 12.7 mA at most, and every wire of the pin path is drawn for 15 mA.
 
-Unless a table says otherwise, every figure comes from one run of ``.ci/run`` on a clean clone, with an empty HOME, made on 2026-12-25 on the design of commit d0db810 ("Layout pictures of all four drawn blocks; scripts/layout_png.py draws each cell it is given, or all four"). Only the documents have changed since. In that run the core, the bias tree, mode_ctrl and the pad network were drawn by their scripts, every bench simulated their Magic extractions (capacitance only), and all five configurations ended in SIGNOFF PASS. Figures from single dev runs name their command, and figures read from a waveform file of an earlier whole run are marked as dev analyses of that file with its commit. Sections 7 and 11 and the pin table of section 8 come from the model and pin benches of the same run.
+Unless a table says otherwise, every figure comes from one run of ``.ci/run`` on a clean clone, with an empty HOME, made on 2026-12-25 on the design of commit d0db810 ("Layout pictures of all four drawn blocks; scripts/layout_png.py draws each cell it is given, or all four"). A second clean-clone run at commit f18868b, after tidy-ups of the layout scripts and a test that leave every drawing unchanged, gave the same figure for every row. In that run the core, the bias tree, mode_ctrl and the pad network were drawn by their scripts, every bench simulated their Magic extractions (capacitance only), and all five configurations ended in SIGNOFF PASS. Figures from single dev runs name their command, and figures read from a waveform file of an earlier whole run are marked as dev analyses of that file with its commit. Sections 7 and 11 and the pin table of section 8 come from the model and pin benches of the same run.
 
 2. Block diagram
 ================
