@@ -42,7 +42,7 @@ The datasheet, `doc/datasheet.rst`, gives the electrical characteristics with mi
 
 ## 1. Results
 
-The figures below come from one run of `.ci/run` on a clean clone, with an empty HOME, on 2026-12-25, on the design of commit d0db810 ("Layout pictures of all four drawn blocks; scripts/layout_png.py draws each cell it is given, or all four"). Only the documents have changed since. The core, the bias tree, mode_ctrl and the pad network are drawn by the scripts in `layout/`, each passed DRC in KLayout and Magic and LVS in netgen, and every bench simulated their Magic extractions (capacitance only). Each figure is the worst over the five corners of the specification, the input levels and the loads that the row covers. All five configurations ended in SIGNOFF PASS, and the whole CI run, with its 362 tests, took 712 s on 8 cores. A second clean-clone run at commit f18868b, after tidy-ups of the layout scripts and a test that leave every drawing unchanged, gave the same figure for every row of every configuration in 705 s.
+The figures below come from one run of `.ci/run` on a clean clone, with an empty HOME, on 2026-12-25, on the design of commit d0db810 ("Layout pictures of all four drawn blocks; scripts/layout_png.py draws each cell it is given, or all four"). The core, the bias tree, mode_ctrl and the pad network are drawn by the scripts in `layout/`, each passed DRC in KLayout and Magic and LVS in netgen, and every bench simulated their Magic extractions (capacitance only). Each figure is the worst over the five corners of the specification, the input levels and the loads that the row covers. All five configurations ended in SIGNOFF PASS, and the whole CI run, with its 362 tests, took 712 s on 8 cores. A second clean-clone run at commit f18868b, after tidy-ups of the layout scripts and a test that leave every drawing unchanged, gave the same figure for every row of every configuration in 705 s.
 
 | row | limit | worst figure | margin | where | source |
 |---|---|---|---|---|---|
