@@ -17,7 +17,7 @@ deps:
 	bash .ci/install
 
 # drawn blocks, each with its own checks
-LAYOUTS := core bias_tree mode_ctrl pad_network
+LAYOUTS := core bias_tree mode_ctrl pad_network scopebuffer
 
 gds:
 	@mkdir -p build/gds

@@ -138,6 +138,7 @@ def draw(name="bias_tree", schematic=SCHEMATIC):
     missing = [port for port in PORTS if port not in channel.reach]
     if missing:
         raise ValueError(f"ports with no column: {', '.join(missing)}")
+    channel.run_to(canvas, PORTS, canvas.top.bbox().top)
     return canvas, gates
 
 

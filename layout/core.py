@@ -593,6 +593,14 @@ class Channel:
             if net in ports:
                 canvas.label(net, x, (low + high) / 2, COLUMN_M3, COLUMN_M3)
 
+    def run_to(self, canvas, ports, edge):
+        """Port columns carried on to the cell's edge at y = edge, where the level above meets them."""
+        for net in ports:
+            low, high = self.reach[net]
+            x, half = self.x[net], self.width(net) / 2
+            layer = "met4" if net in NEAR else "met3"
+            canvas.box(layer, x - half, edge, x + half, low - 400 if edge < low else high + 400)
+
 
 def channel_order(rows):
     """The short nets first with a blank column after them, the MIM top plates last, out on the plate."""
@@ -925,6 +933,7 @@ def draw(name, schematic, tier_width):
     for tier in tiers:
         wire_tier(canvas, tier, channel, canvas.ledger)
     channel.draw(canvas, PORTS)
+    channel.run_to(canvas, PORTS, canvas.top.bbox().bottom)
     return canvas, gates
 
 

@@ -150,6 +150,7 @@ def draw(name, schematic, tier_width, columns):
     for tier in tiers:
         core.wire_tier(canvas, tier, channel)
     channel.draw(canvas, PORTS)
+    channel.run_to(canvas, PORTS, canvas.top.bbox().top)
     return canvas
 
 

@@ -37,6 +37,7 @@ HEAD_GAP     = 200      # resistor marker to the first contact row
 HEAD_LANDING = 790      # li of a head past its first contact row's edge
 HEAD_METAL   = 3000     # head's metal past the poly, room for the via arrays
 RAIL         = 1500     # met4 supply rails
+LANE         = 500      # met4 and met3 of a port's way to the top edge
 RS_BOTTOM    = 4500     # clear of the lower band's guard rings
 TOP_BAND     = 34000    # diffusion tops of the upper band, its guard rings clear of Rs
 
@@ -99,9 +100,41 @@ def stack(canvas, x, y, top="met3"):
 
 
 def stub(canvas, x, y, net):
-    """A met3 pad with the port's label."""
+    """A met3 pad of a port, carried to the top edge later by lanes()."""
     canvas.box("met3", x - 500, y - 500, x + 500, y + 500)
-    canvas.label(net, x, y, 1000, 1000)
+    STUBS.append((net, snap(x), snap(y)))
+
+
+STUBS = []
+
+
+def lanes(canvas, top):
+    """Each port stub up to the top edge in met4, then met3 through the rail's band.
+
+    A stub rises at its own x where its lane keeps clear of every met4 shape,
+    otherwise a met3 jog at its own height takes it to the nearest clear x. The
+    port is labelled where its met3 meets the edge, so every port of the
+    network lies on its boundary.
+    """
+    turn = top - 2 * RAIL - 800
+    clear = 300 + LANE / 2
+    for net, x, y in sorted(STUBS, key=lambda stub: stub[2]):
+        taken = canvas.region("met4")
+        lane = None
+        for shift in sorted(range(-4000, 4001, 250), key=abs):
+            box = db.Box(snap(x + shift - clear), snap(y - 300 - 300), snap(x + shift + clear), snap(turn + 300 + 300))
+            if (taken & db.Region(box)).is_empty():
+                lane = snap(x + shift)
+                break
+        if lane is None:
+            raise RuntimeError(f"no clear met4 lane for {net} near x = {x / 1000:.2f} um")
+        if lane != x:
+            canvas.box("met3", min(x, lane) - 250, y - 250, max(x, lane) + 250, y + 250)
+        canvas.square("via3", lane, y, core.VIA23)
+        canvas.box("met4", lane - 250, y - 250, lane + 250, turn + 250)
+        canvas.square("via3", lane, turn, core.VIA23)
+        canvas.box("met3", lane - 250, turn - 250, lane + 250, top)
+        canvas.label(net, lane, top - 500, LANE, 1000)
 
 
 def gate_down(canvas, gx, gy, y, net):
@@ -240,6 +273,7 @@ def build(name="pad_network", schematic=SCHEMATIC):
     canvas, part = core.Canvas(name), core.Schematic(schematic, top="pad_network")
     supplies, report = [], {}
     ROW_TOPS.clear()
+    STUBS.clear()
 
     # switch row: soft switch, output switch NMOS, bypass switch, diffusion tops at 0
     main = core.Row("switches", "nmos_lvt",
@@ -330,8 +364,9 @@ def build(name="pad_network", schematic=SCHEMATIC):
     # buses over the whole height
     box = canvas.top.bbox()
     low, high = box.bottom, box.top
+    edge = high + 1000 + RAIL
     for net, bus in (("out", out_bus), ("x", db.Box(x_bus_left, 0, x_bus_left + BUS, 0)), ("pad", pad_bus)):
-        canvas.box("met3", bus.left, low, bus.right, high)
+        canvas.box("met3", bus.left, low, bus.right, edge if net == "out" else high)
         if net == "x":
             canvas.top.shapes(canvas.index["met3_label"]).insert(
                 db.Text("x", db.Trans(db.Vector(snap(bus.center().x), snap((low + high) / 2)))))
@@ -358,6 +393,7 @@ def build(name="pad_network", schematic=SCHEMATIC):
         canvas.top.shapes(canvas.index["met4_label"]).insert(
             db.Text(net, db.Trans(db.Vector(snap(left + RAIL / 2), snap(y)))))
 
+    lanes(canvas, edge)
     return canvas, {"body": body, "heads": heads, "report": report, "supplies": supplies}
 
 

@@ -10,7 +10,7 @@ import sys
 import klayout.lay as lay
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CELLS = ["core", "bias_tree", "mode_ctrl", "pad_network"]
+CELLS = ["core", "bias_tree", "mode_ctrl", "pad_network", "scopebuffer"]
 PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout",
                           "tech", "sky130A.lyp")
 

@@ -1,0 +1,336 @@
+# ==============================================================================
+# scopebuffer.py   Layout of the scopebuffer macro
+# ==============================================================================
+# The four drawn leaves are placed as cells: the core on top, mode_ctrl below
+# it on the left, and on the right the bias tree over the pad network. Every
+# leaf brings its ports to the edge that faces the channel between the core
+# and the lower row, so no wire of this cell enters a leaf. In the channel
+# each net has one met4 track and met3 drops to its pins. The pad network's
+# own ports rise in met3 past the bias tree's left edge. Ports leave through
+# the supply rings in met2.
+
+import argparse
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir))
+
+import klayout.db as db
+
+from layout import core
+from layout.core import DENSITY, PER_CUT, SHORT_MA, VIA23_PITCH, snap
+
+core.LAYERS.update({
+    "met2_label": (69, 5), "met2_pin": (69, 16), "met4_label": (71, 5), "met4_pin": (71, 16),
+})
+
+LEAVES = ["core", "bias_tree", "mode_ctrl", "pad_network"]
+PORTS  = ["vdd", "vss", "in", "ibias", "pad", "en", "byp"]
+
+# ------------------------------------------------------------------------------
+# Sizes, nm
+# ------------------------------------------------------------------------------
+RING       = 3000     # vdd ring on met4 outside, vss ring on met3 inside
+RING_GAP   = 1000
+CLEAR      = 2500     # inner ring to the nearest leaf
+COLUMN_GAP = 4000     # bias tree over the pad network
+CORRIDOR   = 1500     # pad network port to the bias tree's left edge
+TRACK      = 400
+SPACE      = 500      # between tracks, over the wide-metal spacing
+MARGIN     = 1500     # leaf edge to the nearest track
+PAD_WIRE   = 5500     # met2 of pad through the rings
+EXIT       = 1500     # track end to its way out, inside the vss ring
+
+# nets that carry the short-circuit current, and their met4 tracks
+HEAVY   = {"vdd": 3200, "vss": 3200, "out": 3200}
+
+# the channel's nets and the side of the boundary where a port leaves
+SIDES   = {"en": "left", "byp": "left", "in": "right", "ibias": "right"}
+SUPPLY  = ["vdd", "vss"]
+
+
+# ------------------------------------------------------------------------------
+# Leaves and their pins
+# ------------------------------------------------------------------------------
+def read_leaves(canvas, folder):
+    cells = {}
+    for leaf in LEAVES:
+        canvas.layout.read(os.path.join(folder, f"{leaf}.gds"))
+        cells[leaf] = canvas.layout.cell(leaf)
+    return cells
+
+
+def edge_pins(layout, cell, side):
+    """net: [(left, right)] of each labelled met3 shape where it meets the cell's top or bottom edge."""
+    box = cell.bbox()
+    y = box.bottom if side == "bottom" else box.top
+    band = db.Region(db.Box(box.left, y - 5, box.right, y + 5))
+    metal = db.Region(cell.begin_shapes_rec(layout.find_layer(70, 20))).merged()
+    pins = {}
+    for text in cell.shapes(layout.find_layer(70, 5)).each():
+        point = text.text_trans.disp
+        for polygon in metal.each():
+            if polygon.inside(db.Point(point.x, point.y)):
+                for piece in (db.Region(polygon) & band).each():
+                    pins.setdefault(text.text_string, set()).add((piece.bbox().left, piece.bbox().right))
+    return {net: sorted(spans) for net, spans in pins.items()}
+
+
+# ------------------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------------------
+def place(cells):
+    """Leaf origin offsets, the inner box that the rings enclose, and the macro box."""
+    boxes = {leaf: cell.bbox() for leaf, cell in cells.items()}
+    inside = RING + RING_GAP + RING + CLEAR
+    width = max(boxes["core"].width(),
+                boxes["mode_ctrl"].width() + COLUMN_GAP + boxes["bias_tree"].width())
+    pad_pins = edge_pins(cells["pad_network"].layout(), cells["pad_network"], "top")
+    pad_reach = max(right for spans in pad_pins.values() for _, right in spans) - boxes["pad_network"].left
+    lower = max(boxes["mode_ctrl"].height(),
+                boxes["pad_network"].height() + COLUMN_GAP + boxes["bias_tree"].height())
+
+    # x first, channel tracks next, then the heights
+    left, right = inside, inside + width
+    corners = {
+        "core": (left, None),
+        "mode_ctrl": (left, None),
+        "bias_tree": (right - boxes["bias_tree"].width(), None),
+    }
+    corners["pad_network"] = (corners["bias_tree"][0] - CORRIDOR - pad_reach, None)
+    if corners["pad_network"][0] < left + boxes["mode_ctrl"].width() + COLUMN_GAP:
+        raise RuntimeError("the pad network meets mode_ctrl")
+    lower_top = inside + lower
+    corners["mode_ctrl"] = (left, lower_top - boxes["mode_ctrl"].height())
+    corners["bias_tree"] = (corners["bias_tree"][0], lower_top - boxes["bias_tree"].height())
+    corners["pad_network"] = (corners["pad_network"][0], inside)
+    offsets = {leaf: db.Vector(snap(x - boxes[leaf].left), snap(y - boxes[leaf].bottom) if y is not None else 0)
+               for leaf, (x, y) in corners.items()}
+    return offsets, left, right, lower_top
+
+
+# ------------------------------------------------------------------------------
+# Channel
+# ------------------------------------------------------------------------------
+def channel_pins(cells, offsets):
+    """(net, leaf, left, right, from above) of every pin that the channel joins."""
+    found = []
+    for leaf, side in (("core", "bottom"), ("bias_tree", "top"), ("mode_ctrl", "top"), ("pad_network", "top")):
+        shift = offsets[leaf].x
+        for net, spans in edge_pins(cells[leaf].layout(), cells[leaf], side).items():
+            for left, right in spans:
+                if right - left > 2 * max(HEAVY.values()):
+                    left, right = left, left + 1000     # a plate's edge: one column of it will do
+                found.append((net, leaf, left + shift, right + shift, side == "bottom"))
+    return found
+
+
+def track_order(pins, nets):
+    """Tracks from the top down, a net above every net whose lower pin lies under one of its upper pins."""
+    below = {net: set() for net in nets}
+    for net, _, left, right, above in pins:
+        if not above:
+            continue
+        for other, _, other_left, other_right, other_above in pins:
+            if other_above or other == net:
+                continue
+            if other_left < right + 600 and left < other_right + 600:
+                below[net].add(other)
+    order, placed = [], set()
+    while len(order) < len(nets):
+        ready = [net for net in nets if net not in placed
+                 and not any(net in below[other] for other in nets if other not in placed)]
+        if not ready:
+            raise RuntimeError("the channel's tracks cannot be ordered: " + ", ".join(n for n in nets if n not in placed))
+        order.append(ready[0])
+        placed.add(ready[0])
+    return order
+
+
+def stack_down(canvas, x, y, width):
+    """Via3 and via2 from a met4 track to met2 at (x, y)."""
+    canvas.square("met4", x, y, max(width, 500))
+    canvas.square("via3", x, y, core.VIA23)
+    canvas.square("met3", x, y, 600)
+    canvas.square("via2", x, y, core.VIA23)
+    canvas.square("met2", x, y, 500)
+
+
+def port_label(canvas, layer, net, box):
+    canvas.box(f"{layer}_pin", box.left, box.bottom, box.right, box.top)
+    canvas.top.shapes(canvas.index[f"{layer}_label"]).insert(
+        db.Text(net, db.Trans(db.Vector(box.center().x, box.center().y))))
+
+
+# ------------------------------------------------------------------------------
+# Macro
+# ------------------------------------------------------------------------------
+def build(folder):
+    canvas = core.Canvas("scopebuffer")
+    cells = read_leaves(canvas, folder)
+    offsets, left, right, lower_top = place(cells)
+    pins = channel_pins(cells, offsets)
+    ledger = []
+
+    # fb joins out at the core's out terminal, ahead of the switches
+    joined = [pin for pin in pins if pin[0] == "fb"]
+    pins = [pin for pin in pins if pin[0] != "fb"]
+    nets = list(dict.fromkeys(net for net, *_ in pins))
+    lonely = [net for net in nets if sum(pin[0] == net for pin in pins) < 2 and net not in SIDES]
+    if lonely:
+        raise RuntimeError("channel nets with one pin: " + ", ".join(lonely))
+    order = track_order(pins, nets)
+
+    # track heights, from the lower row up
+    tracks, cursor = {}, lower_top + MARGIN
+    for net in reversed(order):
+        width = HEAVY.get(net, TRACK)
+        tracks[net] = (cursor, cursor + width)
+        cursor += width + SPACE
+    core_bottom = cursor - SPACE + MARGIN
+    core_box = cells["core"].bbox()
+    offsets["core"] = db.Vector(offsets["core"].x, snap(core_bottom - core_box.bottom))
+    inside = RING + RING_GAP + RING + CLEAR
+    width, height = right + inside, core_bottom + core_box.height() + inside
+    for leaf, cell in cells.items():
+        canvas.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(offsets[leaf])))
+    edges = {leaf: cell.bbox().moved(offsets[leaf]) for leaf, cell in cells.items()}
+
+    # pins down and up to their tracks
+    spans = {}
+    for net, leaf, x0, x1, above in pins:
+        bottom, top = tracks[net]
+        y_edge = edges[leaf].bottom if above else edges[leaf].top
+        canvas.box("met3", x0, y_edge, x1, bottom if above else top)
+        cuts = core.via_array(canvas, "via3", core.VIA23, VIA23_PITCH, db.Box(x0, bottom, x1, top), 100)
+        spans.setdefault(net, []).extend([x0, x1])
+        if net in HEAVY and (leaf == "core" or net == "out"):
+            ledger += [(f"{net} at {leaf}, met3", "met3", x1 - x0), (f"{net} at {leaf}, via3", "via3", cuts)]
+
+    # fb to out just under the core's edge
+    out = [pin for pin in pins if pin[0] == "out" and pin[1] == "core"][0]
+    for _, _, x0, x1, _ in joined:
+        y = edges["core"].bottom
+        canvas.box("met3", x0, y, x1, y - 1600)
+        canvas.box("met3", x0, y - 1600, out[2], y - 1000)
+    canvas.top.shapes(canvas.index["met3_label"]).insert(
+        db.Text("out", db.Trans(db.Vector(snap((out[2] + out[3]) / 2), snap(edges["core"].bottom - 600)))))
+
+    # tracks, each to its way out
+    exits = {"left": RING + RING_GAP + RING + EXIT, "right": width - (RING + RING_GAP + RING + EXIT)}
+    for net in order:
+        bottom, top = tracks[net]
+        low, high = min(spans[net]), max(spans[net])
+        if net == "vdd":
+            low, high = RING / 2, width - RING / 2
+        elif net == "vss":
+            low, high = RING + RING_GAP, width - RING - RING_GAP
+            for x in (low, high - RING):
+                core.via_array(canvas, "via3", core.VIA23, VIA23_PITCH, db.Box(x, bottom, x + RING, top), 100)
+        elif net in SIDES:
+            x = exits[SIDES[net]]
+            low, high = min(low, x - 250), max(high, x + 250)
+            stack_down(canvas, x, (bottom + top) / 2, top - bottom)
+            end = 0 if SIDES[net] == "left" else width
+            canvas.box("met2", end, (bottom + top) / 2 - 200, x, (bottom + top) / 2 + 200)
+            port_label(canvas, "met2", net, db.Box(min(end, end + (1000 if end == 0 else -1000)), snap(bottom),
+                                                    max(end, end + (1000 if end == 0 else -1000)), snap(top)))
+        canvas.box("met4", low, bottom, high, top)
+        if net in HEAVY:
+            ledger.append((f"{net} track, met4", "met4", top - bottom))
+
+    # supply rings, vdd outside on met4, vss inside on met3
+    for layer, inset in (("met4", 0), ("met3", RING + RING_GAP)):
+        outer = db.Box(inset, inset, width - inset, height - inset)
+        ring = db.Region(outer) - db.Region(outer.enlarged(-RING, -RING))
+        for piece in ring.decompose_trapezoids_to_region().each():
+            box = piece.bbox()
+            canvas.box(layer, box.left, box.bottom, box.right, box.top)
+    ledger += [("vdd ring, met4", "met4", RING), ("vss ring, met3", "met3", RING)]
+
+    # the pad network's rails and pad to the right
+    pad = edges["pad_network"]
+    rails = {net: None for net in SUPPLY}
+    layout = canvas.layout
+    for text in cells["pad_network"].shapes(layout.find_layer(71, 5)).each():
+        rails[text.text_string] = text.text_trans.disp.y + offsets["pad_network"].y
+    for net, y in rails.items():
+        reach = width - RING / 2 if net == "vdd" else width - RING - RING_GAP - RING / 2
+        canvas.box("met4", pad.right, y - 750, reach + RING / 2, y + 750)
+        if net == "vss":
+            core.via_array(canvas, "via3", core.VIA23, VIA23_PITCH,
+                           db.Box(snap(reach - RING / 2), snap(y - 750), snap(reach + RING / 2), snap(y + 750)), 100)
+    middle = snap((rails["vdd"] + rails["vss"]) / 2)
+    stub = db.Box(pad.right, middle - PAD_WIRE / 2, pad.right + 3000, middle + PAD_WIRE / 2)
+    canvas.box("met3", stub.left, stub.bottom, stub.right, stub.top)
+    cuts = core.via_array(canvas, "via2", core.VIA23, VIA23_PITCH, stub.enlarged(-300, 0), 100)
+    canvas.box("met2", stub.left + 300, stub.bottom, width, stub.top)
+    port_label(canvas, "met2", "pad", db.Box(width - 1000, stub.bottom, width, stub.top))
+    ledger += [("pad stub, met3", "met3", PAD_WIRE), ("pad stub, via2", "via2", cuts), ("pad, met2", "met2", PAD_WIRE)]
+
+    # supply ports on the left side, below the channel
+    y = snap(edges["mode_ctrl"].bottom + edges["mode_ctrl"].height() / 3)
+    port_label(canvas, "met4", "vdd", db.Box(0, y, RING, y + RING))
+    y -= 2 * RING
+    canvas.box("met3", 0, y, RING + RING_GAP, y + RING)
+    port_label(canvas, "met3", "vss", db.Box(0, y, 1000, y + RING))
+    ledger.append(("vss port, met3", "met3", RING))
+
+    canvas.box("boundary", 0, 0, width, height)
+    return canvas, cells, edges, ledger
+
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+def own_shapes_inside(canvas, edges):
+    """Leaves that a shape of this cell reaches into."""
+    met = []
+    for leaf, box in edges.items():
+        inner = db.Region(box.enlarged(-5, -5))
+        for layer, index in canvas.index.items():
+            if layer == "boundary":
+                continue
+            if not (db.Region(canvas.top.shapes(index)) & inner).is_empty():
+                met.append(f"{leaf} ({layer})")
+    return met
+
+
+def check_currents(ledger):
+    failed = []
+    for item, layer, size in ledger:
+        capacity = size / 1000 * DENSITY[layer] if layer in DENSITY else size * PER_CUT[layer]
+        amount = f"{size / 1000:.2f} um" if layer in DENSITY else f"{size} cuts"
+        verdict = "ok" if capacity >= SHORT_MA else "UNDER"
+        print(f"short path  {item:24s} {amount:>10s}  carries {capacity:6.2f} mA of {SHORT_MA:.0f} mA  {verdict}")
+        if capacity < SHORT_MA:
+            failed.append(item)
+    return failed
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the scopebuffer macro from its drawn leaves")
+    parser.add_argument("gds", help="output GDS file; the leaves' GDS are read from its folder")
+    arguments = parser.parse_args()
+
+    canvas, cells, edges, ledger = build(os.path.dirname(os.path.abspath(arguments.gds)))
+    failed = check_currents(ledger)
+    inside = own_shapes_inside(canvas, edges)
+    box = canvas.top.bbox()
+    print(f"scopebuffer {box.width() / 1000:.2f} um by {box.height() / 1000:.2f} um, "
+          f"{box.width() * box.height() / 1e6:.0f} um2")
+    for leaf, edge in edges.items():
+        print(f"leaf {leaf:12s} at ({edge.left / 1000:7.2f}, {edge.bottom / 1000:7.2f}) um, "
+              f"{edge.width() / 1000:.2f} um by {edge.height() / 1000:.2f} um")
+    if inside:
+        print("error: wires of the top cell reach into " + ", ".join(inside), file=sys.stderr)
+        return 1
+    if failed:
+        print("error: under the short-circuit current at " + ", ".join(failed), file=sys.stderr)
+        return 1
+    canvas.layout.write(arguments.gds)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
