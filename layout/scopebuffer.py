@@ -2,7 +2,7 @@
 # scopebuffer.py   Layout of the scopebuffer macro
 # ==============================================================================
 # The four drawn leaves are placed as cells: the core on top, mode_ctrl below
-# it on the left, and on the right the bias tree over the pad network. Every
+# it on the right, and on the left the bias tree over the pad network. Every
 # leaf brings its ports to the edge that faces the channel between the core
 # and the lower row, so no wire of this cell enters a leaf. In the channel
 # each net has one met4 track and met3 drops to its pins. The pad network's
@@ -39,13 +39,17 @@ TRACK      = 400
 SPACE      = 500      # between tracks, over the wide-metal spacing
 MARGIN     = 1500     # leaf edge to the nearest track
 PAD_WIRE   = 5500     # met2 of pad through the rings
+QUIET      = 2000     # beside a timer ramp's track
 EXIT       = 1500     # track end to its way out, inside the vss ring
 
 # nets that carry the short-circuit current, and their met4 tracks
 HEAVY   = {"vdd": 3200, "vss": 3200, "out": 3200}
 
 # the channel's nets and the side of the boundary where a port leaves
-SIDES   = {"en": "left", "byp": "left", "in": "right", "ibias": "right"}
+SIDES   = {"en": "right", "byp": "right", "in": "left", "ibias": "left"}
+
+# the timer ramps' MIMs sit on these bias lines, so their tracks keep apart
+RAMPS   = ["ib_soft", "ib_timer"]
 SUPPLY  = ["vdd", "vss"]
 
 
@@ -83,27 +87,24 @@ def place(cells):
     """Leaf origin offsets, the inner box that the rings enclose, and the macro box."""
     boxes = {leaf: cell.bbox() for leaf, cell in cells.items()}
     inside = RING + RING_GAP + RING + CLEAR
-    width = max(boxes["core"].width(),
-                boxes["mode_ctrl"].width() + COLUMN_GAP + boxes["bias_tree"].width())
     pad_pins = edge_pins(cells["pad_network"].layout(), cells["pad_network"], "top")
     pad_reach = max(right for spans in pad_pins.values() for _, right in spans) - boxes["pad_network"].left
+    width = max(boxes["core"].width(),
+                pad_reach + CORRIDOR + boxes["bias_tree"].width() + COLUMN_GAP + boxes["mode_ctrl"].width())
     lower = max(boxes["mode_ctrl"].height(),
                 boxes["pad_network"].height() + COLUMN_GAP + boxes["bias_tree"].height())
 
-    # x first, channel tracks next, then the heights
+    # the pad network's ports rise past the bias tree's left edge
     left, right = inside, inside + width
+    lower_top = inside + lower
     corners = {
         "core": (left, None),
-        "mode_ctrl": (left, None),
-        "bias_tree": (right - boxes["bias_tree"].width(), None),
+        "pad_network": (left, inside),
+        "bias_tree": (left + pad_reach + CORRIDOR, lower_top - boxes["bias_tree"].height()),
+        "mode_ctrl": (right - boxes["mode_ctrl"].width(), lower_top - boxes["mode_ctrl"].height()),
     }
-    corners["pad_network"] = (corners["bias_tree"][0] - CORRIDOR - pad_reach, None)
-    if corners["pad_network"][0] < left + boxes["mode_ctrl"].width() + COLUMN_GAP:
-        raise RuntimeError("the pad network meets mode_ctrl")
-    lower_top = inside + lower
-    corners["mode_ctrl"] = (left, lower_top - boxes["mode_ctrl"].height())
-    corners["bias_tree"] = (corners["bias_tree"][0], lower_top - boxes["bias_tree"].height())
-    corners["pad_network"] = (corners["pad_network"][0], inside)
+    if corners["bias_tree"][0] + boxes["bias_tree"].width() + COLUMN_GAP > corners["mode_ctrl"][0]:
+        raise RuntimeError("the bias tree meets mode_ctrl")
     offsets = {leaf: db.Vector(snap(x - boxes[leaf].left), snap(y - boxes[leaf].bottom) if y is not None else 0)
                for leaf, (x, y) in corners.items()}
     return offsets, left, right, lower_top
@@ -185,8 +186,10 @@ def build(folder):
     tracks, cursor = {}, lower_top + MARGIN
     for net in reversed(order):
         width = HEAVY.get(net, TRACK)
+        if net in RAMPS:
+            cursor += QUIET - SPACE
         tracks[net] = (cursor, cursor + width)
-        cursor += width + SPACE
+        cursor += width + (QUIET if net in RAMPS else SPACE)
     core_bottom = cursor - SPACE + MARGIN
     core_box = cells["core"].bbox()
     offsets["core"] = db.Vector(offsets["core"].x, snap(core_bottom - core_box.bottom))
@@ -248,28 +251,32 @@ def build(folder):
             canvas.box(layer, box.left, box.bottom, box.right, box.top)
     ledger += [("vdd ring, met4", "met4", RING), ("vss ring, met3", "met3", RING)]
 
-    # the pad network's rails and pad to the right
+    # the pad network's rails to the rings on the left, pad down through them
     pad = edges["pad_network"]
     rails = {net: None for net in SUPPLY}
     layout = canvas.layout
     for text in cells["pad_network"].shapes(layout.find_layer(71, 5)).each():
         rails[text.text_string] = text.text_trans.disp.y + offsets["pad_network"].y
     for net, y in rails.items():
-        reach = width - RING / 2 if net == "vdd" else width - RING - RING_GAP - RING / 2
-        canvas.box("met4", pad.right, y - 750, reach + RING / 2, y + 750)
+        reach = RING / 2 if net == "vdd" else RING + RING_GAP + RING / 2
+        canvas.box("met4", reach - RING / 2, y - 750, pad.left, y + 750)
         if net == "vss":
             core.via_array(canvas, "via3", core.VIA23, VIA23_PITCH,
                            db.Box(snap(reach - RING / 2), snap(y - 750), snap(reach + RING / 2), snap(y + 750)), 100)
-    middle = snap((rails["vdd"] + rails["vss"]) / 2)
-    stub = db.Box(pad.right, middle - PAD_WIRE / 2, pad.right + 3000, middle + PAD_WIRE / 2)
+    bus = [polygon.bbox() for polygon in db.Region(cells["pad_network"].begin_shapes_rec(layout.find_layer(70, 20)))
+           .merged().each() if polygon.bbox().right == cells["pad_network"].bbox().right][0]
+    low = bus.bottom + offsets["pad_network"].y
+    stub = db.Box(pad.right, low, pad.right + PAD_WIRE + 600, low + 3000)
     canvas.box("met3", stub.left, stub.bottom, stub.right, stub.top)
     cuts = core.via_array(canvas, "via2", core.VIA23, VIA23_PITCH, stub.enlarged(-300, 0), 100)
-    canvas.box("met2", stub.left + 300, stub.bottom, width, stub.top)
-    port_label(canvas, "met2", "pad", db.Box(width - 1000, stub.bottom, width, stub.top))
-    ledger += [("pad stub, met3", "met3", PAD_WIRE), ("pad stub, via2", "via2", cuts), ("pad, met2", "met2", PAD_WIRE)]
+    exit_box = db.Box(stub.left + 300, 0, stub.right - 300, stub.top)
+    canvas.box("met2", exit_box.left, exit_box.bottom, exit_box.right, exit_box.top)
+    port_label(canvas, "met2", "pad", db.Box(exit_box.left, 0, exit_box.right, 1000))
+    ledger += [("pad stub, met3", "met3", 3000), ("pad stub, via2", "via2", cuts),
+               ("pad, met2", "met2", exit_box.width())]
 
-    # supply ports on the left side, below the channel
-    y = snap(edges["mode_ctrl"].bottom + edges["mode_ctrl"].height() / 3)
+    # supply ports on the left side, beside the pad network
+    y = snap(pad.bottom + pad.height() / 2)
     port_label(canvas, "met4", "vdd", db.Box(0, y, RING, y + RING))
     y -= 2 * RING
     canvas.box("met3", 0, y, RING + RING_GAP, y + RING)
