@@ -15,23 +15,25 @@ class MeasurementError(Exception):
 # Probe data
 # ------------------------------------------------------------------------------
 
-def read_probe(path):
-    """Read the wrdata dump of the loop bench.
+def read_probe(path, vectors=4):
+    """Read a wrdata dump of complex AC vectors.
 
-    Columns are frequency, re, im for each of i(vprbv), v(fbv), v(fbi) and
-    i(vprbi), in that order.
+    Columns are frequency, re, im for each vector.  The loop bench writes
+    i(vprbv), v(fbv), v(fbi) and i(vprbi), in that order; the closed-loop
+    bench writes H alone.
     """
+    width = 3 * vectors
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasurementError(f"{path}: {error}") from error
-    if data.shape[0] < 10 or data.shape[1] != 12:
-        raise MeasurementError(f"{path}: expected 12 columns and 10 rows or more, "
+    if data.shape[0] < 10 or data.shape[1] != width:
+        raise MeasurementError(f"{path}: expected {width} columns and 10 rows or more, "
                                f"found {data.shape[1]} by {data.shape[0]}")
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: data holds nan or inf")
     frequency = data[:, 0]
-    columns = [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(4)]
+    columns = [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(vectors)]
     if np.any(np.diff(frequency) <= 0):
         raise MeasurementError(f"{path}: frequency does not rise")
     return frequency, columns
@@ -57,20 +59,25 @@ def _log_interp(x, x0, x1, y0, y1):
     return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
 
 
-def margins(frequency, gain):
+def margins(frequency, gain, phase_from_dc=True):
     """Unity-gain frequency, phase margin, gain margin and DC gain.
 
     The phase is unwrapped from DC.  Every crossing of an odd multiple of
     180 deg above the unity-gain frequency counts, rising or falling, because
     an inner loop with right-half-plane poles lifts the phase through +180
     instead of pulling it through -180.  The smallest margin wins.
+
+    Where the low end of the gain is not the loop's own (the closed-loop
+    method, whose DC end the input pair's common-mode gain sets, often with
+    the wrong sign), phase_from_dc=False refers the phase at the unity-gain
+    frequency instead, into -360 to 0 deg, and leaves the DC phase unchecked.
     """
     frequency = np.asarray(frequency, dtype=float)
     gain = np.asarray(gain, dtype=complex)
     magnitude_db = 20 * np.log10(np.abs(gain))
     phase = np.degrees(np.unwrap(np.angle(gain)))
     phase -= 360 * round(phase[0] / 360)
-    if abs(phase[0]) > 45:
+    if phase_from_dc and abs(phase[0]) > 45:
         raise MeasurementError(f"loop gain at {frequency[0]:.3g} Hz has a phase of "
                                f"{phase[0]:.0f} deg: the loop is not negative feedback there")
 
@@ -82,6 +89,10 @@ def margins(frequency, gain):
     logf = np.log10(frequency)
     log_fc = _log_interp(0, magnitude_db[k], magnitude_db[k + 1], logf[k], logf[k + 1])
     phase_c = _log_interp(log_fc, logf[k], logf[k + 1], phase[k], phase[k + 1])
+    if not phase_from_dc:
+        turns = math.ceil(phase_c / 360)
+        phase -= 360 * turns
+        phase_c -= 360 * turns
     result["fc_hz"] = 10 ** log_fc
     result["pm_deg"] = 180 + phase_c
 
