@@ -7,8 +7,9 @@ CORNER  ?= tt
 JOBS    ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps gds sim poles pytest signoff pending test clean cm2-sweep plots
+.PHONY: all deps gds lef sim poles pytest signoff pending test clean cm2-sweep plots macro-wake top-wiring
 
 all: test
 
@@ -26,6 +27,18 @@ gds:
 	  $(PYTHON) layout/$$cell.py build/gds/$$cell.gds; \
 	done
 
+# LEF abstract of the macro, written by Magic from its GDS (scripts/lef_write.tcl);
+# lef/scopebuffer.lef is a copy of build/lef/scopebuffer.lef
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+lef: gds
+	@mkdir -p build/lef
+	@echo "magic scripts/lef_write.tcl build/gds/scopebuffer.gds > build/lef/scopebuffer.lef"
+	@LEF_GDS=build/gds/scopebuffer.gds LEF_OUT=build/lef/scopebuffer.lef \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) scripts/lef_write.tcl \
+	  </dev/null >build/lef/scopebuffer.log 2>&1 || { cat build/lef/scopebuffer.log; exit 1; }
+	@tail -n 1 build/lef/scopebuffer.log
+
 # one bench at one corner
 sim: gds
 	signoff sim signoff/scopebuffer.toml $(BENCH) --corner $(CORNER) -j $(JOBS)
@@ -40,7 +53,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole
-signoff: gds
+signoff: gds lef
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config; \
@@ -59,6 +72,16 @@ clean:
 # loop margins against Cm2, with and without Rs (recorded in doc/design_notes.rst)
 cm2-sweep:
 	$(PYTHON) -m scripts.cm2_sweep $(CORNER)
+
+# wake bench on the flat macro at the two corners of the design notes
+macro-wake: gds
+	@set -e; for corner in ss_cold ff_hot; do \
+	  signoff sim signoff/macro.toml wake --corner $$corner --out build/macro_wake/$$corner; \
+	done
+
+# capacitance that the top cell adds to the bias, mode and inner nets
+top-wiring: gds
+	$(PYTHON) -m scripts.top_wiring
 
 # datasheet plots at tt (needs matplotlib)
 plots:

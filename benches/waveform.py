@@ -90,9 +90,23 @@ def read_columns(path, min_rows=100, scale="time"):
 
 
 def column(columns, name):
-    if name not in columns:
-        raise WaveformError(f"no column {name}")
-    return columns[name]
+    """A column by its schematic probe, v(xdut.xblock.net), or by the flat extraction's v(xdut.xblock_net)."""
+    if name in columns:
+        return columns[name]
+    flat = flat_probe(name)
+    if flat in columns:
+        return columns[flat]
+    raise WaveformError(f"no column {name}")
+
+
+def flat_probe(name):
+    """v(xdut.xblock.net) as it reads once the cell under xdut is extracted flat."""
+    if not (name.startswith("v(") and name.endswith(")")):
+        return name
+    parts = name[2:-1].split(".")
+    if len(parts) < 3:
+        return name
+    return f"v({parts[0]}.{'_'.join(parts[1:])})"
 
 
 # ------------------------------------------------------------------------------

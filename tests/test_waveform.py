@@ -326,3 +326,19 @@ def test_startup_post_needs_every_bias_net(tmp_path):
     result = run_post("startup_post.py", tmp_path)
     assert result.returncode != 0
     assert "time_us" not in result.stdout
+
+
+def test_column_takes_the_flat_extraction_name():
+    columns = {"v(xd.xopen_osw_soft)": np.array([1.0]), "v(xd.out)": np.array([2.0])}
+    assert waveform.column(columns, "v(xd.xopen.osw_soft)")[0] == 1.0
+    assert waveform.column(columns, "v(xd.out)")[0] == 2.0
+
+
+def test_column_prefers_the_schematic_name():
+    columns = {"v(xd.xopen.osw_soft)": np.array([1.0]), "v(xd.xopen_osw_soft)": np.array([3.0])}
+    assert waveform.column(columns, "v(xd.xopen.osw_soft)")[0] == 1.0
+
+
+def test_column_missing_under_both_names_fails():
+    with pytest.raises(waveform.WaveformError):
+        waveform.column({"v(xd.xopen_osw)": np.array([1.0])}, "v(xd.xopen.osw_soft)")
