@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps gds lef sim poles pytest signoff pending test clean cm2-sweep plots macro-wake top-wiring
+.PHONY: all deps gds lef sim poles pytest signoff pending test clean cm2-sweep plots macro-wake top-wiring agreement
 
 all: test
 
@@ -78,6 +78,16 @@ macro-wake: gds
 	@set -e; for corner in ss_cold ff_hot; do \
 	  signoff sim signoff/macro.toml wake --corner $$corner --out build/macro_wake/$$corner; \
 	done
+
+# closed-loop method against the Tian probe on the leaves, and the flat macro against the leaves
+agreement: gds lef
+	@set -e; for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+	  signoff sim signoff/scopebuffer.toml loop --corner $$corner -j 1 --out build/agree/loop_$$corner & \
+	  signoff sim signoff/scopebuffer.toml closed_loop --corner $$corner -j 1 --out build/agree/closed_loop_$$corner & \
+	  signoff sim signoff/macro.toml closed_loop --corner $$corner -j 1 --out build/agree/macro_$$corner & \
+	  wait; \
+	done > build/agree.log
+	$(PYTHON) -m scripts.closed_loop_agreement --macro
 
 # capacitance that the top cell adds to the bias, mode and inner nets
 top-wiring: gds

@@ -8,7 +8,12 @@
 #   signoff sim signoff/scopebuffer.toml closed_loop --corner C -j 1 --out build/agree/closed_loop_C
 #
 # and prints both phase margins and unity-gain frequencies with their
-# differences at every corner, load and input level.
+# differences at every corner, load and input level. With --macro it also
+# reads the flat macro's closed_loop runs,
+#
+#   signoff sim signoff/macro.toml closed_loop --corner C -j 1 --out build/agree/macro_C
+#
+# and prints their margins against the leaves' from the same bench.
 
 import os
 import re
@@ -22,6 +27,9 @@ BENCHES = ("loop", "closed_loop")
 
 # expected lead of the closed-loop margin over the probe's, in deg
 PM_BAND = (0.3, 1.0)
+
+# the flat macro against the leaves, same bench, in deg
+MACRO_BAND = 1.0
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
@@ -123,15 +131,52 @@ def table(rows):
     return lines
 
 
+# ------------------------------------------------------------------------------
+# Flat macro against the leaves
+# ------------------------------------------------------------------------------
+
+def macro_agreement(folder, corners=CORNERS):
+    rows = []
+    for corner in corners:
+        for load in LOADS:
+            leaves = read_figures(post_log(folder, "closed_loop", corner, load))
+            macro = read_figures(os.path.join(folder, f"macro_{corner}", "spec", "closed_loop",
+                                              f"{corner}_cload_{load}", "post.log"))
+            for level in LEVELS:
+                difference = macro[level]["pm_deg"] - leaves[level]["pm_deg"]
+                rows.append({"corner": corner, "load": load, "level": level,
+                             "leaves_pm": leaves[level]["pm_deg"], "macro_pm": macro[level]["pm_deg"],
+                             "difference": difference, "inside": abs(difference) <= MACRO_BAND})
+    return rows
+
+
+def macro_table(rows):
+    lines = [f"{'corner':<8s} {'load':>5s} {'in_v':>5s} {'leaves_pm':>9s} {'macro_pm':>9s} {'diff':>6s}"]
+    for row in rows:
+        flag = "" if row["inside"] else "  outside"
+        lines.append(f"{row['corner']:<8s} {row['load']:>5s} {row['level']:>5s} {row['leaves_pm']:9.2f} "
+                     f"{row['macro_pm']:9.2f} {row['difference']:+6.2f}{flag}")
+    differences = [row["difference"] for row in rows]
+    lines.append(f"macro less leaves from {min(differences):+.2f} deg to {max(differences):+.2f} deg, "
+                 f"outside {MACRO_BAND} deg: {sum(not row['inside'] for row in rows)} of {len(rows)}")
+    return lines
+
+
 def main(argv):
+    macro = "--macro" in argv
+    argv = [word for word in argv if word != "--macro"]
     folder = argv[1] if len(argv) > 1 else os.path.join(ROOT, "build", "agree")
     corners = argv[2].split(",") if len(argv) > 2 else CORNERS
     try:
         rows = agreement(folder, corners)
+        macro_rows = macro_agreement(folder, corners) if macro else []
     except AgreementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print("\n".join(table(rows)))
+    if macro:
+        print()
+        print("\n".join(macro_table(macro_rows)))
     return 0
 
 

@@ -1,0 +1,154 @@
+# ==============================================================================
+# test_scopebuffer_layout.py   Ports, leaf edges and top wiring of the macro
+# ==============================================================================
+
+import os
+import re
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+ROOT    = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LEAVES  = ["core", "bias_tree", "mode_ctrl", "pad_network"]
+PIN     = {70: (70, 16), 69: (69, 16), 71: (71, 16)}
+
+
+def schematic_ports():
+    with open(os.path.join(ROOT, "spice", "scopebuffer.spice")) as handle:
+        found = re.findall(r"(?m)^\.subckt scopebuffer (.+)$", handle.read())
+    assert len(found) == 1
+    return found[0].split()
+
+
+@pytest.fixture(scope="module")
+def folder(tmp_path_factory):
+    path = tmp_path_factory.mktemp("gds")
+    for cell in LEAVES + ["scopebuffer"]:
+        subprocess.run([sys.executable, os.path.join(ROOT, "layout", f"{cell}.py"), str(path / f"{cell}.gds")],
+                       check=True, capture_output=True, text=True)
+    return path
+
+
+def read(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout, layout.top_cell()
+
+
+# ------------------------------------------------------------------------------
+# Checks, also run on damaged copies below
+# ------------------------------------------------------------------------------
+
+def ports_off_boundary(layout, top):
+    """Ports of the schematic with no labelled pin box on the cell's boundary."""
+    box = top.bbox()
+    on_edge = {}
+    for label_layer, pin_layer in PIN.items():
+        text_index = layout.find_layer(label_layer, 5)
+        pin_index = layout.find_layer(*pin_layer)
+        if text_index is None or pin_index is None:
+            continue
+        pins = [shape.box for shape in top.shapes(pin_index).each()]
+        for text in top.shapes(text_index).each():
+            point = text.text_trans.disp
+            for pin in pins:
+                inside = pin.contains(db.Point(point.x, point.y))
+                touches = pin.left == box.left or pin.right == box.right or pin.bottom == box.bottom \
+                    or pin.top == box.top
+                if inside and touches:
+                    on_edge[text.text_string] = True
+    return [port for port in schematic_ports() if port not in on_edge]
+
+
+def own_shapes_in_leaves(layout, top):
+    """Leaves whose box a shape of the top cell itself reaches into."""
+    met = []
+    for instance in top.each_inst():
+        inner = db.Region(instance.bbox().enlarged(-5, -5))
+        for index in layout.layer_indexes():
+            if layout.get_info(index).layer == 235:
+                continue
+            if not (db.Region(top.shapes(index)) & inner).is_empty():
+                met.append(layout.cell(instance.cell_index).name)
+    return sorted(set(met))
+
+
+def ports_off_edge(layout, top, side, skip=()):
+    """Labelled met3 ports of a leaf whose metal does not reach its top or bottom edge."""
+    box = top.bbox()
+    y = box.bottom if side == "bottom" else box.top
+    band = db.Region(db.Box(box.left, y - 5, box.right, y + 5))
+    metal = db.Region(top.begin_shapes_rec(layout.find_layer(70, 20))).merged()
+    missing = []
+    for text in top.shapes(layout.find_layer(70, 5)).each():
+        if text.text_string in skip:
+            continue
+        point = db.Point(text.text_trans.disp.x, text.text_trans.disp.y)
+        pieces = [polygon for polygon in metal.each() if polygon.inside(point)]
+        if not any(not (db.Region(polygon) & band).is_empty() for polygon in pieces):
+            missing.append(text.text_string)
+    return missing
+
+
+# ------------------------------------------------------------------------------
+# Macro
+# ------------------------------------------------------------------------------
+
+def test_every_port_is_labelled_on_the_boundary(folder):
+    layout, top = read(folder / "scopebuffer.gds")
+    assert ports_off_boundary(layout, top) == []
+
+
+def test_a_label_moved_inside_is_found(folder):
+    layout, top = read(folder / "scopebuffer.gds")
+    for index in layout.layer_indexes():
+        for text in list(top.shapes(index).each()):
+            if text.is_text() and text.text_string == "en":
+                text.text = db.Text("en", db.Trans(db.Vector(text.text_trans.disp.x - 20000, text.text_trans.disp.y)))
+    assert ports_off_boundary(layout, top) == ["en"]
+
+
+def test_no_top_wire_enters_a_leaf(folder):
+    layout, top = read(folder / "scopebuffer.gds")
+    assert sorted(layout.cell(instance.cell_index).name for instance in top.each_inst()) == sorted(LEAVES)
+    assert own_shapes_in_leaves(layout, top) == []
+
+
+def test_a_wire_over_the_core_is_found(folder):
+    layout, top = read(folder / "scopebuffer.gds")
+    core = [instance.bbox() for instance in top.each_inst() if layout.cell(instance.cell_index).name == "core"][0]
+    top.shapes(layout.find_layer(71, 20)).insert(db.Box(core.left - 1000, core.center().y, core.right + 1000,
+                                                        core.center().y + 400))
+    assert own_shapes_in_leaves(layout, top) == ["core"]
+
+
+def test_out_is_labelled_under_the_core(folder):
+    layout, top = read(folder / "scopebuffer.gds")
+    core = [instance.bbox() for instance in top.each_inst() if layout.cell(instance.cell_index).name == "core"][0]
+    labels = [text for text in top.shapes(layout.find_layer(70, 5)).each() if text.text_string == "out"]
+    assert len(labels) == 1
+    y = labels[0].text_trans.disp.y
+    assert core.bottom - 2000 < y < core.bottom
+
+
+# ------------------------------------------------------------------------------
+# Leaves
+# ------------------------------------------------------------------------------
+
+def test_core_ports_reach_its_bottom_edge(folder):
+    layout, top = read(folder / "core.gds")
+    assert ports_off_edge(layout, top, "bottom") == []
+
+
+@pytest.mark.parametrize("leaf", ["bias_tree", "mode_ctrl"])
+def test_leaf_ports_reach_its_top_edge(folder, leaf):
+    layout, top = read(folder / f"{leaf}.gds")
+    assert ports_off_edge(layout, top, "top") == []
+
+
+def test_pad_network_ports_reach_its_top_edge(folder):
+    layout, top = read(folder / "pad_network.gds")
+    # pad leaves on the right edge, x is no port
+    assert ports_off_edge(layout, top, "top", skip=("pad", "x")) == []
