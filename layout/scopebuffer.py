@@ -84,7 +84,7 @@ def edge_pins(layout, cell, side):
 # Placement
 # ------------------------------------------------------------------------------
 def place(cells):
-    """Leaf origin offsets, the inner box that the rings enclose, and the macro box."""
+    """Leaf offsets, the inner left and right edges, and the lower row's top; the core's height waits for the channel."""
     boxes = {leaf: cell.bbox() for leaf, cell in cells.items()}
     inside = RING + RING_GAP + RING + CLEAR
     pad_pins = edge_pins(cells["pad_network"].layout(), cells["pad_network"], "top")
