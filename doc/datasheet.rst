@@ -7,7 +7,7 @@ scopebuffer analog output buffer
 
 scopebuffer is a low-noise unity-gain buffer and pad driver for a SKY130 microcontroller. It copies an on-chip DAC or reference voltage of 0.15 V to 0.75 V through an ESD-protected analog pin onto 20 pF to 150 pF of board capacitance with 100 kOhm to mid-supply. The amplifier has three gain stages stabilised by Transconductance with Capacitances Feedback Compensation (TCFC), runs from 1.62 V to 1.98 V on the 1.8 V devices from -40 C to 85 C, and needs no trim. Its unity-gain frequency into 150 pF is 3.18 MHz or more, its input noise 26.5 nV/rtHz or less at 100 kHz and 85 C, and it settles a 0.5 V step into 150 pF to 0.1% in 0.59 us at worst. Two logic inputs select the buffered mode, an off mode with the pin at high impedance that draws 2.9 nA at tt, and an unbuffered mode that joins the input to the pin through a switch of 0.52 kOhm or less. With the pin shorted to a rail while buffered it drives 12.7 mA at most, and every wire of the pin path is drawn for 15 mA.
 
-Unless a table says otherwise, every figure comes from one run of ``.ci/run`` on a clean clone, with an empty HOME, made on 2026-12-25 on the design of commit d0db810 ("Layout pictures of all four drawn blocks; scripts/layout_png.py draws each cell it is given, or all four"). A second clean-clone run at commit f18868b, after tidy-ups of the layout scripts and a test that leave every drawing unchanged, gave the same figure for every row. In that run the core, the bias tree, mode_ctrl and the pad network were drawn by their scripts, every bench simulated their Magic extractions (capacitance only), and all five configurations ended in SIGNOFF PASS. Figures from single dev runs name their command, and figures read from a waveform file of an earlier whole run are marked as dev analyses of that file with its commit. Sections 7 and 11 and the pin table of section 8 come from the model and pin benches of the same run.
+Unless a table says otherwise, every figure comes from one run of ``.ci/run`` on a clean clone, with an empty HOME, made on 2026-12-25 on the design of commit b154e38 ("CI installs Magic, which writes the LEF; the placement's docstring says what it returns"). In that run the whole macro was drawn by its scripts, every bench of ``signoff/scopebuffer.toml`` simulated the Magic extractions of the four blocks (capacitance only), ``signoff/macro.toml`` simulated the macro extracted flat, and all six configurations ended in SIGNOFF PASS. Figures from single dev runs name their command, and figures read from a waveform file of a whole run are marked as dev analyses of that file. Sections 7 and 11 and the pin table of section 8 come from the model and pin benches of the same run.
 
 2. Block diagram
 ================
@@ -53,7 +53,7 @@ The core holds the three stages with Cm1 and Cm2 and is the drawn cell. The bias
 3. Pins
 =======
 
-The top cell ``scopebuffer`` in ``spice/scopebuffer.spice`` has the pins below.
+The macro ``scopebuffer`` has the pins below, in the order of its subcircuit in ``spice/scopebuffer.spice``. Side and position are those of the LEF abstract, ``lef/scopebuffer.lef``, in um from the macro's lower left corner, and every pin is drawn on the boundary with its label.
 
 .. list-table::
    :header-rows: 1
@@ -62,34 +62,52 @@ The top cell ``scopebuffer`` in ``spice/scopebuffer.spice`` has the pins below.
      - type
      - range
      - description
+     - side, metal
+     - position, um
    * - vdd
      - supply
      - 1.62 V to 1.98 V
      - analog supply
+     - left, met4
+     - the ring's left side, x 0 to 3, y 0 to 282.185
    * - vss
      - ground
      - 0 V
      - ground and substrate
+     - left, met3
+     - y 31.100 to 34.100
    * - in
      - input
      - 0.15 V to 0.75 V
      - DAC or reference voltage
+     - left, met2
+     - y 122.995 to 123.395
    * - ibias
      - input
      - 10 uA into the pin
      - bias current from the chip's bias generator, held near vss while stopped
+     - left, met2
+     - y 122.095 to 122.495
    * - en
      - logic input
      - vss or vdd
      - high selects the buffered mode, low the off or unbuffered mode (section 9)
+     - right, met2
+     - y 113.395 to 113.795
    * - byp
      - logic input
      - vss or vdd
      - with en low, high selects the unbuffered mode and low the off mode
+     - right, met2
+     - y 112.495 to 112.895
    * - pad
      - output
      - 0.15 V to 0.75 V
      - the analog pin, 20 pF to 150 pF and 100 kOhm to vdd/2
+     - bottom, met2
+     - x 68.990 to 74.490
+
+vdd and vss each carry the short-circuit current of section 8.3, and pad's 5.5 um met2 is drawn for it. The vdd ring on met4 is the macro's outline, so the chip's supply may join it on any side, while the LEF names only its left side as the pin and lists the rest under OBS.
 
 4. Application
 ==============
@@ -99,7 +117,7 @@ A DAC or reference drives ``in``, and ``pad`` is bonded to an analog pin of the 
 5. Electrical characteristics
 =============================
 
-The table gives every row of the specification and every row that the project adds over the five corners: tt (1.80 V, 27 C), ss_cold and ss_hot (1.62 V, -40 C and 85 C, passives high), ff_cold and ff_hot (1.98 V, -40 C and 85 C, passives low). The rows of the modes are given in section 9. Typical is tt, minimum and maximum are over the corners, input levels (0.15 V, 0.45 V, 0.75 V) and loads (20 pF, 150 pF) that the row covers. The noise rows and the pin leakage run each corner's process and supply at 85 C. Source "extracted" means all four drawn blocks from their extractions, and "project row" marks a guarantee beyond the specification, judged in the same run.
+The table gives every row of the specification and every row that the project adds over the five corners: tt (1.80 V, 27 C), ss_cold and ss_hot (1.62 V, -40 C and 85 C, passives high), ff_cold and ff_hot (1.98 V, -40 C and 85 C, passives low). The rows of the modes are given in section 9. Typical is tt, minimum and maximum are over the corners, input levels (0.15 V, 0.45 V, 0.75 V) and loads (20 pF, 150 pF) that the row covers. The noise rows and the pin leakage run each corner's process and supply at 85 C. Source "extracted" means all four drawn blocks from their extractions, "flat macro" the whole macro extracted flat, and "project row" marks a guarantee beyond the specification, judged in the same run. The closed-loop method reads 0.44 deg to 0.90 deg above the Tian probe of the phase-margin row (design notes, section 11.4), so its 51 deg stands for the probe's 50 deg.
 
 .. list-table::
    :header-rows: 1
@@ -120,21 +138,21 @@ The table gives every row of the specification and every row that the project ad
      - extracted
    * - phase margin, deg
      - follower, 20 pF and 150 pF
-     - 57.12
+     - 57.16
      - 61.3
      - 75.0
      - at least 50
      - extracted
    * - gain margin, dB
      - follower, 20 pF and 150 pF
-     - 21.2
-     - 22.8
-     - 28.2
+     - 21.3
+     - 22.9
+     - 28.5
      - at least 10
      - extracted
    * - core phase margin, deg
      - core alone, bench bias currents, res_generic_po Rs
-     - 57.9
+     - 58.0
      - 62.1
      - 75.1
      - at least 50
@@ -143,7 +161,7 @@ The table gives every row of the specification and every row that the project ad
      - 10 us supply ramp with en tied to vdd, from vdd at 90%
      - 1.12
      - 1.85
-     - 3.97
+     - 3.96
      - at most 20
      - extracted
    * - noise at 100 kHz, nV/rtHz
@@ -183,9 +201,9 @@ The table gives every row of the specification and every row that the project ad
      - extracted
    * - model phase-margin error, deg
      - worse of 20 pF and 150 pF, three levels
-     - 0.414
-     - 0.564
-     - 0.749
+     - 0.413
+     - 0.562
+     - 0.746
      - at most 5
      - model against extracted
    * - noise at 1 kHz, nV/rtHz (stretch)
@@ -211,11 +229,25 @@ The table gives every row of the specification and every row that the project ad
      - project row
    * - overshoot, mV
      - 0.2 V to 0.7 V and back, 20 pF and 150 pF, largest edge
-     - 37.8
-     - 53.9
-     - 76.1
+     - 37.7
+     - 54.3
+     - 74.95
      - at most 80
      - project row
+   * - phase margin by the closed-loop method, deg
+     - in through 1 kOhm, L = H/(1-H) with H from in to the core's out, 20 pF and 150 pF
+     - 57.86
+     - 61.9
+     - 75.5
+     - at least 51
+     - project row
+   * - the same on the flat macro, deg
+     - the whole macro extracted flat (``signoff/macro.toml``)
+     - 57.78
+     - 61.9
+     - 75.5
+     - at least 51
+     - project row, flat macro
    * - pin leakage, nA
      - pad network alone, output switch closed, 85 C, 0.15 V to 0.75 V, magnitude
      - 0.215
@@ -225,7 +257,7 @@ The table gives every row of the specification and every row that the project ad
      - project row
    * - supply rejection at 1 kHz, dB
      - 150 pF, in = 0.45 V, load's mid-supply fixed
-     - 59.6
+     - 59.57
      - 72.8
      - 75.7
      - at least 50
@@ -275,7 +307,7 @@ The table gives every row of the specification and every row that the project ad
 
 The DC offset, gain error and nonlinearity come from the transfer bench, which sweeps in from 0.15 V to 0.75 V with the pin loaded by 150 pF and 100 kOhm to vdd/2. It has no mismatch, so its offset is the systematic part plus the drop of the load current across Rs and the output switch, and the mismatch adds the offset sigma above. The gain error is mostly that resistance against the 100 kOhm load.
 
-The rising edge into 150 pF overshoots its final value, as the next table gives from the step bench of the same run. The other edges overshoot by 6.5 mV or less, except the rising edge into 20 pF at ff_hot (10.0 mV).
+The rising edge into 150 pF overshoots its final value, as the next table gives from the step bench of the same run. The other edges overshoot by 6.6 mV or less, except the rising edge into 20 pF at ff_hot (9.6 mV).
 
 .. list-table::
    :header-rows: 1
@@ -287,27 +319,27 @@ The rising edge into 150 pF overshoots its final value, as the next table gives 
      - ff_cold
      - ff_hot
    * - overshoot, rising edge into 150 pF, mV
-     - 53.9
-     - 37.8
-     - 56.1
-     - 49.1
-     - 76.1
+     - 54.3
+     - 37.7
+     - 56.3
+     - 48.9
+     - 74.95
    * - as a share of the 0.5 V step, %
-     - 10.8
+     - 10.9
      - 7.6
-     - 11.2
+     - 11.3
      - 9.8
-     - 15.2
+     - 15.0
    * - rising slew into 150 pF, V/us
      - 2.67
      - 2.16
-     - 2.27
-     - 3.18
-     - 3.06
+     - 2.26
+     - 3.17
+     - 3.07
 
 During the rise n1 falls so that gmf can source the charge of 150 pF, and the second-stage pair steers fully and pulls n2 down. A minimum-current hold keeps n2 at the level where gm3 carries about 5 uA, so gm3 takes over within tens of nanoseconds once the first stage brings n1 back at I1/Cm1.
 
-Start-up ends with the pin within 0.56 mV of its input at every corner (ss_hot at worst), and every bias net within 0.3 mV of a copy that was powered from the start. en is tied to vdd in the start-up bench, so the wake timer of section 9 runs during the ramp and the pin is first joined to the core through the soft switch. In the whole run at commit 14d7f8a the pin sat 5 mV to 10 mV from its input across the soft switch until the output switch closed, and the start-up time at every corner was set by the output switch's closing (dev analysis of that run's startup.dat). The closing also kicked the bias nets for a moment (0.44 mV on ib_tail2 at ss_cold), which is why most of them settled at the same time as the pin. The start-up time at ss_cold is 3.97 us against 3.14 us in that run, as the timer ramps grew with the drawn mode_ctrl.
+Start-up ends with the pin within 0.56 mV of its input at every corner (ss_hot at worst), and every bias net within 0.3 mV of a copy that was powered from the start. en is tied to vdd in the start-up bench, so the wake timer of section 9 runs during the ramp and the pin is first joined to the core through the soft switch. In the whole run at commit 14d7f8a the pin sat 5 mV to 10 mV from its input across the soft switch until the output switch closed, and the start-up time at every corner was set by the output switch's closing (dev analysis of that run's startup.dat). The closing also kicked the bias nets for a moment (0.44 mV on ib_tail2 at ss_cold), which is why most of them settled at the same time as the pin. The start-up time at ss_cold is 3.96 us against 3.14 us in that run, as the timer ramps grew with the drawn mode_ctrl.
 
 Supply rejection comes from ``benches/psrr.sp`` in the same run (150 pF, in = 0.45 V, the load's mid-supply held fixed). The table gives it at every corner.
 
@@ -387,11 +419,11 @@ The TCFC model (``model/``, run by the model bench at each corner) gives the bud
      - 99
      - 139
    * - noise bandwidth, MHz
-     - 6.10
-     - 5.19
+     - 6.09
+     - 5.18
      - 4.91
-     - 8.10
-     - 7.19
+     - 8.08
+     - 7.17
    * - gain error, ppm
      - 3.9
      - 4.2
@@ -606,7 +638,7 @@ en and byp select one of three modes, decoded by mode_ctrl in static CMOS with n
 
 In the off and unbuffered modes the holds put n1 and nd1 at vdd, n2 and ib_hold at vss, ibias near vss and the bias tree's PMOS feeder at vdd, so every current source of the core is off. A bias generator left running is sunk to vss at ibias, which then sits at 7 mV to 16 mV, and adds at most 0.24 nA to the current from vdd (off bench). byp acts only while the output switch is open, so it has no effect in the buffered mode once the wake is complete.
 
-When en rises, stop falls and run rises within a few gate delays, and the core and bias tree start while both switches to the pin are still open. Two currents of about 0.3 uA from the bias tree charge two ramps from zero, built from identical 25 um MIM units, one for the soft switch and two for the output switch, so the ratio of the delays is set by the unit count. Each ramp is squared by a long inverter of the same size. The soft switch therefore closes first, 3.33 us to 3.99 us after en rises in the wake bench, and brings the pin to the core's level through one to a few kOhm. The output switch closes about as long again after it: with both ramps fed at 0.278 uA in mode_ctrl's own bench it closes 1.92 to 1.95 times the soft switch's delay, 6.24 us to 6.96 us after en rises. The pin is within 0.1% of in 7.67 us after en rises at worst (row wake). The timer currents and the core's slew I1/Cm1 are both a bias current into a capacitor, so the delays track the core's recovery over the corners. When the soft switch closes, the isolated core has been within 0.1% of in for at least 1.99 us (row core_margin).
+When en rises, stop falls and run rises within a few gate delays, and the core and bias tree start while both switches to the pin are still open. Two currents of about 0.3 uA from the bias tree charge two ramps from zero, built from identical 25 um MIM units, one for the soft switch and two for the output switch, so the ratio of the delays is set by the unit count. Each ramp is squared by a long inverter of the same size. The soft switch therefore closes first, 3.34 us to 4.00 us after en rises in the wake bench, and brings the pin to the core's level through one to a few kOhm. The output switch closes about as long again after it: with both ramps fed at 0.278 uA in mode_ctrl's own bench it closes 1.92 to 1.95 times the soft switch's delay, 6.24 us to 6.96 us after en rises. The pin is within 0.1% of in 7.67 us after en rises at worst (row wake). The timer currents and the core's slew I1/Cm1 are both a bias current into a capacitor, so the delays track the core's recovery over the corners. When the soft switch closes, the isolated core has been within 0.1% of in for at least 1.99 us (row core_margin).
 
 With byp high the bypass switch is closed until the output switch closes, and it is driven from the output switch's own gate signal. The soft switch and the bypass switch therefore overlap during the wake, and the handover to the core is make-before-break.
 
@@ -642,13 +674,13 @@ The mode rows are project rows in ``signoff/scopebuffer.toml`` and are guarantee
      - at most 100 at tt, 2000 at every corner
      - 3.11
      - 0.182
-     - 8.70
+     - 8.69
      - 0.837
      - 613
    * - bypass_resistance, in to x, 0.15 V to 0.75 V, kOhm
      - at most 1
      - 0.172
-     - 0.511
+     - 0.510
      - 0.524
      - 0.083
      - 0.131
@@ -661,46 +693,46 @@ The mode rows are project rows in ``signoff/scopebuffer.toml`` and are guarantee
      - 0.0057
    * - wake, en rising to the pin within 0.1% of in, us
      - at most 20
-     - 6.93
+     - 6.92
      - 7.67
-     - 7.25
+     - 7.24
      - 6.51
      - 6.49
    * - wake_excursion, byp low, mV
      - at most 50
-     - 4.63
-     - 2.48
-     - 3.78
-     - 5.16
-     - 6.61
+     - 4.55
+     - 2.52
+     - 3.83
+     - 5.20
+     - 6.47
    * - sleep_excursion, byp low, mV
      - at most 50
-     - 19.0
-     - 14.6
-     - 15.8
-     - 22.2
-     - 23.6
+     - 19.3
+     - 14.8
+     - 16.0
+     - 22.4
+     - 23.9
    * - handover_excursion, byp high, mV
      - at most 50
-     - 17.8
-     - 14.3
-     - 14.9
-     - 20.6
-     - 21.6
+     - 18.2
+     - 14.5
+     - 15.2
+     - 21.1
+     - 21.7
    * - core_margin, us
      - at least 0.5
-     - 2.35
+     - 2.34
      - 2.95
      - 2.53
      - 2.14
      - 1.99
    * - soft switch closing after en rises, us
      -
-     - 3.55
-     - 3.99
-     - 3.72
-     - 3.35
-     - 3.33
+     - 3.57
+     - 4.00
+     - 3.73
+     - 3.36
+     - 3.34
 
 In the unbuffered mode the DAC drives the pin and its load itself, so the load current (vdd/2 - in)/100 kOhm flows through the bypass switch, Rs and the DAC's own source resistance, and each adds its drop to the pin's error. The next table gives the bypass switch's share, the largest over the seven levels of the bypass bench of bypass_level_ohm times (vdd/2 - in)/100 kOhm. At every corner it is largest at 0.15 V, where the load current is largest.
 
@@ -734,16 +766,16 @@ In the unbuffered mode the DAC drives the pin and its load itself, so the load c
 
 Rs (68 Ohm at tt, 72 Ohm with its heads) adds about as much again, and a source of 1 kOhm as in the benches adds 7.5 mV at 0.15 V and tt. The DAC carries up to 8.4 uA of load current, which it sinks at 0.15 V and 1.98 V.
 
-At wake the input is disturbed for a moment. in, the DAC node behind 1 kOhm, dips for 1 ns to 2 ns about 50 ns after en rises, as the isolated core's out is dragged to 0 V through Cm1 and the input pair's common source follows it. With byp low the dip is 164 mV at tt, 158 mV at ss_cold, 25 mV at ss_hot, 218 mV at ff_cold and 64 mV at ff_hot, largest at in = 0.15 V, where in falls briefly below vss, and with byp high it is 5 mV to 57 mV, since the pin's capacitance then loads in through the bypass switch. in then sits up to 7.5 mV low (ff_cold, byp low) until the core's out has recovered, about 1 us after en rises. These figures are dev analyses of the run's wake.dat, the lowest sample of in within 100 ns of en rising and from 0.1 us to 1.5 us after it, against its mean before en rises. A dev analysis of the wake.dat of the whole run at commit 14d7f8a, with mode_ctrl and the pad network as schematics, gave 36 mV to 73 mV with byp low for a dip of about 10 ns. Whether the difference lies in the circuit or in how the two analyses sampled a spike this short was not traced. The pin itself is not joined to the core until the soft switch closes, and with byp low it moves by 6.61 mV at most at wake (row wake_excursion).
+At wake the input is disturbed for a moment. in, the DAC node behind 1 kOhm, dips for 1 ns to 2 ns about 50 ns after en rises, as the isolated core's out is dragged to 0 V through Cm1 and the input pair's common source follows it. With byp low the dip is 166 mV at tt, 157 mV at ss_cold, 25 mV at ss_hot, 221 mV at ff_cold and 68 mV at ff_hot, largest at in = 0.15 V, where in falls briefly below vss, and with byp high it is 9 mV to 58 mV, since the pin's capacitance then loads in through the bypass switch. in then sits up to 7.5 mV low (ff_cold, byp low) until the core's out has recovered, about 1 us after en rises. These figures are dev analyses of the run's wake.dat, the lowest sample of in within 100 ns of en rising and from 0.1 us to 1.5 us after it, against its mean over the 0.5 us before en rises. A dev analysis of the wake.dat of the whole run at commit 14d7f8a, with mode_ctrl and the pad network as schematics, gave 36 mV to 73 mV with byp low for a dip of about 10 ns. Whether the difference lies in the circuit or in how the two analyses sampled a spike this short was not traced. The pin itself is not joined to the core until the soft switch closes, and with byp low it moves by 6.47 mV at most at wake (row wake_excursion).
 
-At sleep the output switch's channel charge kicks the pin by up to 23.6 mV into 20 pF (row sleep_excursion, ff_hot) and by 2.08 mV (ss_cold) to 3.38 mV (ff_hot) into 150 pF, 2.72 mV at tt (the wake bench's excursion figure of each copy).
+At sleep the output switch's channel charge kicks the pin by up to 23.9 mV into 20 pF (row sleep_excursion, ff_hot) and by 2.11 mV (ss_cold) to 3.42 mV (ff_hot) into 150 pF, 2.76 mV at tt (the wake bench's excursion figure of each copy).
 
 Every figure of this section comes from the same run, directly or as a dev analysis of its wake.dat where so marked, with all four blocks extracted.
 
 10. Layout and area
 ===================
 
-Every block is drawn by its own klayout.db script (``layout/core.py``, ``layout/bias_tree.py``, ``layout/mode_ctrl.py`` and ``layout/pad_network.py``, the leaves with the core script's row, ring, track, channel and MIM functions), checked in KLayout and Magic (zero DRC errors) and netgen (LVS match), and simulated from its Magic extraction in every bench of ``signoff/scopebuffer.toml``. The top cell that joins them is not drawn yet. The table gives each block's bounding box from the area figures of the run of section 1.
+The macro is drawn by ``layout/scopebuffer.py``, which places the four blocks as cells and draws only the wires between them, the supply rings and the ports. Every block is drawn by its own klayout.db script (``layout/core.py``, ``layout/bias_tree.py``, ``layout/mode_ctrl.py`` and ``layout/pad_network.py``, the leaves with the core script's row, ring, track, channel and MIM functions). Each block and the macro pass KLayout's and Magic's DRC with zero errors and netgen's LVS, and every bench of ``signoff/scopebuffer.toml`` simulates the blocks' Magic extractions, while ``signoff/macro.toml`` simulates the macro extracted flat. The table gives each bounding box from the area figures of the run of section 1.
 
 .. list-table::
    :header-rows: 1
@@ -772,6 +804,49 @@ Every block is drawn by its own klayout.db script (``layout/core.py``, ``layout/
      -
      - 37,901
      -
+   * - scopebuffer, the macro
+     - 212.37 um by 282.19 um
+     - 59,926
+     - no top wire in any block's box; short-circuit path from the pin to the rings checked against 15 mA
+
+10.1 Macro
+----------
+
+The core sits on top. Below it the bias tree stands over the pad network on the left, and mode_ctrl on the right. Every block brings its ports to the edge that faces the channel between the core and this row, so no wire of the top cell enters a block and n1, n2 and nt carry no top wiring. In the channel each net has one met4 track and met3 drops to its pins, the pad network's ports rising past the bias tree's left edge. vdd, vss and out take 3.2 um tracks with via3 arrays of 40 cuts or more, and the tracks of ib_soft and ib_timer keep 2 um from their neighbours, because the timer ramps sit on them. The top cell adds 7.8 fF to ib_soft (0.62% of its ramp's MIM), 9.1 fF to ib_timer (0.36%), 11 fF to 17 fF to each of the core's bias lines and 16 fF to 33 fF to each mode line, and nothing to n1, n2 or nt beyond 0.2 fF (``make top-wiring`` on the same design).
+
+The supplies form two rings, 3 um of met4 for vdd on the outline and 3 um of met3 for vss inside it, and both carry the 15 mA of a short by the DC densities of section 8.3. in, ibias, en and byp leave at the ends of their tracks and pad below the pad network, each through met2 under both rings.
+
+.. image:: plots/scopebuffer_layout.png
+
+10.2 Views delivered
+--------------------
+
+The IP is delivered as the views below. GDS and extracted netlists are built, never committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - view
+     - file
+     - made by
+   * - SPICE
+     - ``spice/*.spice``, top cell ``scopebuffer`` in ``spice/scopebuffer.spice``
+     - written by hand, one block a file
+   * - GDS
+     - ``build/gds/scopebuffer.gds`` with the four blocks' GDS beside it
+     - ``make gds``, from the scripts in ``layout/``
+   * - LEF abstract
+     - ``lef/scopebuffer.lef``
+     - ``make lef``, Magic with ``scripts/lef_write.tcl``; the committed copy is held equal to the build by ``signoff/macro.toml``
+   * - extracted netlist, flat
+     - ``build/signoff/macro/netlists/scopebuffer.spice``
+     - ``signoff run signoff/macro.toml`` (Magic, capacitance only)
+   * - behavioural model
+     - ``model/``
+     - the TCFC model of section 12
+
+10.3 Blocks
+-----------
 
 The core's rows of each well stand side by side in tiers beside one routing channel, with the MIM array of Cm1 and Cm2 (3,374 um²) on its other side. n2 runs on met4 to its own column, and its wiring is 20.8 fF in the extraction (``signoff extract signoff/core.toml core`` on the same design). The output stage's wiring is drawn for the short-circuit current of section 8.3, which wider tracks and columns took the core from 20,390 um² to 24,517 um².
 

@@ -104,7 +104,7 @@ The rising edge into 150 pF still overshoots by 37.0 mV to 74.4 mV (2.7 and 8.3)
 
 During the supply ramp of the startup bench the pin rises to about 0.489 V into 150 pF and 0.471 V into 20 pF, some 39 mV above its final 0.45 V, and settles within 3.14 us of vdd reaching 90% at every corner (dev run of the startup bench at tt before the retune of section 8 for the peak, the whole run of the README for the time). The time now holds the wake timer, which starts as en rises with the supply, and is longest at ss_cold, where the bias tree comes up late in the ramp. The load is now split to vdd and ground, so it ramps with the supply as on a board; the earlier bench held it at a fixed vdd/2 and showed a 12 mV excursion.
 
-The offset row gives 0.893 mV on the extracted core in the whole run of the README, 1.01 mV in the whole run at commit fb7ad8c and 0.776 mV before the retune of section 8, whose first-stage mirror is a quarter of the area. The extraction holds each finger as its own device with its own mismatch draw, so the 30 fixed seeds give a different set of samples; a 30-sample sigma carries about 13% of error besides. The circuits of these two latest whole runs differ only in the length of the off-mode holds of 9.9, and between them every one of the 30 samples moved while the model's sum stayed at 1.12 mV.
+The offset row gave 0.893 mV on the extracted core in the whole run at commit 14d7f8a, 1.01 mV in the whole run at commit fb7ad8c and 0.776 mV before the retune of section 8, whose first-stage mirror is a quarter of the area. The extraction holds each finger as its own device with its own mismatch draw, so the 30 fixed seeds give a different set of samples; a 30-sample sigma carries about 13% of error besides. The circuits of these two latest whole runs differ only in the length of the off-mode holds of 9.9, and between them every one of the 30 samples moved while the model's sum stayed at 1.12 mV.
 
 5. Drawing the core
 ===================
@@ -508,7 +508,7 @@ The wake, off and bypass benches were run once at four crossings that the config
 9.8 The input at wake
 ---------------------
 
-At wake the isolated core's out is dragged towards 0 V through Cm1 (9.1), the input pair's common source follows fb down, and its gate capacitance pulls in down through the 1 kOhm source for about 10 ns. In the wake.dat of the whole run of the README the dip is 36 mV at tt and 73 mV at ff_hot with byp low, and 6 mV to 29 mV with byp high, where the pin loads in through the bypass switch. in then sits up to 12 mV low (ff_cold, byp low, in = 0.15 V) until out has recovered, about 1 us after en rises. A hold of the pair's common source at vdd in off mode left the dip at 77 mV at ff_hot (dev run of the wake bench on the schematic core), so it was not kept. The pin does not see the dip with byp low, because both switches are open, and with byp high it is part of the handover excursion (21 mV at worst). A DAC that shares its output with other loads sees the dip, and the datasheet states it.
+At wake the isolated core's out is dragged towards 0 V through Cm1 (9.1), the input pair's common source follows fb down, and its gate capacitance pulls in down through the 1 kOhm source for about 10 ns. In the wake.dat of the whole run at commit 14d7f8a the dip was 36 mV at tt and 73 mV at ff_hot with byp low, and 6 mV to 29 mV with byp high, where the pin loads in through the bypass switch. in then sits up to 12 mV low (ff_cold, byp low, in = 0.15 V) until out has recovered, about 1 us after en rises. A hold of the pair's common source at vdd in off mode left the dip at 77 mV at ff_hot (dev run of the wake bench on the schematic core), so it was not kept. The pin does not see the dip with byp low, because both switches are open, and with byp high it is part of the handover excursion (21 mV at worst). A DAC that shares its output with other loads sees the dip, and the datasheet states it.
 
 9.9 DC gain lost to the n1 hold
 -------------------------------
@@ -580,7 +580,7 @@ The table gives the core's tightest items, as ``python3 layout/core.py`` prints 
 
 li1 and licon have no entry in the technology LEF, and no limit was found for them. The li1 of every marked column lies under an mcon at every licon row, so no li1 run carries more than the current of one row of cuts.
 
-The core grew from 164.5 um by 124.0 um (20,390 um²) to 193.4 um by 126.8 um (24,517 um², ``signoff run signoff/core.toml``): the wide tracks take about 1,700 um², and the widened output row set a wider tier. n2's wiring rose from 14.9 fF to 20.8 fF, since the packing moved, and nd1's from 52.6 fF to 68.3 fF (``signoff extract signoff/core.toml core``). The first cut also gave the gate tracks below a tier the width of a pin-path net of the same name (the dummies' gates sit on vdd and vss), which took the core to 26,474 um² and n2 to 21.4 fF. On that first cut, dev runs of the loop bench gave 57.11 deg of phase margin at ff_hot into 150 pF, against 57.92 deg, and 3.177 MHz at ss_hot, against 3 MHz, and the step bench a rising-edge overshoot of 75.96 mV at ff_hot, against 74.4 mV and the row's 80 mV. The whole run of the README, on the final drawing with all four blocks extracted, gives 57.12 deg, 3.18 MHz and 76.1 mV. The test that holds the core's box above 45% filled now counts the pin path's wide met2 tracks as content beside the rings and MIMs, since they are drawn wiring of the path and not empty space. Without them the fill is 38%.
+The core grew from 164.5 um by 124.0 um (20,390 um²) to 193.4 um by 126.8 um (24,517 um², ``signoff run signoff/core.toml``): the wide tracks take about 1,700 um², and the widened output row set a wider tier. n2's wiring rose from 14.9 fF to 20.8 fF, since the packing moved, and nd1's from 52.6 fF to 68.3 fF (``signoff extract signoff/core.toml core``). The first cut also gave the gate tracks below a tier the width of a pin-path net of the same name (the dummies' gates sit on vdd and vss), which took the core to 26,474 um² and n2 to 21.4 fF. On that first cut, dev runs of the loop bench gave 57.11 deg of phase margin at ff_hot into 150 pF, against 57.92 deg, and 3.177 MHz at ss_hot, against 3 MHz, and the step bench a rising-edge overshoot of 75.96 mV at ff_hot, against 74.4 mV and the row's 80 mV. The whole run at commit d0db810, on the final drawing of the leaves with all four blocks extracted, gave 57.12 deg, 3.18 MHz and 76.1 mV (section 11.1 gives the small change since). The test that holds the core's box above 45% filled now counts the pin path's wide met2 tracks as content beside the rings and MIMs, since they are drawn wiring of the path and not empty space. Without them the fill is 38%.
 
 10.3 Rs and its heads
 ---------------------
@@ -653,12 +653,12 @@ The row soft_close feeds both ramps at 0.278 uA, the bias tree's timer current a
 10.7 Faults on the drawn leaves
 -------------------------------
 
-Once the leaves were drawn, three faults of ``signoff/scopebuffer.toml`` went uncaught in a dev run of ``signoff run signoff/scopebuffer.toml --only faults``: tail_unit_dropped, output_switch_pmos_gate and bypass_on_oswb each patched a leaf's schematic alone, while every bench now simulates the leaf's extraction, which the patch left as it was. output_switch_pmos_gate and bypass_on_oswb now patch the drawing with the schematic and rebuild it. Gating the PMOS half from osw in both left the drawn oswb port with no shape, so the pad network could not be extracted and the run counted no catch, and the slip is now the inverter that makes oswb driven from osw0, which has the same effect on the switch. tail_unit_dropped cannot be drawn, because the bias tree's script refuses a branch whose slot count differs from its units, so it gave way to tail_width_halved, the first-stage tail typed at half its width in the drawn core. Dev runs on patched copies caught each (noise_100k 53.2 nV/rtHz at ss_hot and 85 C, input_current 2130 nA at ss_hot, wake_excursion 373 mV at ff_hot), and the whole run of the README catches all ten faults.
+Once the leaves were drawn, three faults of ``signoff/scopebuffer.toml`` went uncaught in a dev run of ``signoff run signoff/scopebuffer.toml --only faults``: tail_unit_dropped, output_switch_pmos_gate and bypass_on_oswb each patched a leaf's schematic alone, while every bench now simulates the leaf's extraction, which the patch left as it was. output_switch_pmos_gate and bypass_on_oswb now patch the drawing with the schematic and rebuild it. Gating the PMOS half from osw in both left the drawn oswb port with no shape, so the pad network could not be extracted and the run counted no catch, and the slip is now the inverter that makes oswb driven from osw0, which has the same effect on the switch. tail_unit_dropped cannot be drawn, because the bias tree's script refuses a branch whose slot count differs from its units, so it gave way to tail_width_halved, the first-stage tail typed at half its width in the drawn core. Dev runs on patched copies caught each (noise_100k 53.2 nV/rtHz at ss_hot and 85 C, input_current 2130 nA at ss_hot, wake_excursion 373 mV at ff_hot), and the whole run of the README catches them with the other faults, eleven in all.
 
 10.8 The drawn leaves at the crossings
 --------------------------------------
 
-Each leaf's row, and the short, loop and wake benches of the buffer, were run once at four crossings that the configurations never run, on the design of the README's run, through ``signoff run CONFIG --only spec`` on scratch configurations in an untracked folder, each holding tt and these corners only. sf and fs are the kit's skewed process corners, with the passives typical. Every row held its limit at each of them, as the table gives (worst over the loads and levels).
+Each leaf's row, and the short, loop and wake benches of the buffer, were run once at four crossings that the configurations never run, on the design of the whole run at commit d0db810, through ``signoff run CONFIG --only spec`` on scratch configurations in an untracked folder, each holding tt and these corners only. sf and fs are the kit's skewed process corners, with the passives typical. Every row held its limit at each of them, as the table gives (worst over the loads and levels).
 
 .. list-table::
    :header-rows: 1
@@ -713,3 +713,202 @@ Each leaf's row, and the short, loop and wake benches of the buffer, were run on
      - 6.91
      - 2.39
      - 5.74
+
+11. The macro drawn
+===================
+
+``layout/scopebuffer.py`` places the four leaf GDS files as cells and draws only the wires between them, the supply rings and the ports. The core sits on top, the bias tree over the pad network on the left of the lower row, and mode_ctrl on the right. Each leaf brings its ports to the edge that faces a channel between the core and the lower row, where each net has one met4 track and met3 drops to its pins. No wire of the top cell enters a leaf's box, which the script and a test check, so n1, n2 and nt see no top wiring (review M4). Figures in this section come from dev runs on the design of the README's run, each named where it is quoted.
+
+11.1 Ports carried to the leaves' edges
+---------------------------------------
+
+In the leaves as first drawn the ports were met3 columns in the middle of each channel, so any wire from above would have crossed the core. ``core.Channel.run_to`` now carries every port column on to the cell's edge, the core's bottom and the top of the bias tree and mode_ctrl. The pad network's port stubs rise in met4 lanes that keep clear of its supply lines and turn to met3 under its vdd rail, and its out bus runs on to the top edge. No leaf grew. The core's extraction gained 86 fF of wiring, on the ports themselves (ib_sink 18 fF, vss 19 fF) and 4.9 fF on nd1 where its tracks cross the lengthened columns; n1 gained 0.9 fF, nt 0.1 fF and n2 nothing (``signoff run signoff/core.toml --only pex`` before and after). In dev runs of the step bench the rising overshoot at ff_hot into 150 pF moved from 76.1 mV to 74.95 mV, and the Tian margin there from 57.12 deg to 57.16 deg.
+
+11.2 Channel, rings and ports
+-----------------------------
+
+A track's height is set from the top down so that a net whose pin above lies over another net's pin below runs above it, and the two drops never meet. The script stops if that order has a cycle. vdd, vss and out take 3.2 um met4 tracks with via3 arrays of 40 cuts at the core and 56 at the pad network, the vdd ring is 3 um of met4 on the boundary and the vss ring 3 um of met3 inside it, so the short-circuit path from the pin to the rings carries 15 mA by the same DC densities as the leaves. pad leaves through a 5.5 um met2 strap under both rings, and the other ports through met2 at the ends of their tracks. The script prints every item of that path against 15 mA and exits non-zero if one carries less; the tightest is the 5.5 um met2 of pad at 15.4 mA. The macro is 212.37 um by 282.19 um, 59,926 um², inside the plan's 0.06 mm².
+
+11.3 Top wiring on the bias and mode lines
+------------------------------------------
+
+The first floorplan put the bias tree on the right under the core's MIMs and mode_ctrl on the left. ib_soft and ib_timer then ran 140 um across the channel between 0.5 um neighbours, and ``make top-wiring`` gave 22.2 fF on ib_soft, 1.8% of its ramp's 1.25 pF MIM, against the plan's 1%. The bias tree and the pad network moved left and mode_ctrl right, which shortened those two lines to about 65 um and the core's bias lines too, and the two ramp tracks keep 2 um from their neighbours. The table gives ``make top-wiring`` on the final drawing: each net's whole capacitance in the four leaf extractions, in the flat macro's extraction, and the difference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - nets
+     - leaves, fF
+     - macro, fF
+     - added by the top, fF
+   * - ib_tail1, ib_tail2, ib_ref2, ib_pcas
+     - 34.1 to 49.7
+     - 50.7 to 64.4
+     - 14.7 to 16.7
+   * - ib_sink, ib_ncas, ib_gmt, ib_nt, ib_hold
+     - 37.9 to 67.4
+     - 50.2 to 78.4
+     - 11.0 to 12.4
+   * - ib_soft (one 1.25 pF unit)
+     - 81.8
+     - 89.6
+     - 7.8, 0.62% of the ramp
+   * - ib_timer (two units, 2.5 pF)
+     - 136.2
+     - 145.3
+     - 9.1, 0.36% of the ramp
+   * - run, stop
+     - 49.8, 61.2
+     - 70.5, 80.8
+     - 20.6, 19.6
+   * - osw_soft, osw, oswb, bsw
+     - 27.6 to 57.5
+     - 60.2 to 87.8
+     - 16.3 to 32.8
+   * - n1, n2, nt
+     - 310.1, 20.8, 69.6
+     - 310.3, 20.8, 69.5
+     - 0.2, 0.0, -0.2
+
+The bias lines end in the core's diodes, so their added 11 fF to 17 fF sit on nodes of a few kOhm. The mode lines are driven by mode_ctrl's inverters. n1's 0.17 fF comes from the fb to out join beside the core's edge, and n2 sees nothing.
+
+11.4 Phase margin of the flat macro
+-----------------------------------
+
+The macro has no fb pin, so ``benches/closed_loop.sp`` drives in through 1 kOhm, takes H from in to the core's out, which the top cell labels out where fb joins it, and computes L = H/(1-H) (review M3). At DC, H is 1.00002 to 1.00005, because the input pair's common-mode gain rules there, so L is large and negative and the first post script stopped at a phase of -180 deg. ``loopgain.margins`` now refers the phase at the crossover for this bench, and no figure is taken from L's low-frequency end. ``make agreement`` runs the Tian loop bench and this bench on the four extracted leaves and this bench on the flat macro at every corner, and ``scripts/closed_loop_agreement.py --macro`` prints both comparisons at every load and level. The next table gives the worst of the three levels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, load
+     - Tian probe, deg
+     - closed loop on the leaves, deg
+     - lead over the probe, deg
+     - unity-gain frequency against the probe
+     - flat macro, deg
+     - macro less leaves, deg
+   * - tt, 20 pF
+     - 69.94
+     - 70.65
+     - +0.71
+     - -0.27% to -0.26%
+     - 70.59
+     - -0.06
+   * - tt, 150 pF
+     - 61.32
+     - 61.91
+     - +0.57 to +0.59
+     - -0.14% to -0.13%
+     - 61.85
+     - -0.06 to -0.05
+   * - ss_cold, 20 pF
+     - 73.00
+     - 73.56
+     - +0.54 to +0.56
+     - -0.22% to +0.03%
+     - 73.52
+     - -0.04 to -0.03
+   * - ss_cold, 150 pF
+     - 65.32
+     - 65.79
+     - +0.44 to +0.47
+     - -0.13% to +0.08%
+     - 65.75
+     - -0.04 to -0.03
+   * - ss_hot, 20 pF
+     - 70.84
+     - 71.50
+     - +0.66 to +0.67
+     - -0.22% to -0.16%
+     - 71.44
+     - -0.06 to -0.05
+   * - ss_hot, 150 pF
+     - 62.39
+     - 62.94
+     - +0.54 to +0.55
+     - -0.12% to -0.06%
+     - 62.89
+     - -0.05
+   * - ff_cold, 20 pF
+     - 68.18
+     - 69.01
+     - +0.79 to +0.83
+     - -0.31% to -0.28%
+     - 68.93
+     - -0.08 to -0.07
+   * - ff_cold, 150 pF
+     - 59.54
+     - 60.21
+     - +0.62 to +0.67
+     - -0.15%
+     - 60.13
+     - -0.08 to -0.07
+   * - ff_hot, 20 pF
+     - 67.01
+     - 67.88
+     - +0.87 to +0.90
+     - -0.27% to -0.24%
+     - 67.79
+     - -0.09
+   * - ff_hot, 150 pF
+     - 57.16
+     - 57.86
+     - +0.70 to +0.71
+     - -0.12% to -0.11%
+     - 57.78
+     - -0.09 to -0.08
+
+Over all 30 points the closed-loop margin reads 0.44 deg to 0.90 deg above the probe, so the rows closed_loop_phase_margin and macro_phase_margin at 51 deg stand for the probe's 50 deg. The unity-gain frequency agrees within 0.31%, a little past the 0.3% of the plan at ff_cold into 20 pF. The flat macro reads 0.03 deg to 0.09 deg below the leaves, well inside 1 deg. Taking every second or fourth point of the 40-per-decade sweep moved the lead by 0.004 deg at most.
+
+11.5 Wake on the flat macro
+---------------------------
+
+The wake bench probes each copy's osw_soft inside the top cell, v(xd.xopen.osw_soft), which the flat extraction names xd.xopen_osw_soft. signoff rewrites the deck's probe, but the post script read its columns by the deck's name and stopped, so ``waveform.column`` now also takes the flat name. ``make macro-wake`` runs the bench on the flat macro at ss_cold and ff_hot, and the leaves' figures come from ``signoff sim signoff/scopebuffer.toml wake --corner X`` on the same design. Every row's limit holds on the flat macro, as the table gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_cold, leaves
+     - ss_cold, macro
+     - ff_hot, leaves
+     - ff_hot, macro
+   * - wake, us (at most 20)
+     - 7.665
+     - 7.67
+     - 6.485
+     - 6.49
+   * - soft switch closing, us
+     - 4.004
+     - 4.018
+     - 3.340
+     - 3.354
+   * - core_margin, us (at least 0.5)
+     - 2.954
+     - 2.973
+     - 1.993
+     - 2.012
+   * - wake_excursion, mV (at most 50)
+     - 2.52
+     - 2.41
+     - 6.47
+     - 6.59
+   * - sleep_excursion, mV (at most 50)
+     - 14.79
+     - 14.64
+     - 23.86
+     - 23.94
+   * - handover_excursion, mV (at most 50)
+     - 14.53
+     - 14.47
+     - 21.67
+     - 21.63
+
+The soft switch closes 14 ns later on the macro, 0.35% to 0.42%, as the 7.8 fF on ib_soft predicts for its ramp, and core_margin gains 19 ns. The wake bench has no row in ``signoff/macro.toml``, so the whole run leaves it out.
+
+11.6 LEF and the macro's fault
+------------------------------
+
+``scripts/lef_write.tcl`` has Magic read the GDS, number the ports in the schematic's order, give each its use and direction and write a hidden abstract, and ``make lef`` puts it in build/lef. Magic turns each text label on a pin box into a port numbered in reading order, so the script renumbers them. It also exits with code 0 after a Tcl error in its start-up script, so the whole script runs under catch and exits 1. ``lef -hide`` makes a pin of the shape under its label only, so the vdd pin is the ring's left side and the rest of the ring lies under OBS. The committed ``lef/scopebuffer.lef`` is held equal to the build by the configuration's rebuilt check.
+
+The fault fb_after_switch joins fb at the pad, after the output switch and Rs, as a designer might to take their drop into the loop. The loop then carries Rs and the board load, and ``signoff run signoff/macro.toml`` gave 40.32 deg at ff_hot into 150 pF, against the row's 51 deg. LVS of the patched copy fails too (a dev run of ``signoff run --only lvs`` on it). The first cut of the top cell left the via3 array of the pad network's vss rail past the end of its met4 (12 KLayout and 5 Magic errors), and the rail now runs over the whole ring.

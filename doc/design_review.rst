@@ -5,7 +5,7 @@ scopebuffer design review
 1. Findings
 ===========
 
-The plan was reviewed by reading only, against the specification, before any circuit was drawn. The findings DR1 to DR7 were fixed in the plan. A second reading of the plan later gave the cases R1 to R4, and each was checked by the shortest simulation that could show it. A review of the whole circuit at its first landing gave RV1 to RV6, and a review of the extracted design and of the plan beyond the specification gave RV7 to RV12 and B1 to B4. B1 concerns the off and unbuffered modes, which were built after the review and are covered by their own benches and rows. A review of the retuned design with its modes and of the plan for the drawn macro gave RV13 to RV15 and M1 to M5. M3 and M4 concern the top cell, which is not built yet, and stand open in signoff/pending with it. The table below gives each finding with its severity, the fix or the reason for none, and the bench, row or test that covers it.
+The plan was reviewed by reading only, against the specification, before any circuit was drawn. The findings DR1 to DR7 were fixed in the plan. A second reading of the plan later gave the cases R1 to R4, and each was checked by the shortest simulation that could show it. A review of the whole circuit at its first landing gave RV1 to RV6, and a review of the extracted design and of the plan beyond the specification gave RV7 to RV12 and B1 to B4. B1 concerns the off and unbuffered modes, which were built after the review and are covered by their own benches and rows. A review of the retuned design with its modes and of the plan for the drawn macro gave RV13 to RV15 and M1 to M5. M3 and M4 concern the top cell, which is now drawn. The table below gives each finding with its severity, the fix or the reason for none, and the bench, row or test that covers it.
 
 The entries DR1 to B4 quote the whole run at commit 14d7f8a, in which every bench simulated the extracted core with the bias tree, mode_ctrl and the pad network as schematics. The entries RV13 to M5 quote the whole run named in the README, section 1, in which every bench simulates all four drawn blocks from their extractions. "Dev run" marks a single ``signoff sim`` or ``make`` run outside CI, named where it is quoted.
 
@@ -181,13 +181,13 @@ The entries DR1 to B4 quote the whole run at commit 14d7f8a, in which every benc
    * - M3
      - medium
      - The flat macro's closed-loop margin would mix a method bias with the wiring's effect, and an ideal source breaks the bench rule.
-     - Not built yet: the closed-loop bench and the macro's row come with the top cell, which stands in signoff/pending.
-     - signoff/pending, macro-top.
+     - ``benches/closed_loop.sp`` drives in through 1 kOhm, takes H from in to the core's out, which the top cell labels out where fb joins it, and computes L = H/(1-H). The same bench gives the project row closed_loop_phase_margin on the four extracted leaves and macro_phase_margin on the flat macro, each at least 51 deg. ``make agreement`` runs it beside the Tian probe at every corner, load and level.
+     - closed_loop_phase_margin 57.86 deg and macro_phase_margin 57.78 deg at worst (ff_hot, 150 pF). In the dev run ``make agreement`` the method read 0.44 deg to 0.90 deg above the probe and the macro 0.03 deg to 0.09 deg below the leaves. Fault fb_after_switch: 40.32 deg at ff_hot, caught. Design notes, section 11.4.
    * - M4
      - medium
      - The top cell's wiring could pass over n2, and the mode rows were never run on the drawn top.
-     - Not built yet: the top cell is to draw no wire over the core, and its added capacitance and the wake bench on the flat macro are to be recorded with it.
-     - signoff/pending, macro-top.
+     - Every leaf brings its ports to the edge facing the channel, and no wire of the top cell enters a leaf's box, which the layout script checks before it writes the GDS. ``make top-wiring`` prints the capacitance that the top adds to each bias, mode and inner net, and ``make macro-wake`` runs the wake bench on the flat macro at ss_cold and ff_hot.
+     - tests/test_scopebuffer_layout.py. Top wiring on n2 0.00 fF, n1 0.17 fF and nt -0.15 fF; ib_soft 7.8 fF (0.62% of its ramp) and ib_timer 9.1 fF (0.36%). Wake on the flat macro 7.67 us (ss_cold) and 6.49 us (ff_hot), core_margin 2.973 us and 2.012 us, within 0.02 us of the leaves. Design notes, sections 11.3 and 11.5.
    * - M5
      - medium
      - Two planned leaf rows could not fail: the bias tree's current ratios and mode_ctrl's delay ratio are fixed by construction.

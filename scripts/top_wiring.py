@@ -20,8 +20,9 @@ BIAS = ["ib_tail1", "ib_tail2", "ib_ref2", "ib_pcas", "ib_sink", "ib_ncas", "ib_
 MODE = ["run", "stop", "osw_soft", "osw", "oswb", "bsw"]
 INNER = ["n1", "n2", "nt"]
 
-# a timer unit's MIM: 25 um square at 2 fF/um2
-TIMER_MIM_FF = 25 * 25 * 2.0
+# a timer unit's MIM, 25 um square at 2 fF/um2, and the units on each ramp
+UNIT_FF = 25 * 25 * 2.0
+RAMPS   = {"ib_soft": 1, "ib_timer": 2}
 
 
 def extract(config, cell):
@@ -66,10 +67,10 @@ def main():
             continue
         added = macro[names[net]] - leaves[net]
         print(f"{net:10s} {leaves[net]:10.2f} {macro[names[net]]:10.2f} {added:10.2f}")
-    for net in ("ib_soft", "ib_timer"):
+    for net, units in RAMPS.items():
         if names[net] in macro:
-            share = (macro[names[net]] - leaves[net]) / TIMER_MIM_FF * 100
-            print(f"{net} added {share:.2f}% of a timer unit's {TIMER_MIM_FF:.0f} fF")
+            share = (macro[names[net]] - leaves[net]) / (units * UNIT_FF) * 100
+            print(f"{net} added {share:.2f}% of its ramp's {units * UNIT_FF:.0f} fF MIM")
     return 1 if failed else 0
 
 

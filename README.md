@@ -38,37 +38,56 @@ scopebuffer is a low-noise unity-gain output buffer and pad driver for a SKY130 
                                                                                 secondary clamps
 ```
 
+The macro is drawn and delivered as SPICE, a GDS built by the layout scripts, a LEF abstract and the flat extracted netlist. It is 212.37 um by 282.19 um (0.0599 mm²), with the blocks placed as below inside a vdd ring on met4 and a vss ring on met3. Every port lies on the boundary: vdd, vss, in and ibias on the left, en and byp on the right, pad at the bottom.
+
+```
+  +---------------------------------------------------------------------+  vdd ring (met4), vss ring (met3)
+  |  core: three stages, Cm1 and Cm2 (193.4 x 126.8 um)                 |
+  |  ports at its bottom edge                                           |
+  +---------------------------------------------------------------------+
+  |  channel: one met4 track a net, met3 drops; no wire enters a block  |
+  vdd --+------------------------------+   +--------------------------------+-- en
+  vss   |  bias_tree (69.2 x 38.7 um)  |   |                                |-- byp
+  in ---+------------------------------+   |  mode_ctrl (84.6 x 88.0 um)    |
+  ibias |  pad_network (59.2 x 55.2 um)|   |  logic and wake timer MIMs     |
+        +--------------+---------------+   +--------------------------------+
+                       |
+                      pad
+```
+
 The datasheet, `doc/datasheet.rst`, gives the electrical characteristics with minimum, typical and maximum over the corners, the typical curves, the error budget, the pad network, the modes, the area and the supply current by block.
 
 ## 1. Results
 
-The figures below come from one run of `.ci/run` on a clean clone, with an empty HOME, on 2026-12-25, on the design of commit d0db810 ("Layout pictures of all four drawn blocks; scripts/layout_png.py draws each cell it is given, or all four"). The core, the bias tree, mode_ctrl and the pad network are drawn by the scripts in `layout/`, each passed DRC in KLayout and Magic and LVS in netgen, and every bench simulated their Magic extractions (capacitance only). Each figure is the worst over the five corners of the specification, the input levels and the loads that the row covers. All five configurations ended in SIGNOFF PASS, and the whole CI run, with its 362 tests, took 712 s on 8 cores. A second clean-clone run at commit f18868b, after tidy-ups of the layout scripts and a test that leave every drawing unchanged, gave the same figure for every row of every configuration in 705 s.
+The figures below come from one run of `.ci/run` on a clean clone, with ../shared beside it and an empty HOME, on 2026-12-25, on the design of commit b154e38 ("CI installs Magic, which writes the LEF; the placement's docstring says what it returns"). The whole macro is drawn by the scripts in `layout/`: the core, the bias tree, mode_ctrl, the pad network and the top cell that joins them. Each passed DRC in KLayout and Magic and LVS in netgen. Every bench of `signoff/scopebuffer.toml` simulated the four blocks' Magic extractions (capacitance only), and `signoff/macro.toml` simulated the whole macro extracted flat. Each figure is the worst over the five corners of the specification, the input levels and the loads that the row covers. All six configurations ended in SIGNOFF PASS, and the whole CI run, with its 403 tests, took 729 s on 8 cores.
 
 | row | limit | worst figure | margin | where | source |
 |---|---|---|---|---|---|
 | settle_tt, 0.2 V to 0.7 V step to 0.1% | at most 4 us | 0.494 us | 3.51 us | tt, 150 pF | extracted |
 | settle, every corner, 20 pF and 150 pF | at most 4 us | 0.593 us | 3.41 us | ss_hot, 150 pF | extracted |
-| phase_margin | at least 50 deg | 57.12 deg | 7.12 deg | ff_hot, 150 pF | extracted |
-| gain_margin | at least 10 dB | 21.15 dB | 11.15 dB | ff_hot, 20 pF | extracted |
-| startup, 10 us supply ramp | at most 20 us | 3.97 us | 16.0 us | ss_cold | extracted |
+| phase_margin | at least 50 deg | 57.16 deg | 7.16 deg | ff_hot, 150 pF | extracted |
+| gain_margin | at least 10 dB | 21.30 dB | 11.30 dB | ff_hot, 20 pF | extracted |
+| startup, 10 us supply ramp | at most 20 us | 3.96 us | 16.0 us | ss_cold | extracted |
 | noise_100k at 85 C | at most 30 nV/rtHz | 26.5 nV/rtHz | 3.5 nV/rtHz | ss, 1.62 V, 85 C | extracted |
 | dc_gain | at least 90 dB | 98.7 dB | 8.7 dB | ff_hot | extracted |
 | offset_sigma, 30 seeds | at most 2 mV | 1.024 mV | 0.98 mV | tt | extracted |
 | gbw into 150 pF | at least 1.5 MHz | 3.18 MHz | 1.68 MHz | ss_hot | extracted |
 | iq | at most 220 uA | 194.7 uA | 25.3 uA | tt | extracted |
-| core_phase_margin, core alone | at least 50 deg | 57.94 deg | 7.94 deg | ff_hot, 150 pF | extracted core |
-| model_pm | at most 5 deg | 0.749 deg | 4.25 deg | ff_hot | model against extracted |
+| core_phase_margin, core alone | at least 50 deg | 57.99 deg | 7.99 deg | ff_hot, 150 pF | extracted core |
+| model_pm | at most 5 deg | 0.746 deg | 4.25 deg | ff_hot | model against extracted |
 | noise_1k (stretch) | at most 150 nV/rtHz | 101.4 nV/rtHz | 48.6 nV/rtHz | ss_cold | extracted |
 | gbw_3m (stretch) | at least 3 MHz | 3.18 MHz | 0.18 MHz | ss_hot | extracted |
 
-The project's own rows hold what the datasheet guarantees beyond the specification, at every corner of the same run. Those of `signoff/scopebuffer.toml` judge the whole buffer, and each drawn leaf has one row on the block alone in its own configuration.
+The project's own rows hold what the datasheet guarantees beyond the specification, at every corner of the same run. Those of `signoff/scopebuffer.toml` judge the whole buffer on its four extracted blocks, each drawn leaf has one row on the block alone in its own configuration, and `signoff/macro.toml` holds the flat macro's phase margin.
 
 | project row | limit | worst figure | where |
 |---|---|---|---|
 | gbw_150p, unity-gain frequency into 150 pF | at least 3 MHz | 3.18 MHz | ss_hot |
-| overshoot, largest step edge | at most 80 mV | 76.1 mV | ff_hot, rising into 150 pF |
+| overshoot, largest step edge | at most 80 mV | 74.95 mV | ff_hot, rising into 150 pF |
+| closed_loop_phase_margin, closed-loop method on the four blocks | at least 51 deg | 57.86 deg | ff_hot, 150 pF |
+| macro_phase_margin (flat macro), the same method | at least 51 deg | 57.78 deg | ff_hot, 150 pF |
 | pin_leakage at 85 C | at most 0.5 nA | 0.295 nA | ff |
-| psrr_1k | at least 50 dB | 59.6 dB | ss_hot |
+| psrr_1k | at least 50 dB | 59.57 dB | ss_hot |
 | psrr_100k | at least 20 dB | 31.5 dB | ss_hot |
 | transfer_offset at 0.45 V, no mismatch | -0.5 mV to 1.5 mV | 0.285 mV to 0.562 mV | ff_cold, ss_hot |
 | gain_error | -1500 ppm to 0 | -772 ppm to -560 ppm | ss_hot, ff_cold |
@@ -82,16 +101,16 @@ The project's own rows hold what the datasheet guarantees beyond the specificati
 | input_current while buffered | at most 0.1 nA | 0.0057 nA | ff_hot |
 | bypass_iq_tt, supply current in the unbuffered mode | at most 100 nA at tt | 3.11 nA | tt |
 | bypass_iq | at most 2 uA | 0.613 uA | ff_hot |
-| wake, en rising to the pin within 0.1% | at most 20 us | 7.67 us | ss_cold |
-| wake_excursion | at most 50 mV | 6.61 mV | ff_hot |
-| sleep_excursion | at most 50 mV | 23.6 mV | ff_hot |
-| handover_excursion | at most 50 mV | 21.6 mV | ff_hot |
-| core_margin | at least 0.5 us | 1.99 us | ff_hot |
+| wake, en rising to the pin within 0.1% | at most 20 us | 7.665 us | ss_cold |
+| wake_excursion | at most 50 mV | 6.47 mV | ff_hot |
+| sleep_excursion | at most 50 mV | 23.9 mV | ff_hot |
+| handover_excursion | at most 50 mV | 21.7 mV | ff_hot |
+| core_margin | at least 0.5 us | 1.993 us | ff_hot |
 | bias_start (bias_tree alone), run rising to every branch within 1% | at most 1 us | 0.289 us | ss_hot |
 | soft_close (mode_ctrl alone), en rising to the soft switch closing | 1.9 us to 7.5 us | 3.20 us to 3.63 us | ff_cold, ss_cold |
 | rs_min and rs_max (pad_network alone), Rs with both heads and the closed switch | 55 Ohm to 110 Ohm | 59.1 Ohm to 106.1 Ohm | ff_cold, ss_hot |
 
-Every row of every configuration is met. `signoff/pending` lists only the top cell, which is planned and not built yet. Ten faults are injected, and each is caught. The next table gives each with the figure that caught it in the same run.
+Every row of every configuration is met, and `signoff/pending` holds no row. Eleven faults are injected, and each is caught. The next table gives each with the figure that caught it in the same run.
 
 | fault | configuration | slip | caught by |
 |---|---|---|---|
@@ -101,22 +120,23 @@ Every row of every configuration is met. `signoff/pending` lists only the top ce
 | timer_ramps_swapped | mode_ctrl | the single timer unit drawn on the main ramp and the pair on the soft ramp | LVS, the MIM areas differ |
 | rs_heads_one_row | pad_network | Rs's heads drawn with one row of contacts | rs_max, 111.3 Ohm at ss_hot |
 | tail_width_halved | scopebuffer | the first-stage tail typed at half its width | noise_100k, 53.2 nV/rtHz at ss, 85 C (15 of 15 values outside) |
-| cm1_two_units | scopebuffer | Cm1 drawn from two of its six units | phase_margin, 30.1 deg at ff_hot, 150 pF (25 of 30 outside) |
+| cm1_two_units | scopebuffer | Cm1 drawn from two of its six units | phase_margin, 30.29 deg at ff_hot, 150 pF (25 of 30 outside) |
 | gm3_width_typo | scopebuffer | gm3 typed ten times too wide | short_circuit, 31.7 mA at ff_cold (5 of 5 outside) |
 | output_switch_pmos_gate | scopebuffer | the oswb inverter driven from osw0, so the switch's PMOS half is gated in phase with its NMOS | wake_excursion, 373 mV at ff_hot (5 of 5 outside) |
 | bypass_on_oswb | scopebuffer | the bypass decoder driven from oswb, not osw | input_current, 2130 nA at ss_hot (5 of 5 outside) |
+| fb_after_switch | macro | fb joined at the pad, after the output switch and Rs, in the top cell | macro_phase_margin, 40.32 deg at ff_hot, 150 pF (13 of 30 outside) |
 
 The next table gives the worst figure of each loop and step row at each corner from the same run. The noise row runs each corner's process and supply at 85 C. The overshoot is that of the rising edge into 150 pF, past its final value.
 
 | corner | settle (us) | overshoot (mV) | PM (deg) | GM (dB) | GBW (MHz) | DC gain (dB) | noise at 100 kHz, 85 C (nV/rtHz) | model PM error (deg) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 0.494 | 53.9 | 61.3 | 22.8 | 3.91 | 108.2 | 25.1 | 0.56 |
-| ss_cold, 1.62 V, -40 C | 0.551 | 37.8 | 65.3 | 24.4 | 3.35 | 107.6 | 26.5 | 0.41 |
-| ss_hot, 1.62 V, 85 C | 0.593 | 56.1 | 62.4 | 23.2 | 3.18 | 101.8 | 26.5 | 0.49 |
-| ff_cold, 1.98 V, -40 C | 0.396 | 49.1 | 59.5 | 22.5 | 5.09 | 111.8 | 23.9 | 0.68 |
-| ff_hot, 1.98 V, 85 C | 0.443 | 76.1 | 57.12 | 21.2 | 4.45 | 98.7 | 23.9 | 0.75 |
+| tt, 1.80 V, 27 C | 0.494 | 54.3 | 61.3 | 22.9 | 3.91 | 108.2 | 25.1 | 0.56 |
+| ss_cold, 1.62 V, -40 C | 0.551 | 37.7 | 65.3 | 24.6 | 3.35 | 107.6 | 26.5 | 0.41 |
+| ss_hot, 1.62 V, 85 C | 0.593 | 56.3 | 62.4 | 23.3 | 3.18 | 101.8 | 26.5 | 0.48 |
+| ff_cold, 1.98 V, -40 C | 0.396 | 48.9 | 59.5 | 22.7 | 5.09 | 111.8 | 23.9 | 0.68 |
+| ff_hot, 1.98 V, 85 C | 0.443 | 74.95 | 57.16 | 21.3 | 4.45 | 98.7 | 23.9 | 0.75 |
 
-Against the whole run at commit 14d7f8a, with only the core drawn, the phase margins fell by 0.6 deg to 0.8 deg and the gain margins by up to 0.3 dB, and the rising-edge overshoot at ff_hot rose from 74.4 mV to 76.1 mV. Nearly all of it comes from the core's output wiring, now drawn for the short-circuit current, which moved the packing and raised n2's wiring from 14.9 fF to 20.8 fF: a dev run of the loop bench at ff_hot on a first cut of the redrawn core, with the other blocks still schematic, gave 57.11 deg (design notes, section 10.2). The unity-gain frequency, DC gain, noise and supply current moved by no more than 0.01 MHz, 0.1 dB, 0.1 nV/rtHz and 0.01 uA. The start-up time rose from 3.14 us to 3.97 us and the wake from 6.81 us to 7.67 us at ss_cold, because the main timer ramp grew from 1,225 um² to 1,250 um² and the drawn mode_ctrl adds wiring to the ramps and detectors. The offset sigma of 1.024 mV, against 0.893 mV, comes from a new set of extracted devices with their own mismatch draws, while the model's sum stayed at 1.12 mV.
+Against the whole run at commit d0db810, in which the four blocks were drawn but their ports ended inside them, the phase margins rose by up to 0.04 deg, the gain margins by up to 0.2 dB, and the rising-edge overshoot at ff_hot fell from 76.1 mV to 74.95 mV. The blocks now carry their ports to their edges for the top cell (design notes, section 11.1), which lengthened the core's port columns and added 4.9 fF to nd1 and 0.9 fF to n1 where tracks cross them, and nothing to n2. The wake moved by under 0.01 us, and core_margin stayed at 1.99 us. Against the run at commit 14d7f8a, with only the core drawn, the phase margins are 0.6 deg to 0.8 deg lower, mostly because the core's output wiring, drawn for the short-circuit current, raised n2's wiring from 14.9 fF to 20.8 fF (design notes, section 10.2).
 
 The step and loop gain at tt are plotted below. `make plots` (which needs matplotlib) makes them, with the noise and supply-rejection curves of the datasheet, by running the benches at tt through `signoff sim`. The plots in `doc/plots/` were made that way on the design of the CI run above, with all four blocks extracted, and their margins and overshoots are those of the run at tt.
 
@@ -126,7 +146,7 @@ The step and loop gain at tt are plotted below. `make plots` (which needs matplo
 
 ## 2. Ports
 
-The top cell `scopebuffer` in `spice/scopebuffer.spice` has the ports below. `scopebuffer_open` is the same circuit with the feedback wire left open as the pins `fb` and `out`, for the loop bench only.
+The top cell `scopebuffer` in `spice/scopebuffer.spice` has the ports below, and the drawn macro places them on its boundary as the datasheet, section 3, gives from the LEF. `scopebuffer_open` is the same circuit with the feedback wire left open as the pins `fb` and `out`, for the loop bench only.
 
 | port | type | range | description |
 |---|---|---|---|
@@ -169,7 +189,7 @@ and passes the tests (the pending list, the measurement and layout tests, then t
 make deps test
 ```
 
-`.ci/run` runs the second command and prints its wall time: 712 s on 8 cores for the run of section 1 (362 tests, five configurations SIGNOFF PASS). `make gds` draws `build/gds/core.gds`, `bias_tree.gds`, `mode_ctrl.gds` and `pad_network.gds`, and each script prints its matching and current-density checks and exits non-zero where one fails. One bench at one corner runs with `make sim BENCH=step CORNER=tt`, and `python3 scripts/layout_png.py` draws the layout pictures from the built GDS.
+`.ci/run` runs the second command and prints its wall time: 729 s on 8 cores for the run of section 1 (403 tests, six configurations SIGNOFF PASS). `make gds` draws `build/gds/core.gds`, `bias_tree.gds`, `mode_ctrl.gds`, `pad_network.gds` and, from them, the macro `scopebuffer.gds`, and each script prints its matching and current-density checks and exits non-zero where one fails. `make lef` writes the macro's LEF abstract to `build/lef/scopebuffer.lef` with Magic, and `lef/scopebuffer.lef` is its committed copy. `make agreement`, `make top-wiring` and `make macro-wake` repeat the dev runs of the design notes, section 11. One bench at one corner runs with `make sim BENCH=step CORNER=tt`, and `python3 scripts/layout_png.py` draws the layout pictures from the built GDS.
 
 ## 5. Benches
 
@@ -179,6 +199,7 @@ Every bench is a plain ngspice deck under `benches/` that includes `spice/scopeb
 |---|---|---|
 | step | transient, 0.2 V to 0.7 V and back, 20 pF and 150 pF copies | settle_us (slowest edge and load), each edge, slew, overshoot of each edge and load (overshoot_mv, overshoot_pct) |
 | loop | AC with a Tian probe at the sense point, in = 0.15 V, 0.45 V, 0.75 V | pm_deg, gm_db, gbw_mhz, dc_gain_db, f180_mhz |
+| closed_loop | AC on the closed follower, in driven through 1 kOhm, H from in to the core's out (labelled out in the top cell), L = H/(1-H), three levels; also in `signoff/macro.toml` on the flat macro | pm_deg and gbw_mhz only, since L's low-frequency end is set by the input pair's common-mode gain (rows closed_loop_phase_margin and macro_phase_margin) |
 | noise | .noise with a noiseless source resistor, three input levels | en_1k_nv, en_100k_nv |
 | offset | op and transient under the kit's mismatch models | vos_mv |
 | idle | settled transient at three input levels | iq_ua, headroom voltages of the tails, pair, folding nodes, n1, n2, nt, the n1-side PMOS cascode (pcas2_vsd_v) and nd1 |
@@ -219,11 +240,11 @@ The figures of the mode and short benches in the same run are given below. The o
 
 | corner | off_iq (nA) | off_leakage (nA) | bypass_resistance (kOhm) | input_current (nA) | bypass_iq (nA) | wake (us) | wake_excursion (mV) | sleep_excursion (mV) | handover_excursion (mV) | core_margin (us) | short_circuit (mA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.95 | 0.125 | 0.172 | 0.00076 | 3.11 | 6.93 | 4.63 | 19.0 | 17.8 | 2.35 | 9.73 |
-| ss_cold | 0.174 | 0.057 | 0.511 | 0.00075 | 0.182 | 7.67 | 2.48 | 14.6 | 14.3 | 2.95 | 6.58 |
-| ss_hot | 8.34 | 0.391 | 0.524 | 0.0057 | 8.70 | 7.25 | 3.78 | 15.8 | 14.9 | 2.53 | 7.22 |
-| ff_cold | 0.775 | 0.130 | 0.083 | 0.00075 | 0.837 | 6.51 | 5.16 | 22.2 | 20.6 | 2.14 | 12.66 |
-| ff_hot | 601 | 1.81 | 0.131 | 0.0057 | 613 | 6.49 | 6.61 | 23.6 | 21.6 | 1.99 | 11.15 |
+| tt | 2.95 | 0.125 | 0.172 | 0.00076 | 3.11 | 6.92 | 4.55 | 19.3 | 18.2 | 2.34 | 9.73 |
+| ss_cold | 0.174 | 0.057 | 0.510 | 0.00075 | 0.182 | 7.67 | 2.52 | 14.8 | 14.5 | 2.95 | 6.58 |
+| ss_hot | 8.34 | 0.391 | 0.524 | 0.0057 | 8.69 | 7.24 | 3.83 | 16.0 | 15.2 | 2.53 | 7.22 |
+| ff_cold | 0.775 | 0.130 | 0.083 | 0.00075 | 0.837 | 6.51 | 5.20 | 22.4 | 21.1 | 2.14 | 12.66 |
+| ff_hot | 601 | 1.81 | 0.131 | 0.0057 | 613 | 6.49 | 6.47 | 23.9 | 21.7 | 1.99 | 11.16 |
 
 ## 6. Layout
 
@@ -260,7 +281,11 @@ The bias tree, mode_ctrl and the pad network are drawn by `layout/bias_tree.py`,
 | mode_ctrl | 84.6 um by 88.0 um | 7,438 um² | logic in the core's row style, three identical 25 um MIM units (one on the soft ramp, two on the main), their sizes checked against the schematic |
 | pad_network | 59.2 um by 55.2 um | 3,267 um² | switches with straps over every column, Rs with two rows of 41 contacts a head, each clamp in a double guard ring, the pin path for 15 mA |
 
-`scripts/layout_png.py` generates the pictures of all four blocks from the GDS, and the datasheet, section 10, shows them.
+`layout/scopebuffer.py` draws the macro from the four blocks' GDS. The core sits on top, the bias tree over the pad network on the left of the lower row and mode_ctrl on its right. Each block brings its ports to the edge that faces the channel between the core and that row, so no wire of the top cell enters a block, and n1, n2 and nt see no top wiring, which the script checks before it writes the GDS. Each net has one met4 track in the channel, ordered so that no two drops meet, and vdd, vss and out take 3.2 um tracks with via3 arrays for the 15 mA of a short. The ports leave in met2 under the two rings, and the script prints every item of the short-circuit path from the pin to the rings against 15 mA. The macro is 212.37 um by 282.19 um, 59,926 um² (the area figure of `signoff run signoff/macro.toml` in the CI run of section 1), inside the plan's 0.06 mm². Its flat extraction passes LVS against `spice/scopebuffer.spice`, and its phase margin by the closed-loop bench is within 0.09 deg of the four blocks' (design notes, section 11.4).
+
+![macro layout](doc/plots/scopebuffer_layout.png)
+
+`scripts/layout_png.py` generates the pictures of all four blocks and of the macro from the GDS, and the datasheet, section 10, shows them.
 
 ## 7. Model
 
