@@ -152,3 +152,21 @@ def test_pad_network_ports_reach_its_top_edge(folder):
     layout, top = read(folder / "pad_network.gds")
     # pad leaves on the right edge, x is no port
     assert ports_off_edge(layout, top, "top", skip=("pad", "x")) == []
+
+
+# ------------------------------------------------------------------------------
+# LEF abstract
+# ------------------------------------------------------------------------------
+
+def test_committed_lef_spans_the_built_macro(folder):
+    """SIZE and ORIGIN of lef/scopebuffer.lef against the box of the GDS built from the scripts."""
+    layout, top = read(folder / "scopebuffer.gds")
+    box = top.bbox()
+    with open(os.path.join(ROOT, "lef", "scopebuffer.lef")) as handle:
+        text = handle.read()
+    size = re.search(r"(?m)^  SIZE (\S+) BY (\S+) ;$", text)
+    origin = re.search(r"(?m)^  ORIGIN (\S+) (\S+) ;$", text)
+    assert size and origin
+    assert round(float(size.group(1)) * 1000) == box.width()
+    assert round(float(size.group(2)) * 1000) == box.height()
+    assert (round(-float(origin.group(1)) * 1000), round(-float(origin.group(2)) * 1000)) == (box.left, box.bottom)

@@ -110,7 +110,7 @@ The project's own rows hold what the datasheet guarantees beyond the specificati
 | soft_close (mode_ctrl alone), en rising to the soft switch closing | 1.9 us to 7.5 us | 3.20 us to 3.63 us | ff_cold, ss_cold |
 | rs_min and rs_max (pad_network alone), Rs with both heads and the closed switch | 55 Ohm to 110 Ohm | 59.1 Ohm to 106.1 Ohm | ff_cold, ss_hot |
 
-Every row of every configuration is met, and `signoff/pending` holds no row. Eleven faults are injected, and each is caught. The next table gives each with the figure that caught it in the same run.
+Every row of every configuration is met. `signoff/pending` holds no row of a configuration, only two finds outside the project's files: a looseness of signoff's lef check, for which a test of the committed LEF stands in, and the closed-loop unity-gain frequency at -0.31% of the probe's against the plan's 0.3%. Eleven faults are injected, and each is caught. The next table gives each with the figure that caught it in the same run.
 
 | fault | configuration | slip | caught by |
 |---|---|---|---|
