@@ -937,19 +937,23 @@ def draw(name, schematic, tier_width):
     return canvas, gates
 
 
+def capacity(layer, size):
+    """mA that a wire of size nm or size cuts on layer carries by the kit's DC densities."""
+    return size / 1000 * DENSITY[layer] if layer in DENSITY else size * PER_CUT[layer]
+
+
 def check_pin_path(ledger):
     """Print the narrowest wire and fewest cuts of each kind on the pin path; return those under their current."""
     failed, worst = [], {}
     for net, kind, size, current in ledger:
-        layer = kind.split()[0]
-        capacity = size / 1000 * DENSITY[layer] if layer in DENSITY else size * PER_CUT[layer]
-        if capacity < current - 1e-9:
+        carries = capacity(kind.split()[0], size)
+        if carries < current - 1e-9:
             failed.append(f"{net} {kind}")
-        if kind not in worst or capacity / current < worst[kind][2] / worst[kind][3]:
-            worst[kind] = (net, size, capacity, current)
-    for kind, (net, size, capacity, current) in sorted(worst.items()):
+        if kind not in worst or carries / current < worst[kind][2] / worst[kind][3]:
+            worst[kind] = (net, size, carries, current)
+    for kind, (net, size, carries, current) in sorted(worst.items()):
         amount = f"{size / 1000:.2f} um" if kind.split()[0] in DENSITY else f"{size} cuts"
-        print(f"pin path {kind:12s} {net:4s} {amount:>9s}  carries {capacity:6.2f} mA  against {current:6.2f} mA")
+        print(f"pin path {kind:12s} {net:4s} {amount:>9s}  carries {carries:6.2f} mA  against {current:6.2f} mA")
     return failed
 
 

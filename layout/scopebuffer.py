@@ -18,7 +18,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.p
 import klayout.db as db
 
 from layout import core
-from layout.core import DENSITY, PER_CUT, SHORT_MA, VIA23_PITCH, snap
+from layout.core import DENSITY, SHORT_MA, VIA23_PITCH, snap
 
 core.LAYERS.update({
     "met2_label": (69, 5), "met2_pin": (69, 16), "met4_label": (71, 5), "met4_pin": (71, 16),
@@ -306,11 +306,11 @@ def own_shapes_inside(canvas, edges):
 def check_currents(ledger):
     failed = []
     for item, layer, size in ledger:
-        capacity = size / 1000 * DENSITY[layer] if layer in DENSITY else size * PER_CUT[layer]
+        carries = core.capacity(layer, size)
         amount = f"{size / 1000:.2f} um" if layer in DENSITY else f"{size} cuts"
-        verdict = "ok" if capacity >= SHORT_MA else "UNDER"
-        print(f"short path  {item:24s} {amount:>10s}  carries {capacity:6.2f} mA of {SHORT_MA:.0f} mA  {verdict}")
-        if capacity < SHORT_MA:
+        verdict = "ok" if carries >= SHORT_MA else "UNDER"
+        print(f"short path  {item:24s} {amount:>10s}  carries {carries:6.2f} mA of {SHORT_MA:.0f} mA  {verdict}")
+        if carries < SHORT_MA:
             failed.append(item)
     return failed
 
