@@ -59,7 +59,7 @@ The datasheet, `doc/datasheet.rst`, gives the electrical characteristics with mi
 
 ## 1. Results
 
-The figures below come from one run of `.ci/run` on a clean clone, with ../shared beside it and an empty HOME, on 2026-12-25, on the design of commit b154e38 ("CI installs Magic, which writes the LEF; the placement's docstring says what it returns"). The whole macro is drawn by the scripts in `layout/`: the core, the bias tree, mode_ctrl, the pad network and the top cell that joins them. Each passed DRC in KLayout and Magic and LVS in netgen. Every bench of `signoff/scopebuffer.toml` simulated the four blocks' Magic extractions (capacitance only), and `signoff/macro.toml` simulated the whole macro extracted flat. Each figure is the worst over the five corners of the specification, the input levels and the loads that the row covers. All six configurations ended in SIGNOFF PASS, and the whole CI run, with its 403 tests, took 729 s on 8 cores. A second clean-clone run at commit 3fca760, after a test of the committed LEF and two entries on the pending list that leave the design unchanged, gave the same figure for every row of every configuration, with 404 tests in 698 s.
+The figures below come from one run of `.ci/run` on a clean clone, with ../shared beside it and an empty HOME, on 2026-12-25, on the design of commit b154e38 ("CI installs Magic, which writes the LEF; the placement's docstring says what it returns"). The whole macro is drawn by the scripts in `layout/`: the core, the bias tree, mode_ctrl, the pad network and the top cell that joins them. Each passed DRC in KLayout and Magic and LVS in netgen. Every bench of `signoff/scopebuffer.toml` simulated the four blocks' Magic extractions (capacitance only), and `signoff/macro.toml` simulated the whole macro extracted flat. Each figure is the worst over the five corners of the specification, the input levels and the loads that the row covers. All six configurations ended in SIGNOFF PASS, and the whole CI run, with its 403 tests, took 729 s on 8 cores. A second clean-clone run at commit 3fca760, after a test of the committed LEF and two entries on the pending list that leave the design unchanged, gave the same figure for every row of every configuration, with 404 tests in 698 s, and a third at commit e5191a0, after the layout scripts' current checks came to share one function, did the same in 704 s.
 
 | row | limit | worst figure | margin | where | source |
 |---|---|---|---|---|---|
