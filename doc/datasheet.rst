@@ -179,7 +179,7 @@ The table gives every row of the specification and every row that the project ad
      - at least 90
      - extracted
    * - offset sigma, mV
-     - 30 fixed seeds at tt, in = 0.45 V
+     - 30 fixed seeds at tt, in = 0.45 V, a low draw, 0.882 mV over 300 seeds (section 7)
      -
      - 0.5983
      -
@@ -1066,7 +1066,7 @@ In a dev run of the same script each supply received ten via4 cuts, five on each
    * - unpowered
      - HIGH_Z
 
-Every delay is counted from en rising and restarts at every wake, and every switch opens as en falls. The parameters take the latest figures of section 9, so the pin is valid in simulation no earlier than at the slowest corner. The next table gives them.
+Every delay is counted from en rising and restarts at every wake, and every switch opens as en falls. The parameters are the latest nominal figures of section 9 at the five corners of section 5. At ss with 1.98 V, and with mismatch, the chip closes its switches and settles the pin later than these, so logic that must not use the pin before it is valid waits for the wake row's 20 us. The next table gives the parameters.
 
 .. list-table::
    :header-rows: 1
@@ -1076,16 +1076,16 @@ Every delay is counted from en rising and restarts at every wake, and every swit
      - figure
    * - SOFT_CLOSE_US
      - 4.02 us
-     - soft switch closing after en rises, latest corner (section 9)
+     - soft switch closing after en rises, latest of the five corners, nominal (section 9)
    * - SWITCH_CLOSE_US
      - 7.56 us
-     - output switch closing after en rises, latest corner (the kick bench, section 9)
+     - output switch closing after en rises, latest of the five corners, nominal (the kick bench, section 9)
    * - WAKE_US
      - 7.71 us
-     - row wake, latest corner
+     - row wake, latest of the five corners, nominal
    * - UNSETTLED_V
      - 10 mV
-     - the pin across the soft switch before the output switch closes (section 5, start-up)
+     - marks the pin as not yet settled, and is no bound. The gap across the soft switch exceeds it at ss_hot and ff_hot.
    * - HIGH_Z
      - -1e9 V
      - open pin

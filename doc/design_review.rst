@@ -5,7 +5,7 @@ scopebuffer design review
 1. Findings
 ===========
 
-The plan was reviewed by reading only, against the specification, before any circuit was drawn. The findings DR1 to DR7 were fixed in the plan. A second reading of the plan later gave the cases R1 to R4, and each was checked by the shortest simulation that could show it. A review of the whole circuit at its first landing gave RV1 to RV6, and a review of the extracted design and of the plan beyond the specification gave RV7 to RV12 and B1 to B4. B1 concerns the off and unbuffered modes, which were built after the review and are covered by their own benches and rows. A review of the retuned design with its modes and of the plan for the drawn macro gave RV13 to RV15 and M1 to M5. M3 and M4 concern the top cell, which is now drawn. A review of the drawn macro and of the plan for a quiet, integrable macro gave RV16 to RV18 and L1 to L5. L3 to L5 concern the low-power mode, which is not built yet, and are left out of the table until it is. The table below gives each finding with its severity, the fix or the reason for none, and the bench, row or test that covers it.
+The plan was reviewed by reading only, against the specification, before any circuit was drawn. The findings DR1 to DR7 were fixed in the plan. A second reading of the plan later gave the cases R1 to R4, and each was checked by the shortest simulation that could show it. A review of the whole circuit at its first landing gave RV1 to RV6, and a review of the extracted design and of the plan beyond the specification gave RV7 to RV12 and B1 to B4. B1 concerns the off and unbuffered modes, which were built after the review and are covered by their own benches and rows. A review of the retuned design with its modes and of the plan for the drawn macro gave RV13 to RV15 and M1 to M5. M3 and M4 concern the top cell, which is now drawn. A review of the drawn macro and of the plan for a quiet, integrable macro gave RV16 to RV18 and L1 to L5. L3 to L5 concern the low-power mode, which is not built yet, and are left out of the table until it is. A reading of the datasheet against runs at ss with 1.98 V and with mismatch gave RV19. The table below gives each finding with its severity, the fix or the reason for none, and the bench, row or test that covers it.
 
 The entries DR1 to B4 quote the whole run at commit 14d7f8a, in which every bench simulated the extracted core with the bias tree, mode_ctrl and the pad network as schematics. The entries RV13 to M5 quote the whole run at commit b154e38, in which every bench simulated all four drawn blocks from their extractions, and the entries RV16 to L2 the whole run named in the README, section 1. "Dev run" marks a single ``signoff sim`` or ``make`` run outside CI, named where it is quoted.
 
@@ -218,3 +218,8 @@ The entries DR1 to B4 quote the whole run at commit 14d7f8a, in which every benc
      - A 1 ns step only after the en edges would miss the soft switch and the output switch closing.
      - The step is held to 1 ns over the whole run, and the deck prints the longest step in the 0.5 us after every crossing of en, run, osw_soft, osw and bsw and gives no figure above 1 ns. Dev runs at 0.5 ns moved the worst figure by 0.105 mV.
      - kick_step_ns of the kick bench. Design notes, section 12.2.
+   * - RV19
+     - low
+     - The datasheet called the Verilog model's wake delays a late bound, yet ss at 1.98 V and mismatch close the switches later.
+     - The datasheet names them nominal and sends logic to the wake row's 20 us.
+     - Datasheet, section 13.5.

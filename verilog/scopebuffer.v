@@ -5,7 +5,7 @@
 `timescale 1ns/1ps
 
 module scopebuffer #(
-    // wake timing, latest of the corners, us
+    // wake timing, latest nominal of the five corners, us
     parameter real SOFT_CLOSE_US   = 4.02,
     parameter real SWITCH_CLOSE_US = 7.56,
     parameter real WAKE_US         = 7.71,
