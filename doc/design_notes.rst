@@ -121,6 +121,8 @@ The first GDS failed DRC with 19 KLayout and 814 Magic errors of diff/tap spacin
 
 Each gate bar first had its own npc patch, 0.16 um from the next bar's, against 0.27 um (npc.2, 21 errors). One npc strip now covers every bar of a segment.
 
+The strip first ran 0.1 um past the outer gates. A contact over one gate shorter than the 0.17 um cut reaches past that gate, so at L = 0.15 um the strip enclosed it by 90 nm against the 0.1 um of licon.15, in every block that has such an end bar. That rule is in the FEOL part of the kit's KLayout deck ``sky130A.lydrc``, and the sign-off run's DRC does not report it. The strip now runs 0.1 um past the outer contacts where they reach past the gates, and ``tests/test_poly_contacts.py`` checks the enclosure of every poly contact in each block and in the macro.
+
 5.3 Wiring on n2
 ----------------
 

@@ -335,8 +335,13 @@ def draw_row(canvas, row, y_top, right_edge, near=()):
             row.gates.setdefault(finger.device, []).append(
                 db.Box(snap(left), snap(y_top - width), snap(left + length), snap(y_top)))
         middle = bar_top - BAR / 2
-        canvas.box("npc", gate_left[0] - 100, middle - CUT / 2 - 100, gate_left[-1] + length + 100,
-                   middle + CUT / 2 + 100)
+        # npc encloses every poly licon by 100 nm (licon.15); a licon over one
+        # gate shorter than the cut reaches past that gate's edges
+        centres = [(gate_left[first] + gate_left[last - 1] + length) / 2
+                   for first, last in bars_by_gate(segment.fingers)]
+        npc_left = min(gate_left[0], centres[0] - CUT / 2) - 100
+        npc_right = max(gate_left[-1] + length, centres[-1] + CUT / 2) + 100
+        canvas.box("npc", npc_left, middle - CUT / 2 - 100, npc_right, middle + CUT / 2 + 100)
         for first, last in bars_by_gate(segment.fingers):
             left, right = gate_left[first], gate_left[last - 1] + length
             # a bar over one short gate is widened to enclose its licon by 80 nm

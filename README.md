@@ -283,7 +283,7 @@ The matched pairs are drawn as follows.
 | second-stage pair XM21 / XM22 | ABBA on one diffusion, dummies | two units a side, each in an even number of fingers |
 | second-stage mirror XM24 / XM25 | ABBA, dummies | two a side |
 
-The script computes the centroid of each device of every pair from the gates that it drew, prints both, and exits non-zero where they differ by more than 5 nm. Every finger of 7 um or more keeps the model bin of the schematic's wide device. Magic and netgen check the GDS through `signoff run signoff/core.toml`, and the extraction replaces the schematic core in every bench of `signoff/scopebuffer.toml`.
+The script computes the centroid of each device of every pair from the gates that it drew, prints both, and exits non-zero where they differ by more than 5 nm. Every finger of 7 um or more keeps the model bin of the schematic's wide device. Magic and netgen check the GDS through `signoff run signoff/core.toml`, and the extraction replaces the schematic core in every bench of `signoff/scopebuffer.toml`. The sign-off run's DRC does not report licon.15 of the kit's KLayout deck (npc enclosing each poly contact by 0.1 um), so `tests/test_poly_contacts.py` checks it in every block and in the macro.
 
 ![core layout](doc/plots/core_layout.png)
 
