@@ -45,7 +45,11 @@ def draw(path, pins=PINS, probe_pin=False):
     cell = layout.create_cell("scopebuffer")
     cell.shapes(layout.layer(235, 4)).insert(db.Box(0, 0, 40000, 40000))
 
-    # inner wiring that only an obstruction may cover
+    # inner wiring that only an obstruction may cover, on li1 as in every
+    # drawn block: where the lowest routing layer holds no paint, Magic
+    # 8.3.629's lef write -hide leaves the y edges of its obstruction box
+    # unset, and it crashed in 4 of 20 runs of a block without li1
+    cell.shapes(layout.layer(67, 20)).insert(db.Box(10000, 5000, 30000, 6000))
     cell.shapes(layout.layer(68, 20)).insert(db.Box(10000, 10000, 30000, 11000))
     cell.shapes(layout.layer(70, 20)).insert(db.Box(15000, 15000, 25000, 25000))
     if probe_pin:
@@ -127,7 +131,7 @@ def test_block_size_and_obstruction(written):
     assert re.search(r"(?m)^  CLASS BLOCK ;$", text)
     assert re.search(r"(?m)^  SIZE 40\.000 BY 40\.000 ;$", text)
     obstruction = re.search(r"(?ms)^  OBS\n(.*?)^  END$", text).group(1)
-    assert set(re.findall(r"LAYER (\S+) ;", obstruction)) >= {"met1", "met3"}
+    assert set(re.findall(r"LAYER (\S+) ;", obstruction)) >= {"li1", "met1", "met3"}
     assert "PIN out" not in text
 
 
