@@ -335,23 +335,22 @@ def draw_row(canvas, row, y_top, right_edge, near=()):
             row.gates.setdefault(finger.device, []).append(
                 db.Box(snap(left), snap(y_top - width), snap(left + length), snap(y_top)))
         middle = bar_top - BAR / 2
-        # npc encloses every poly licon by 100 nm (licon.15); a licon over one
-        # gate shorter than the cut reaches past that gate's edges
-        centres = [(gate_left[first] + gate_left[last - 1] + length) / 2
-                   for first, last in bars_by_gate(segment.fingers)]
-        npc_left = min(gate_left[0], centres[0] - CUT / 2) - 100
-        npc_right = max(gate_left[-1] + length, centres[-1] + CUT / 2) + 100
-        canvas.box("npc", npc_left, middle - CUT / 2 - 100, npc_right, middle + CUT / 2 + 100)
+        contacts = []
         for first, last in bars_by_gate(segment.fingers):
             left, right = gate_left[first], gate_left[last - 1] + length
             # a bar over one short gate is widened to enclose its licon by 80 nm
             spread = max(0, (BAR - (right - left)) / 2)
             canvas.box("poly", left - spread, bar_top - BAR, right + spread, bar_top)
-            centre, middle = (left + right) / 2, bar_top - BAR / 2
-            canvas.square("licon", centre, middle, CUT)
+            centre = (left + right) / 2
+            contacts.append(canvas.square("licon", centre, middle, CUT))
             canvas.square("li", centre, middle, BAR)
             canvas.square("mcon", centre, middle, CUT)
             row.terminals.append((segment.fingers[first].gate, centre, middle, "down"))
+
+        # one npc strip over every bar, 100 nm past the outer gates and contacts
+        # (licon.15): a contact over one gate shorter than the cut reaches past it
+        canvas.box("npc", min(gate_left[0], contacts[0].left) - 100, middle - CUT / 2 - 100,
+                   max(gate_left[-1] + length, contacts[-1].right) + 100, middle + CUT / 2 + 100)
         x = end + SEGMENT_GAP
 
     # implants and thresholds over the diffusion

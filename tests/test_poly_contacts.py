@@ -7,16 +7,11 @@
 # deck's own form of the rule (npc enclosing licon and poly, Euclidean, 0.1 um)
 # finds no edge pair.
 
-import os
-import subprocess
-import sys
-
 import klayout.db as db
 import pytest
 
 from layout import toolkit
 
-ROOT      = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELLS     = ["core", "bias_tree", "mode_ctrl", "pad_network", "scopebuffer"]
 ENCLOSURE = 100      # nm, licon.15
 LAYER     = {"poly": (66, 20), "licon": (66, 44), "npc": (95, 20)}
@@ -92,15 +87,6 @@ def test_row_of_single_gates_encloses_its_contacts(length):
 # ------------------------------------------------------------------------------
 # Every drawn block
 # ------------------------------------------------------------------------------
-
-@pytest.fixture(scope="module")
-def folder(tmp_path_factory):
-    path = tmp_path_factory.mktemp("gds")
-    for cell in CELLS:
-        subprocess.run([sys.executable, os.path.join(ROOT, "layout", f"{cell}.py"), str(path / f"{cell}.gds")],
-                       check=True, capture_output=True, text=True)
-    return path
-
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_every_poly_contact_is_enclosed_by_npc(folder, cell):

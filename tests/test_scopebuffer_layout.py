@@ -4,8 +4,6 @@
 
 import os
 import re
-import subprocess
-import sys
 
 import klayout.db as db
 import pytest
@@ -25,15 +23,6 @@ def schematic_ports():
         found = re.findall(r"(?m)^\.subckt scopebuffer (.+)$", handle.read())
     assert len(found) == 1
     return found[0].split()
-
-
-@pytest.fixture(scope="module")
-def folder(tmp_path_factory):
-    path = tmp_path_factory.mktemp("gds")
-    for cell in LEAVES + ["scopebuffer"]:
-        subprocess.run([sys.executable, os.path.join(ROOT, "layout", f"{cell}.py"), str(path / f"{cell}.gds")],
-                       check=True, capture_output=True, text=True)
-    return path
 
 
 def read(path):
